@@ -1,15 +1,16 @@
 CONFIG := signoff/vouqa.toml
+LONG := benches/long.toml
 CORNER ?= tt
-BENCHES := modulator tone paths psrr noise stability gmc
+BENCHES := modulator tone paths psrr noise stability gmc model agreement logic flow
 
-.PHONY: main test unit plots $(BENCHES)
+.PHONY: main test unit plots sweeps interferer speed $(BENCHES)
 
 # whole modulator converting a -6 dBFS tone at the typical corner
 main: tone
 
-# the project's tests, ending in the sign-off run
+# the project's tests, ending in the sign-off run of every configuration
 test: unit
-	signoff run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 unit:
 	python3 -m unittest discover -s tests -v
@@ -18,9 +19,22 @@ unit:
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# datasheet curves from the typical runs
+# model sweeps (level, STF, interferer, overload) and the long transistor runs, recorded in runs/
+sweeps:
+	signoff sim $(LONG) sweeps --corner $(CORNER)
+	mkdir -p runs/sweeps
+	for name in spectrum level stf interferer overload; do \
+	  cp build/signoff/vouqa-long.sim.sweeps/spec/sweeps/$(CORNER)/sweep_$$name.txt runs/sweeps/$(CORNER)_$$name.txt; done
+
+interferer:
+	signoff sim $(LONG) interferer --corner tt
+
+speed:
+	signoff sim $(LONG) speed --corner tt
+
+# datasheet curves from the recorded runs
 plots:
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
 	signoff sim $(CONFIG) tone --corner tt
 	signoff sim $(CONFIG) paths --corner tt --samples 0
-	python3 doc/plots.py build/signoff/vouqa.sim.tone/spec/tone/tt build/signoff/vouqa.sim.paths/spec/paths/tt
+	python3 doc/plots.py build/signoff/vouqa.sim.tone/spec/tone/tt build/signoff/vouqa.sim.paths/spec/paths/tt runs/sweeps

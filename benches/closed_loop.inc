@@ -22,10 +22,6 @@ Rclk clk_src clk 50
 
 Xdut vdd 0 inp inn vrefp vrefn ibias clk bit vouqa_modulator
 
-* The trapezoidal default stopped at ss_cold with 'timestep too small' on vdd;
-* gear with a tighter reltol runs through at 3 to 4 times the CPU time.
-.option method=gear reltol=1e-4
-
 * decimator input flop and its wire
 Cbit bit 0 8f
 

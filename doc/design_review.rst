@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it.
 This table keeps each finding, the fix the plan took, and the test or run that covers it now.
 "Open" means that the covering test exists and the design does not meet it yet.
-"Not built" means that the covering test waits for a part that is not built yet (the real-number model, the decimator, the layout), and the item stands in ``signoff/pending``.
+"Not built" means that the covering test waits for a part that is not built yet (the layout, the start-up bench), and the item stands in ``signoff/pending``.
 Figures are from the schematic at tt unless a corner is named.
 The transistor benches cover findings 3, 4, 5, 7 and 10 at typical and at both extreme corners.
 
@@ -24,12 +24,12 @@ Findings on the plan
      - A loop zero in series with C2 reached the input too, so the loop's own STF rose 5.3 dB at 10 MHz and the rejection fell to 9.7 dB (7.9 dB at ff_hot).
      - serious
      - The zero comes from a second small RZ DAC, and a T-network pole near 6 MHz sits at the input (C_in between the midpoints of the split R_in).
-     - ``stf_rejection`` row of the model bench and a model sweep of the STF: not built.
+     - ``stf_rejection`` row (``model`` bench): 13.8 dB at tt and 17.1 dB at ss_cold, but 8.3 dB at ff_hot, so open there. The model sweep of the STF (``make sweeps``) gives -12.9 dB at 9.1 MHz at tt (``runs/model.rst``).
    * - 2
      - OTA2's plateau during each pulse reached x2 through the zero resistor and was sampled, which cost about 20 dB of SNDR in a loop macromodel.
      - serious
      - No resistor in series with C2, and OTA2 at OTA1's gm/C. The model must give OTA2 its own finite gm, feedthrough and second pole.
-     - ``sndr`` row and the model fault: not built.
+     - ``sndr`` row (``model`` bench, where OTA2 has its own curve, output conductance and node capacitances from its block run): 48.1 dB at every corner, so open, because of the gm-C pairs (S3). The model fault (R_fbc from three bars) takes the SNDR to 29.8 dB at tt, but cannot count as caught while the clean design misses the row.
    * - 3
      - OTA2 at a third of the current drove as much capacitance as OTA1, so the path sum was 2.3 dB and 26 degrees off at 10 MHz.
      - serious
@@ -39,7 +39,7 @@ Findings on the plan
      - With k1 = 0.2, x1 swung 0.73 Vpp and y 0.49 Vpp at -6 dBFS, because x1 carries the input times fu1/fp.
      - serious
      - k1 = 0.1 (C1 = 31 pF with R_in = 5 kOhm), swing budgets from the loop equations.
-     - ``modulator`` bench prints the peaks at every corner: x1 0.18 V, z 0.16 V, x2 0.25 V differential at tt with a DC input at 0.3 of full scale. The model's swings at -2 dBFS: not built.
+     - ``modulator`` bench prints the peaks at every corner: x1 0.18 V, z 0.16 V, x2 0.25 V differential at tt with a DC input at 0.3 of full scale. The ``model`` bench prints the peaks of its -6 dBFS record: x1 0.22 V, y 0.14 V, z 0.19 V at tt, and 0.25, 0.15 and 0.21 V at ff_hot.
    * - 5
      - A fixed output common mode of 0.65 V put the input pair and cascode into triode at ff_hot.
      - serious
@@ -49,7 +49,7 @@ Findings on the plan
      - A 0 dBFS tone at 5 MHz overloaded x1 before the DAC.
      - serious
      - k1 = 0.1 and the input pole. The design must take 0 dBFS at 5 MHz and +6 dBFS at 10 MHz with under 1 dB SNDR loss.
-     - A model sweep of the allowed interferer level and one transistor run at +6 dBFS and 10 MHz: not built.
+     - The model sweep of the allowed interferer level (``make sweeps``) allows -3.3 dBFS at 5 MHz and +0.8 dBFS at 10 MHz at tt, so open. The transistor run with a +6 dBFS 10 MHz interferer (``make interferer``) is recorded in ``runs/model.rst``.
    * - 7
      - A paths bench that formed y + 3z by arithmetic could not see an error in gm_b/gm_a.
      - serious
@@ -59,7 +59,7 @@ Findings on the plan
      - A model fault rerunning the transistor modulator at every corner would take ten long runs.
      - minor
      - The model and agreement benches are separate, and faults aim at short benches.
-     - The circuit fault aims at ``function_tone``, one tone run at tt. The model fault: not built.
+     - The circuit fault aims at ``function_tone``, one tone run at tt. The model fault aims at ``sndr`` (``model`` bench, about a minute of CPU a corner), and the logic fault at ``logic_bench``.
    * - 9
      - The noise budget had about 1 uV of margin at the slow resistor corner.
      - minor
@@ -74,17 +74,17 @@ Findings on the plan
      - The RZ short between DACP and DACN is weak at 0.7 V on 1.14 V, so the pulse charge grows at ss_cold.
      - minor
      - The short is a transmission gate, opened before and closed after the reference switches.
-     - DAC block bench: the pulse charge is 1.1 to 1.5 % above ideal at every corner. The ``function`` row at ss_cold runs in CI. The agreement row: not built.
+     - DAC block bench: the pulse charge is 1.1 to 1.5 % above ideal at every corner, and the model's DAC block run reads 0.811 to 0.814 V against 0.8 V. The ``function`` row at ss_cold runs in CI. ``agreement`` row: the model's ones density is within 0.004 of the transistors' at every corner.
    * - 12
      - The resonator reaches the loop through the low-pass, so an unclipped 1.5 FS overload diverged.
      - minor
      - R_g feeds OTA1 alone, and the model clips every node at its measured swing.
-     - Model overload-recovery run: not built.
+     - Model overload-recovery run (``make sweeps``): 1.5 of full scale for 300 cycles, then -6 dBFS, costs 0.01 dB of SNDR at tt.
    * - 13
      - Three settling cycles gave a tone gain that moved with start phase, and a 10 MHz tone on bin 5/32 locked into a pattern.
      - minor
      - One settling period before two measured ones, on a coherent tone (213 cycles a period).
-     - ``tone`` bench (built as described). The model's STF tones: not built.
+     - ``tone`` bench (built as described). The model's STF tones are coherent on odd bins of a 65536-cycle record at one level (-6 dBFS), and the bench refuses a 10 MHz record whose tone does not stand 10 dB above the bins around it.
    * - 14
      - MIM area counted as bare plate.
      - minor
@@ -112,7 +112,7 @@ Second review
      - The zero DAC's resistor into C2 discharges C2 by about 20 % a pulse, which moves the second integrator's pole to 2.2 MHz and costs about 12 dB of SNDR.
      - serious
      - Held: R_d now returns to the gm-C's regulated cascode sources, a low-impedance node, so its current does not depend on x2. The model must carry the measured leak of C_g.
-     - Own row ``zero_dac_spread`` (``gmc`` bench): the step differs by 2.4 % between x2 at -0.15 and +0.15 V at tt and 0.3 % at ss_cold, but by 17 % at ff_hot, where the gm-C's cascode is in triode at swing, so open there. The bench also prints the integrator's DC gain and leak pole for the model, which is not built.
+     - Own row ``zero_dac_spread`` (``gmc`` bench): the step differs by 2.4 % between x2 at -0.15 and +0.15 V at tt and 0.3 % at ss_cold, but by 17 % at ff_hot, where the gm-C's cascode is in triode at swing, so open there. The model carries C_g's leak (1.1 uS at tt) and the zero DAC's step from its own block run.
    * - S2
      - The plan's gm-C budget (120 uA) is about half the signal current its pairs must steer at -2 dBFS.
      - serious
@@ -122,7 +122,7 @@ Second review
      - With constant gm in the model, the SNDR row cannot see the transconductors' distortion, which this loop hardly suppresses.
      - serious
      - Held: the model must take the large-signal curves of both gm pairs and of OTA1 from block runs at each corner for its SNDR and interferer runs.
-     - Model: not built.
+     - The model takes both pair curves and both OTA curves from its block runs at each corner. With them its SNDR is 48.1 dB, against 57.1 dB with the pairs' slopes alone (``runs/model.rst``), so open.
 
 Later changes to the plan
 -------------------------

@@ -150,3 +150,23 @@ No figures from the AC benches after the null search
 Headroom search never reached z = 0.25 V
    The DAC-node knob moves x1 as well, and x1 has no DC feedback, so x1 railed while z was searched.
    z is searched first and x1 second, with a 0.6 V span on both knobs.
+
+Model and logic
+---------------
+
+Model SNDR 48 dB
+   With the parameters of its block runs the model gives 48.1 dB at -6 dBFS at every corner, against 54 dB.
+   The gm-C pairs' compression and the asymmetry of their one-sided cascode regulation cost 9 dB (57.1 dB with the pairs' slopes alone, ``runs/model.rst``).
+   Open: the second cut's gm-C must see y and z symmetrically and stay more linear at their peaks.
+
+Tone phase on a 1 ns grid in Verilator
+   The model's testbench took its tone phase from ``$realtime``, which Verilator 5.046 rounds to the time unit inside a real expression, so tones were sampled on a 1 ns grid.
+   The phase now comes from a count of grid steps, as in the decimator's bench.
+
+Locked 10 MHz record read as 217 dB of rejection
+   With R_fbc from three bars the loop settles into a 12-cycle pattern, and the 10 MHz bin of that record is empty, which read as a huge rejection.
+   The model bench now refuses a record whose tone does not stand 10 dB above the bins around it.
+
+Gear integration no longer needed
+   The modulator bench carried gear integration (three to four times the CPU time) for a time-step stop at ss_cold on an earlier gm-C.
+   The trapezoidal default now runs through at every corner on the current circuit (agreement runs), so the option was dropped, and the agreement bench repeats a run with gear only where it stops on a time step.

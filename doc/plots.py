@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves from the tone and paths runs (make plots writes doc/tone.png and doc/path_sum.png)."""
+"""Datasheet curves from the tone and paths runs and the recorded model sweeps (make plots)."""
 import os
 import sys
 
@@ -53,6 +53,74 @@ def path_sum(run_folder, output):
     figure.savefig(output)
 
 
+def table(folder, name):
+    path = os.path.join(folder, f"tt_{name}.txt")
+    if not os.path.isfile(path):
+        raise SystemExit(f"plots: no recorded sweep {path} (make sweeps)")
+    return np.loadtxt(path, ndmin=2)
+
+
+def small_figure():
+    return plt.subplots(figsize=(6, 3.2), dpi=90)
+
+
+def model_spectrum(folder, output):
+    rows = table(folder, "spectrum")
+    figure, axis = small_figure()
+    axis.semilogx(rows[:, 0], rows[:, 1], lw=0.8)
+    axis.axvline(1e6, color="r", lw=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("dBFS per bin")
+    axis.set_title("Bitstream, -6 dBFS at 300 kHz, 65536 cycles, tt, model")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def sndr_level(folder, output):
+    rows = table(folder, "level")
+    figure, axis = small_figure()
+    axis.plot(rows[:, 0], rows[:, 1], marker="o", ms=3)
+    axis.axhline(54, color="r", lw=0.8)
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR in 1 MHz (dB)")
+    axis.set_title("SNDR against level, 300 kHz, tt, model")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def stf(folder, output):
+    rows = table(folder, "stf")
+    figure, axis = small_figure()
+    axis.semilogx(rows[:, 0], rows[:, 1], marker="o", ms=3)
+    axis.axhline(-10, color="r", lw=0.8)
+    axis.axvline(10e6, color="r", lw=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("signal transfer (dB)")
+    axis.set_title("Signal transfer against frequency, -6 dBFS tones, tt, model")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def interferer(folder, output):
+    rows = table(folder, "interferer")
+    figure, axis = small_figure()
+    axis.semilogx(rows[:, 0], rows[:, 1], marker="o", ms=3)
+    axis.plot([5e6, 10e6], [0, 6], "rv", label="plan: 0 dBFS at 5 MHz, +6 dBFS at 10 MHz")
+    axis.set_xlabel("interferer frequency (Hz)")
+    axis.set_ylabel("allowed level (dBFS)")
+    axis.set_title("Interferer for 1 dB in-band noise rise, -20 dBFS wanted, tt, model")
+    axis.legend(loc="lower right", fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 if __name__ == "__main__":
     tone(sys.argv[1], "doc/tone.png")
     path_sum(sys.argv[2], "doc/path_sum.png")
+    model_spectrum(sys.argv[3], "doc/spectrum.png")
+    sndr_level(sys.argv[3], "doc/sndr_level.png")
+    stf(sys.argv[3], "doc/stf.png")
+    interferer(sys.argv[3], "doc/interferer.png")

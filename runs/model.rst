@@ -1,0 +1,82 @@
+Model runs
+==========
+
+Every figure on this page comes from the real-number model with the parameters of its own block runs, made in the same run on the committed schematic.
+The bench and corner of each run are named with it.
+
+Model bench
+-----------
+
+``signoff sim signoff/vouqa.toml model --corner CORNER``, -6 dBFS at 299.8 kHz and at 10.001 MHz, 65536 counted cycles each after 2048 settling cycles.
+
+========= ======== =============== ============ ======= ======= ======= =======
+corner    SNDR     STF rejection   at 10 MHz    x1 peak y peak  z peak  x2 peak
+========= ======== =============== ============ ======= ======= ======= =======
+tt        48.1 dB  13.8 dB         -20.2 dBFS   0.216 V 0.138 V 0.188 V 0.302 V
+ss_cold   48.1 dB  17.1 dB         -23.5 dBFS   0.195 V 0.127 V 0.176 V 0.252 V
+ff_hot    48.2 dB  8.3 dB          -14.6 dBFS   0.250 V 0.150 V 0.209 V 0.357 V
+========= ======== =============== ============ ======= ======= ======= =======
+
+Both rows miss: SNDR at every corner against 54 dB, and the STF rejection at ff_hot against 10 dB.
+
+Where the SNDR goes
+-------------------
+
+The tt parameter file of the model bench was copied and edited by hand, and the model was run on each copy with the same -6 dBFS record (Verilator, 65536 cycles).
+
+===================================================== ========
+parameters                                            SNDR
+===================================================== ========
+as measured                                           48.1 dB
+without the input noise                               47.9 dB
+OTA curves replaced by their slope at zero            47.7 dB
+gm-C pair curves made odd (mean of both halves)       50.7 dB
+gm-C pair curves replaced by their slope at zero      57.1 dB
+===================================================== ========
+
+The gm-C's pairs cost 9 dB.
+Their curves compress by 3 to 5 % at the y and z peaks of a -6 dBFS tone (0.14 V and 0.19 V), which costs about 6 dB, and they are asymmetric (at 0.2 V the y pair gives 90.4 uA one way and 94.8 uA the other, and the z pair the mirror image), which costs the rest.
+The asymmetry is the one-sided cascode regulation of the second design review's finding 16: the P side's regulator references the y pair's degeneration midpoint and the N side's the z pair's.
+The loop hardly suppresses either, because the first integrator's gain at the second and third harmonics of a 300 kHz tone is only about 2.
+The first cut's own ``gmc`` bench shows the same compression (``y_pair_range`` and ``z_pair_range``).
+This is for the second cut's gm-C, which sees y and z symmetrically.
+
+The STF rejection at ff_hot was split the same way, on copies of the ff_hot parameter file with one group of values taken from tt (a 0.2 V tone, so the clean copy reads 9.3 dB here against 8.3 dB in the bench at 0.2005 V: the figure moves by about 1 dB with the tone's exact level, because the loop's pattern at 10 MHz does).
+
+============================================================ ==============
+ff_hot parameters, with these from tt                        STF rejection
+============================================================ ==============
+none                                                         9.3 dB
+the RC network (R 9 % and C 10 % low at ff_hot)              12.2 dB
+the gm-C (curves, C_g, leak, zero-DAC step, x2 swing)        11.3 dB
+OTA1                                                         9.1 dB
+OTA2                                                         9.0 dB
+============================================================ ==============
+
+The fast RC corner moves the input pole and the low-pass up by about a fifth, which is worth about 3 dB, and the gm-C's larger zero-DAC step at ff_hot (-0.198 V against -0.180 V) about 2 dB more.
+
+Model sweeps
+------------
+
+``make sweeps`` (``signoff sim benches/long.toml sweeps --corner tt``) writes the tables in ``runs/sweeps/``, which the datasheet's plots are made from.
+The run took 12 minutes of CPU.
+
+* SNDR against level (-60 to 0 dBFS, 300 kHz): the peak is 52.4 dB at -12 dBFS. The SNDR is 48.1 dB at -6 dBFS and 31.3 dB at 0 dBFS.
+* STF against frequency (100 kHz to 30 MHz, -6 dBFS): -1.1 dB at 1.08 MHz, -12.9 dB at 9.1 MHz, -15.1 dB at 11.6 MHz.
+* Allowed interferer (the level at which the in-band noise beside a -20 dBFS tone at 700 kHz rises by 1 dB, by bisection to 0.25 dB): -5.8 dBFS at 2 MHz, -3.0 at 3 MHz, -3.3 at 5 MHz, -0.8 at 7 MHz, +0.8 at 10 MHz, +2.8 at 15 MHz and +8.0 at 20 MHz. The plan wants 0 dBFS at 5 MHz and +6 dBFS at 10 MHz, so both points miss.
+* Overload recovery: 1.5 of full scale for 300 cycles, then -6 dBFS. The record that follows reads 48.04 dB against 48.05 dB for a clean one, within 1 dB.
+
+Agreement
+---------
+
+``signoff sim signoff/vouqa.toml agreement --corner CORNER``, DC at 0.3 of full scale, 64 settling and 256 counted cycles of the model and of the transistor modulator (the ``modulator`` bench's deck).
+
+========= ============== ===================== ============
+corner    model density  transistor density    difference
+========= ============== ===================== ============
+tt        0.6445         0.6445                0
+ss_cold   0.6445         0.6445                0
+ff_hot    0.6445         0.6406                0.0039
+========= ============== ===================== ============
+
+The transistor run took 9 minutes of CPU at tt with gear integration, and 3 minutes with the trapezoidal default, which ran through at every corner.

@@ -18,38 +18,49 @@ Every block is hand-written SPICE on the kit's devices, and every figure below c
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (no block is drawn yet).
-They were made by `signoff run signoff/vouqa.toml` on the committed cells, except the mismatch spreads at tt and the paths and psrr figures at ss_cold and ff_hot, which come from `signoff sim signoff/vouqa.toml BENCH --corner CORNER` on the same cells.
+Transistor figures are from the schematic with estimated wire loads (no block is drawn yet).
+Model figures are from the real-number model, whose every circuit value comes from block runs made in the same bench run at that corner.
+The transistor figures of the first cut were made by `signoff run signoff/vouqa.toml` on the committed cells, except the mismatch spreads at tt and the paths and psrr figures at ss_cold and ff_hot, which come from `signoff sim signoff/vouqa.toml BENCH --corner CORNER` on the same cells.
+The model, agreement, logic and flow figures come from `signoff sim signoff/vouqa.toml BENCH --corner CORNER`.
 A full run leaves the whole table in `build/signoff/vouqa/spec/table.md`.
 
-| Figure | tt | ss_cold | ff_hot | Limit | Bench |
-|---|---|---|---|---|---|
-| Tone gain, -6 dBFS at 300.5 kHz | -0.40 dB | | | within 0.5 dB | tone |
-| Ones density error, DC at 0.3 of full scale, 256 cycles | 0.0055 | 0.0055 | 0.0094 | at most 0.02 | modulator |
-| Power, supply and reference | 1068 uW | | | at most 1200 uW | modulator |
-| Supply rejection at 1 MHz, input referred, worst of 16 samples | 56.6 dB | 57.3 dB | 54.9 dB | at least 45 dB | psrr |
-| Path sum gain error, worst of 16 samples | 0.55 dB | 0.44 dB | 1.40 dB | at most 0.5 dB | paths |
-| Path sum phase error, worst of 16 samples | 6.6 deg | 3.9 deg | 13.5 deg | at most 5 deg | paths |
-| Input-referred noise at 105 C, 10 kHz to 1 MHz (.noise estimate) | 69.3 uV | 81.7 uV | 58.2 uV | at most 40 uV | noise |
-| Phase margin, OTA1 differential / common mode | 97 / 114 deg | 93 / 126 deg | 106 / 107 deg | at least 45 deg | stability |
-| Phase margin, OTA2 differential / common mode | 91 / 155 deg | 88 / 162 deg | 101 / 153 deg | at least 45 deg | stability |
-| Phase margin, gm-C common mode | 75 deg | 79 deg | 73 deg | at least 45 deg | stability |
-| Zero-DAC step spread, x2 at -0.15 V against +0.15 V | 2.4 % | 0.3 % | 17 % | at most 5 % (own row) | gmc |
-| y pair compression at its -2 dBFS peak | 6.7 % | 8.4 % | 5.5 % | at most 5 % (own row) | gmc |
-| z pair compression at its -2 dBFS peak | 11.0 % | 14.4 % | 8.9 % | at most 5 % (own row) | gmc |
-| Peak x1 / z / x2 swing, DC at 0.3 of full scale | 0.18 / 0.16 / 0.25 V | 0.15 / 0.14 / 0.16 V | 0.20 / 0.18 / 0.25 V | | modulator |
+| Figure | tt | ss_cold | ff_hot | Limit | Source | Bench |
+|---|---|---|---|---|---|---|
+| SNDR, -6 dBFS at 300 kHz, 1 MHz band | 48.1 dB | 48.1 dB | 48.2 dB | at least 54 dB | model | model |
+| STF at 10 MHz below 300 kHz | 13.8 dB | 17.1 dB | 8.3 dB | at least 10 dB | model | model |
+| Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | 0 | 0 | 0.0039 | at most 0.02 | model and schematic | agreement |
+| Tone gain, -6 dBFS at 300.5 kHz | -0.40 dB | | | within 0.5 dB | schematic | tone |
+| Ones density error, DC at 0.3 of full scale, 256 cycles | 0.0055 | 0.0055 | 0.0094 | at most 0.02 | schematic | modulator |
+| Power, supply and reference | 1068 uW | | | at most 1200 uW | schematic | modulator |
+| Supply rejection at 1 MHz, input referred, worst of 16 samples | 56.6 dB | 57.3 dB | 54.9 dB | at least 45 dB | schematic | psrr |
+| Path sum gain error, worst of 16 samples | 0.55 dB | 0.44 dB | 1.40 dB | at most 0.5 dB | schematic | paths |
+| Path sum phase error, worst of 16 samples | 6.6 deg | 3.9 deg | 13.5 deg | at most 5 deg | schematic | paths |
+| Input-referred noise at 105 C, 10 kHz to 1 MHz (.noise estimate) | 69.3 uV | 81.7 uV | 58.2 uV | at most 40 uV | schematic | noise |
+| Phase margin, OTA1 differential / common mode | 97 / 114 deg | 93 / 126 deg | 106 / 107 deg | at least 45 deg | schematic | stability |
+| Phase margin, OTA2 differential / common mode | 91 / 155 deg | 88 / 162 deg | 101 / 153 deg | at least 45 deg | schematic | stability |
+| Phase margin, gm-C common mode | 75 deg | 79 deg | 73 deg | at least 45 deg | schematic | stability |
+| Zero-DAC step spread, x2 at -0.15 V against +0.15 V | 2.4 % | 0.3 % | 17 % | at most 5 % (own row) | schematic | gmc |
+| y pair compression at its -2 dBFS peak | 6.7 % | 8.4 % | 5.5 % | at most 5 % (own row) | schematic | gmc |
+| z pair compression at its -2 dBFS peak | 11.0 % | 14.4 % | 8.9 % | at most 5 % (own row) | schematic | gmc |
+| Peak x1 / z / x2 swing, DC at 0.3 of full scale | 0.18 / 0.16 / 0.25 V | 0.15 / 0.14 / 0.16 V | 0.20 / 0.18 / 0.25 V | | schematic | modulator |
+| Decimator words against the bench's FIR, Icarus and Verilator | 0 failures, 0 unknown outputs | | | 0 | RTL | logic |
+| Decimator setup / hold slack, slow / fast Liberty, 5 % derate | 3.26 / 0.10 ns | | | at least 0 | routed layout | flow |
+| Decimator route violations | 0 | | | 0 | routed layout | flow |
 
-The missed rows, and the parts not built yet (the real-number model, the decimator and its flow, the core's layout), are listed with their reasons in `signoff/pending`.
+The missed rows, and the parts not built yet (the core's layout and the start-up bench), are listed with their reasons in `signoff/pending`.
+The SNDR row misses because of the gm-C: with its pairs' curves replaced by their slope at zero the model gives 57.1 dB at tt (`runs/model.rst`).
 The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis.
-The last three own rows keep cases of the second design review (`doc/design_review.rst`).
-The longest transistor run is the `tone` bench (640 clock cycles of the whole modulator with gear integration), which took 11 to 17 minutes of CPU at tt in three runs.
-A whole `signoff run` took 30 to 48 minutes on 8 cores (110 to 175 CPU minutes), most of it the tone bench and its rerun under the planted fault.
+The three own rows keep cases of the second design review (`doc/design_review.rst`).
 
-![Tone record](doc/tone.png)
+CI_TIME_PLACEHOLDER
 
-![Path sum](doc/path_sum.png)
+![Model spectrum](doc/spectrum.png)
 
-Both plots are generated by `make plots` (`doc/plots.py`) from the tone run and a paths run without mismatch at tt.
+![SNDR against level](doc/sndr_level.png)
+
+![Signal transfer](doc/stf.png)
+
+The datasheet (`doc/datasheet.rst`) has the other curves, all made by `make plots` (`doc/plots.py`) from the tone run, a paths run without mismatch at tt and the model sweeps recorded in `runs/sweeps/`.
 
 ## Blocks
 
@@ -60,6 +71,8 @@ Both plots are generated by `make plots` (`doc/plots.py`) from the tone run and 
 | `vouqa_latch` | StrongARM comparator, NAND SR latch, retiming flip-flop on the falling clock edge |
 | `vouqa_dac` | return-to-zero switch sets for DACP/DACN and DZP/DZN, their drivers and reference decoupling |
 | `vouqa_modulator` | the top level, which wires the four blocks |
+| `vouqa_decimator` | sinc-cubed decimator by 16 in SystemVerilog (`rtl/`), closed in the kit's stock OpenROAD flow (`flow/`) |
+| `vouqa_model` | real-number SystemVerilog model of the modulator (`model/`), with its block runs (`model/blocks/`, `model/extract.py`) |
 
 | Top port | Level |
 |---|---|
@@ -75,7 +88,7 @@ Both DAC pulses of decision n occupy the second half of its period, and the swit
 
 ## Running it
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, python3 with NumPy, and `signoff`, the sign-off command of this machine.
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, python3 with NumPy, and `signoff`, the sign-off command of this machine.
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -83,16 +96,20 @@ The whole modulator converting a -6 dBFS tone at the typical corner, with its ga
 
     make main
 
-The tests (the measurement code's own tests, then the sign-off run at every corner):
+The tests (the measurement code's own tests, then the sign-off run of every configuration in `signoff/` at every corner):
 
-    make unit && signoff run signoff/vouqa.toml
+    make test
 
-One bench at one corner, while designing: `make paths CORNER=ss_cold` (benches: modulator, tone, paths, psrr, noise, stability, gmc).
+One bench at one corner, while designing: `make paths CORNER=ss_cold` (benches: modulator, tone, paths, psrr, noise, stability, gmc, model, agreement, logic, flow).
+The model sweeps of SNDR against level, STF against frequency, the allowed interferer and overload recovery: `make sweeps` (about 12 minutes of CPU), which copies its tables to `runs/sweeps/`.
+The transistor modulator with a +6 dBFS 10 MHz interferer beside a -20 dBFS tone, against the model on the same record: `make interferer` (about 2 x 50 minutes of CPU at tt).
+The model's cost per cycle against the transistor modulator's: `make speed`.
 The datasheet curves: `make plots`, which installs matplotlib if it is missing.
 
 ## Documents
 
-- `doc/datasheet.rst` describes operation and what changed from the published 1.8 V design.
+- `doc/datasheet.rst` describes operation, the decimator and the model, the curves, and what changed from the published 1.8 V design.
 - `doc/design_review.rst` is the table of review findings and the test or run that covers each.
 - `doc/failures.rst` keeps every design failure with its cause and fix.
-- `runs/` holds the recorded attempts on rows that are still missed.
+- `runs/` holds the recorded attempts on rows that are still missed, the model's runs (`runs/model.rst`) and its sweep tables.
+- `logic/README.md` describes the decimator's testbench.
