@@ -1,71 +1,78 @@
 * One DC source per knob, moved until a differential node voltage reaches its target
 * Set before: nullindex ( 1 2 ... ), nullsources, nullspans (the search stays within +-span),
 * nullplus, nullminus, nulltargets, all lists.
-* The bracket grows outwards from zero before it is halved, so most trials stay near the
-* answer, where the operating point converges easily, and few of them rail the node.
-* Every op starts a new plot, so the search state lives in shell variables.
+* The knob is found on a DC sweep from zero, up to +span and, if the error keeps its sign there,
+* down to -span. The crossing is interpolated between its two sweep points and refined once by the
+* sweep's slope, and an operating point checks it. Sweep points start from their neighbours'
+* solutions, so the search costs a few seconds where a bisection on fresh operating points cost
+* about a minute. Only zero and the points near the crossing are fresh operating points, because
+* fresh ones off zero did not always converge under mismatch.
+* ngspice's meas skips a crossing in the first interval of a sweep, so the crossing is found from
+* the error's signs instead. A failed search clears nulled for the rest of the run.
+* Every analysis starts a new plot, so the search state lives in shell variables.
 .control
-set nulled = 1
+if $?nulled = 0
+  set nulled = 1
+end
 foreach knob $nullindex
   set source = $nullsources[$knob]
   set span = $nullspans[$knob]
   set plus = $nullplus[$knob]
   set minus = $nullminus[$knob]
   set target = $nulltargets[$knob]
+  set setting = 0
 
-  * value at zero
+  * error at zero
   alter $source dc = 0
   op
   let error = v($plus) - v($minus) - $target
-  set origin = "$&error"
-  set lo = 0
-  set hi = 0
-  set setting = 0
   set found = 0
+  if abs(error) lt 1e-5
+    set found = 1
+  end
 
-  * grow the bracket until the error changes sign
-  let first = $span / 128
-  set width = "$&first"
-  while $found = 0
-    foreach side 1 -1
-      if $found = 0
-        let trial = $side * $width
-        set setting = "$&trial"
-        alter $source dc = $setting
-        op
-        let error = v($plus) - v($minus) - $target
-        if error * $origin <= 0
-          set found = 1
-          set hi = $setting
-        end
-      end
-    end
-    let grown = 2 * $width
-    set width = "$&grown"
+  * sweeps from zero, up first, then down; the error's first sign change is the crossing
+  foreach sign 1 -1
     if $found = 0
-      if $width > $span * 1.001
-        set found = -1
+      let far = $sign * $span
+      let step = $sign * $span / 256
+      set far = "$&far"
+      set step = "$&step"
+      dc $source 0 $far $step
+      let error = v($plus) - v($minus) - $target
+      if vecmin(error) le 0
+        if vecmax(error) ge 0
+          let flipped = (error * error[0]) le 0
+          let after = length(error) * (1 - mean(flipped))
+          set after = "$&after"
+          let before = $after - 1
+          set before = "$&before"
+          let slope = (error[$after] - error[$before]) / $step
+          let crossing = ($before + error[$before] / (error[$before] - error[$after])) * $step
+          set slope = "$&slope"
+          set setting = "$&crossing"
+          set found = 1
+        end
       end
     end
   end
 
-  * halve it; lo keeps the end whose error has the sign of the origin's
-  if $found = 1
-    set step = 0
-    while $step < 18
-      let middle = ($lo + $hi) / 2
-      set setting = "$&middle"
-      alter $source dc = $setting
-      op
-      let error = v($plus) - v($minus) - $target
-      if error * $origin > 0
-        set lo = $setting
-      else
-        set hi = $setting
-      end
-      let next = $step + 1
-      set step = "$&next"
-    end
+  if $found = 0
+    echo "error: $plus - $minus keeps its sign with $source over +-$span"
+    set nulled = 0
+  end
+
+  * one step along the sweep's slope from the interpolated crossing
+  alter $source dc = $setting
+  op
+  let error = v($plus) - v($minus) - $target
+  if $?slope
+    let refined = $setting - error / $slope
+    set setting = "$&refined"
+    unset slope
+    alter $source dc = $setting
+    op
+    let error = v($plus) - v($minus) - $target
   end
 
   if abs(error) > 0.005

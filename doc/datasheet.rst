@@ -104,6 +104,7 @@ The signal transfer at 10 MHz is 13.8 dB below that at 300 kHz at tt and 17.1 dB
 
 The plan wants an interferer of 0 dBFS at 5 MHz and +6 dBFS at 10 MHz to raise the in-band noise by under 1 dB.
 The model allows -3.3 dBFS at 5 MHz and +0.8 dBFS at 10 MHz at tt.
+On the transistor modulator at tt a +6 dBFS interferer at 10 MHz raises the in-band noise beside a -20 dBFS tone by 4.5 dB and reaches the bitstream at -8.5 dBFS, and the model on the same 4096-cycle record gives 4.6 dB and -8.7 dBFS (``make interferer``).
 An overload of 1.5 times full scale for 300 cycles costs nothing measurable: the SNDR of the record that follows it is within 0.02 dB of a clean one.
 
 .. image:: tone.png

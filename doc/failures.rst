@@ -170,3 +170,8 @@ Locked 10 MHz record read as 217 dB of rejection
 Gear integration no longer needed
    The modulator bench carried gear integration (three to four times the CPU time) for a time-step stop at ss_cold on an earlier gm-C.
    The trapezoidal default now runs through at every corner on the current circuit (agreement runs), so the option was dropped, and the agreement bench repeats a run with gear only where it stops on a time step.
+
+Offset null took a minute a bench
+   The null search bisected on fresh operating points, about 50 of them at 1.2 s each on the core and gm-C, so the paths and psrr benches spent about 140 of CI's 190 CPU minutes on it over their 96 mismatch samples.
+   The search now runs DC sweeps from zero outwards and a fine sweep across the crossing, which continue from their neighbours' solutions, and finds the same null in a few seconds.
+   Its failure flag now also holds across the stability bench's second include.

@@ -4,8 +4,8 @@
 // The loop filter is a set of node equations in differential voltages, integrated by fourth-order
 // Runge-Kutta on a free-running grid of 50 points a clock period, and the latch, the retiming flop
 // and the return-to-zero DACs follow the clock as in the circuit. Every circuit value is read from a
-// parameter file written by the block runs (+vouqa_params=FILE); without one the design values below
-// give the ideal loop. Voltages are differential, resistors and capacitors are one side of a pair.
+// parameter file written by the block runs (+vouqa_params=FILE); without one it runs on the design
+// values below. Voltages are differential, and resistors and capacitors are one side of a pair.
 module vouqa_model (
   input  logic clk,
   input  real  vin,

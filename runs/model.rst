@@ -80,3 +80,20 @@ ff_hot    0.6445         0.6406                0.0039
 ========= ============== ===================== ============
 
 The transistor run took 9 minutes of CPU at tt with gear integration, and 3 minutes with the trapezoidal default, which ran through at every corner.
+
+Interferer on transistors
+-------------------------
+
+``make interferer`` (``signoff sim benches/long.toml interferer --corner tt``) runs the whole transistor modulator at tt with trapezoidal integration, 256 settling and 4096 counted cycles, with a -20 dBFS tone at 703 kHz alone and beside a +6 dBFS interferer at 10.016 MHz, and then the model on the same two records.
+The two transistor runs took 43 minutes of CPU each.
+
+================================================ ============ ===========
+figure                                           transistors  model
+================================================ ============ ===========
+in-band noise beside the tone alone              -66.2 dBFS   -67.8 dBFS
+in-band noise rise with the interferer           4.5 dB       4.6 dB
+interferer in the bitstream                      -8.5 dBFS    -8.7 dBFS
+================================================ ============ ===========
+
+The model follows the transistors within 0.2 dB on the interferer and within 1.6 dB on the noise floor.
+Both miss the plan's 1 dB of noise rise at +6 dBFS and 10 MHz.
