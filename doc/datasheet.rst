@@ -73,7 +73,7 @@ Real-number model
 -----------------
 
 ``model/vouqa_model.sv`` has the modulator's ports, with a real differential input voltage in place of INP and INN.
-It writes the loop filter as node equations in differential voltages and integrates them by fourth-order Runge-Kutta on a grid of 50 points a clock period.
+It writes the loop filter as node equations in differential voltages and integrates them by fourth-order Runge-Kutta on a grid of 20 points a clock period, fine enough for the OTAs' fast poles (about 1.4 Grad/s against a 0.78 ns step).
 Each integrator is an OTA with its own summing-node and output capacitance, transconductance curve and output conductance, so the finite gain, the feedthrough zero and the second pole of each path come from the same two equations.
 The input T-network, the low-pass, the compensating path with its leak and dummy legs, the gm-C with both pair curves, C_g and its leak, the zero DAC's step and the resonator are written out as in the circuit.
 Each node is clipped at its measured swing, the latch has its offset and hysteresis, the DAC its pulse charge, and a seeded white input noise carries the ``.noise`` estimate of the frozen circuit.
@@ -81,7 +81,7 @@ Each node is clipped at its measured swing, the latch has its offset and hystere
 Every circuit value comes from block runs (``model/extract.py``) at the corner being judged, made in the same bench run: an admittance run of the RC network, the OTAs in the core with their summing nodes and outputs forced, DC sweeps of the gm-C pairs, a bisection of the latch thresholds, a transient of the DAC into its loads, and the noise run.
 Nothing measured is typed in.
 The model runs in Icarus and Verilator alike.
-In Verilator it costs about 55 us of CPU a clock cycle against about 0.6 s for the transistor modulator (``make speed``), so a 65536-cycle record takes a few seconds.
+In Verilator it costs about 26 us of CPU a clock cycle against 0.57 s for the transistor modulator at tt (``make speed``), so a 65536-cycle record takes under two seconds.
 
 Results
 -------
@@ -91,7 +91,7 @@ The model figures come from the ``model`` bench, run at each corner with its own
 
 The model gives 48.1 dB of SNDR at -6 dBFS at every corner, short of the 54 dB that the specification asks for.
 With the gm-C pairs' curves replaced by their slope at zero the same model gives 57.1 dB at tt, so the loss is the gm-C's large-signal behaviour: its pairs compress by 3 to 5 % at the y and z peaks of a -6 dBFS tone, and their curves are asymmetric, because the cascode regulators reference the y pair's degeneration midpoint on one side and the z pair's on the other.
-The peak SNDR is 52.4 dB at -12 dBFS.
+The peak SNDR is 52.5 dB at -12 dBFS.
 The signal transfer at 10 MHz is 13.8 dB below that at 300 kHz at tt and 17.1 dB at ss_cold, but only 8.3 dB at ff_hot, against 10 dB.
 
 .. image:: spectrum.png
@@ -103,9 +103,9 @@ The signal transfer at 10 MHz is 13.8 dB below that at 300 kHz at tt and 17.1 dB
 .. image:: interferer.png
 
 The plan wants an interferer of 0 dBFS at 5 MHz and +6 dBFS at 10 MHz to raise the in-band noise by under 1 dB.
-The model allows -3.3 dBFS at 5 MHz and +0.8 dBFS at 10 MHz at tt.
-On the transistor modulator at tt a +6 dBFS interferer at 10 MHz raises the in-band noise beside a -20 dBFS tone by 4.5 dB and reaches the bitstream at -8.5 dBFS, and the model on the same 4096-cycle record gives 4.6 dB and -8.7 dBFS (``make interferer``).
-An overload of 1.5 times full scale for 300 cycles costs nothing measurable: the SNDR of the record that follows it is within 0.02 dB of a clean one.
+The model allows -3.0 dBFS at 5 MHz and +1.0 dBFS at 10 MHz at tt.
+On the transistor modulator at tt a +6 dBFS interferer at 10 MHz raises the in-band noise beside a -20 dBFS tone by 4.5 dB and reaches the bitstream at -8.5 dBFS, and the model on the same 4096-cycle record gives 4.6 dB and -8.7 dBFS (``make interferer``, with the model on its first grid of 50 points a period).
+An overload of 1.5 times full scale for 300 cycles costs nothing measurable: the SNDR of the record that follows it is within 0.03 dB of a clean one.
 
 .. image:: tone.png
 

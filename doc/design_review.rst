@@ -24,7 +24,7 @@ Findings on the plan
      - A loop zero in series with C2 reached the input too, so the loop's own STF rose 5.3 dB at 10 MHz and the rejection fell to 9.7 dB (7.9 dB at ff_hot).
      - serious
      - The zero comes from a second small RZ DAC, and a T-network pole near 6 MHz sits at the input (C_in between the midpoints of the split R_in).
-     - ``stf_rejection`` row (``model`` bench): 13.8 dB at tt and 17.1 dB at ss_cold, but 8.3 dB at ff_hot, so open there. The model sweep of the STF (``make sweeps``) gives -12.9 dB at 9.1 MHz at tt (``runs/model.rst``).
+     - ``stf_rejection`` row (``model`` bench): 13.8 dB at tt and 17.1 dB at ss_cold, but 8.3 dB at ff_hot, so open there. The model sweep of the STF (``make sweeps``) gives -12.6 dB at 9.1 MHz at tt (``runs/model.rst``).
    * - 2
      - OTA2's plateau during each pulse reached x2 through the zero resistor and was sampled, which cost about 20 dB of SNDR in a loop macromodel.
      - serious
@@ -49,7 +49,7 @@ Findings on the plan
      - A 0 dBFS tone at 5 MHz overloaded x1 before the DAC.
      - serious
      - k1 = 0.1 and the input pole. The design must take 0 dBFS at 5 MHz and +6 dBFS at 10 MHz with under 1 dB SNDR loss.
-     - The model sweep of the allowed interferer level (``make sweeps``) allows -3.3 dBFS at 5 MHz and +0.8 dBFS at 10 MHz at tt, so open. The transistor run with a +6 dBFS 10 MHz interferer (``make interferer``) is recorded in ``runs/model.rst``.
+     - The model sweep of the allowed interferer level (``make sweeps``) allows -3.0 dBFS at 5 MHz and +1.0 dBFS at 10 MHz at tt, so open. The transistor run with a +6 dBFS 10 MHz interferer (``make interferer``) is recorded in ``runs/model.rst``.
    * - 7
      - A paths bench that formed y + 3z by arithmetic could not see an error in gm_b/gm_a.
      - serious
@@ -79,7 +79,7 @@ Findings on the plan
      - The resonator reaches the loop through the low-pass, so an unclipped 1.5 FS overload diverged.
      - minor
      - R_g feeds OTA1 alone, and the model clips every node at its measured swing.
-     - Model overload-recovery run (``make sweeps``): 1.5 of full scale for 300 cycles, then -6 dBFS, costs 0.01 dB of SNDR at tt.
+     - Model overload-recovery run (``make sweeps``): 1.5 of full scale for 300 cycles, then -6 dBFS, leaves the SNDR within 0.03 dB of a clean record at tt.
    * - 13
      - Three settling cycles gave a tone gain that moved with start phase, and a 10 MHz tone on bin 5/32 locked into a pattern.
      - minor

@@ -4,7 +4,8 @@
 module model_tb;
 
   localparam real PERIOD = 15.625;
-  localparam real GRID = PERIOD / 50.0;
+  localparam int STEPS = 20;
+  localparam real GRID = PERIOD / STEPS;
   localparam real TWO_PI = 6.283185307179586;
 
   logic clk = 1'b0;
@@ -46,14 +47,15 @@ module model_tb;
     end
   end
 
-  // input on the model's grid; an overload level replaces the input for its first cycles
+  // input on the model's grid of 20 points a period; an overload level replaces the input for its first cycles
   // Time is counted in grid steps, because Verilator rounds $realtime in expressions to the time unit.
   initial begin
-    longint steps = 0;
+    longint steps;
     real t;
+    steps = 0;
     forever begin
       t = steps * GRID * 1e-9;
-      if (steps < overload_cycles * 50)
+      if (steps < overload_cycles * STEPS)
         vin = overload;
       else
         vin = dc + amplitude * $sin(TWO_PI * frequency * t) + amplitude2 * $sin(TWO_PI * frequency2 * t);

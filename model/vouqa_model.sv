@@ -2,7 +2,7 @@
 
 // Real-number model of the Vouqa modulator for chip simulation.
 // The loop filter is a set of node equations in differential voltages, integrated by fourth-order
-// Runge-Kutta on a free-running grid of 50 points a clock period, and the latch, the retiming flop
+// Runge-Kutta on a free-running grid of 20 points a clock period, and the latch, the retiming flop
 // and the return-to-zero DACs follow the clock as in the circuit. Every circuit value is read from a
 // parameter file written by the block runs (+vouqa_params=FILE); without one it runs on the design
 // values below. Voltages are differential, and resistors and capacitors are one side of a pair.
@@ -13,7 +13,7 @@ module vouqa_model (
 );
 
   localparam real PERIOD = 15.625;
-  localparam int STEPS = 50;
+  localparam int STEPS = 20;
   localparam real DT = PERIOD / STEPS;
   localparam int MAX_POINTS = 256;
 
@@ -132,9 +132,28 @@ module vouqa_model (
     end
     $fclose(fd);
     if (lines == 0) $fatal(1, "vouqa_model: %s holds no parameters", file);
+    for (int curve = 0; curve < 4; curve++)
+      if (curve_n[curve] > 1) check_grid(curve);
   endtask
 
-  // curve lookup, linear between points and held beyond the ends; a missing curve is linear
+  // curve lookup, linear between points and held beyond the ends; a missing curve is linear.
+  // The block runs sweep on even grids, where the interval is found by division; any other
+  // grid is searched by bisection.
+  real curve_pitch[4] = '{0.0, 0.0, 0.0, 0.0};
+
+  function automatic void check_grid(int curve);
+    int base, last;
+    real pitch;
+    base = curve * MAX_POINTS;
+    last = curve_n[curve] - 1;
+    pitch = (curve_x[base + last] - curve_x[base]) / last;
+    curve_pitch[curve] = pitch;
+    for (int i = 1; i <= last; i++)
+      if ((curve_x[base + i] - curve_x[base + i - 1] - pitch) > 1e-9 * pitch ||
+          (pitch - curve_x[base + i] + curve_x[base + i - 1]) > 1e-9 * pitch)
+        curve_pitch[curve] = 0.0;
+  endfunction
+
   function automatic real current(int curve, real x, real slope);
     int base, low, high, middle;
     if (curve_n[curve] < 2) return slope * x;
@@ -143,10 +162,16 @@ module vouqa_model (
     high = base + curve_n[curve] - 1;
     if (x <= curve_x[low]) return curve_i[low];
     if (x >= curve_x[high]) return curve_i[high];
-    while (high - low > 1) begin
-      middle = (low + high) / 2;
-      if (curve_x[middle] <= x) low = middle;
-      else high = middle;
+    if (curve_pitch[curve] > 0.0) begin
+      low = base + $rtoi((x - curve_x[base]) / curve_pitch[curve]);
+      if (low >= high) low = high - 1;
+      high = low + 1;
+    end else begin
+      while (high - low > 1) begin
+        middle = (low + high) / 2;
+        if (curve_x[middle] <= x) low = middle;
+        else high = middle;
+      end
     end
     return curve_i[low] + (curve_i[high] - curve_i[low]) * (x - curve_x[low]) / (curve_x[high] - curve_x[low]);
   endfunction

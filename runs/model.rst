@@ -22,7 +22,7 @@ Both rows miss: SNDR at every corner against 54 dB, and the STF rejection at ff_
 Where the SNDR goes
 -------------------
 
-The tt parameter file of the model bench was copied and edited by hand, and the model was run on each copy with the same -6 dBFS record (Verilator, 65536 cycles).
+The tt parameter file of the model bench was copied and edited by hand, and the model was run on each copy with the same -6 dBFS record (Verilator, 65536 cycles, on the model's first grid of 50 points a period).
 
 ===================================================== ========
 parameters                                            SNDR
@@ -59,12 +59,14 @@ Model sweeps
 ------------
 
 ``make sweeps`` (``signoff sim benches/long.toml sweeps --corner tt``) writes the tables in ``runs/sweeps/``, which the datasheet's plots are made from.
-The run took 12 minutes of CPU.
+The run took 4.3 minutes of CPU on the model's 20-point grid.
 
-* SNDR against level (-60 to 0 dBFS, 300 kHz): the peak is 52.4 dB at -12 dBFS. The SNDR is 48.1 dB at -6 dBFS and 31.3 dB at 0 dBFS.
-* STF against frequency (100 kHz to 30 MHz, -6 dBFS): -1.1 dB at 1.08 MHz, -12.9 dB at 9.1 MHz, -15.1 dB at 11.6 MHz.
-* Allowed interferer (the level at which the in-band noise beside a -20 dBFS tone at 700 kHz rises by 1 dB, by bisection to 0.25 dB): -5.8 dBFS at 2 MHz, -3.0 at 3 MHz, -3.3 at 5 MHz, -0.8 at 7 MHz, +0.8 at 10 MHz, +2.8 at 15 MHz and +8.0 at 20 MHz. The plan wants 0 dBFS at 5 MHz and +6 dBFS at 10 MHz, so both points miss.
-* Overload recovery: 1.5 of full scale for 300 cycles, then -6 dBFS. The record that follows reads 48.04 dB against 48.05 dB for a clean one, within 1 dB.
+* SNDR against level (-60 to 0 dBFS, 300 kHz): the peak is 52.5 dB at -12 dBFS. The SNDR is 47.9 dB at -6 dBFS and 31.3 dB at 0 dBFS.
+* STF against frequency (100 kHz to 30 MHz, -6 dBFS): -1.1 dB at 1.08 MHz, -12.6 dB at 9.1 MHz, -17.5 dB at 11.6 MHz.
+* Allowed interferer (the level at which the in-band noise beside a -20 dBFS tone at 700 kHz rises by 1 dB, by bisection to 0.25 dB): -5.5 dBFS at 2 MHz, -4.0 at 3 MHz, -3.0 at 5 MHz, -2.3 at 7 MHz, +1.0 at 10 MHz, +3.5 at 15 MHz and +7.0 at 20 MHz. The plan wants 0 dBFS at 5 MHz and +6 dBFS at 10 MHz, so both points miss.
+* Overload recovery: 1.5 of full scale for 300 cycles, then -6 dBFS. The record that follows reads 47.88 dB against 47.86 dB for a clean one, within 1 dB.
+
+A 65536-cycle record is chaotic in its details: the same parameters on the 50-point grid that the model first had gave 48.1 dB, 13.8 dB of STF rejection and the same densities, and a level change of 0.2 % moves the 10 MHz figure by about 1 dB.
 
 Agreement
 ---------
@@ -85,7 +87,7 @@ Interferer on transistors
 -------------------------
 
 ``make interferer`` (``signoff sim benches/long.toml interferer --corner tt``) runs the whole transistor modulator at tt with trapezoidal integration, 256 settling and 4096 counted cycles, with a -20 dBFS tone at 703 kHz alone and beside a +6 dBFS interferer at 10.016 MHz, and then the model on the same two records.
-The two transistor runs took 43 minutes of CPU each.
+The two transistor runs took 43 minutes of CPU each, and the model ran on its first grid of 50 points a period.
 
 ================================================ ============ ===========
 figure                                           transistors  model
@@ -97,3 +99,10 @@ interferer in the bitstream                      -8.5 dBFS    -8.7 dBFS
 
 The model follows the transistors within 0.2 dB on the interferer and within 1.6 dB on the noise floor.
 Both miss the plan's 1 dB of noise rise at +6 dBFS and 10 MHz.
+
+Speed
+-----
+
+``make speed`` (``signoff sim benches/long.toml speed --corner tt``) runs the agreement bench and then the model over 65600 cycles, with the CPU time of each run counted in the same process.
+On an otherwise idle machine the model took 26 us of CPU a clock cycle (Verilator, 20-point grid, with its testbench) and the transistor modulator 0.57 s (trapezoidal integration), so the model is about 22000 times faster.
+The same check on the 50-point grid read 100 us a cycle, or about 5400 times faster, which is why the grid was coarsened.

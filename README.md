@@ -101,7 +101,7 @@ The tests (the measurement code's own tests, then the sign-off run of every conf
     make test
 
 One bench at one corner, while designing: `make paths CORNER=ss_cold` (benches: modulator, tone, paths, psrr, noise, stability, gmc, model, agreement, logic, flow).
-The model sweeps of SNDR against level, STF against frequency, the allowed interferer and overload recovery: `make sweeps` (about 12 minutes of CPU), which copies its tables to `runs/sweeps/`.
+The model sweeps of SNDR against level, STF against frequency, the allowed interferer and overload recovery: `make sweeps` (about 4 minutes of CPU), which copies its tables to `runs/sweeps/`.
 The transistor modulator with a +6 dBFS 10 MHz interferer beside a -20 dBFS tone, against the model on the same record: `make interferer` (about 2 x 50 minutes of CPU at tt).
 The model's cost per cycle against the transistor modulator's: `make speed`.
 The datasheet curves: `make plots`, which installs matplotlib if it is missing.
