@@ -87,12 +87,12 @@ Results
 -------
 
 The README's table gives every figure with its corner, source and run.
-The model figures come from the ``model`` bench, run at each corner with its own block runs, and the curves below from the model sweeps at tt (``make sweeps``, recorded in ``runs/sweeps``).
+The model figures come from the ``model`` bench of the last CI run, at each corner with its own block runs, and the curves below from the model sweeps at tt (``make sweeps``, recorded in ``runs/sweeps``).
 
-The model gives 48.1 dB of SNDR at -6 dBFS at every corner, short of the 54 dB that the specification asks for.
-With the gm-C pairs' curves replaced by their slope at zero the same model gives 57.1 dB at tt, so the loss is the gm-C's large-signal behaviour: its pairs compress by 3 to 5 % at the y and z peaks of a -6 dBFS tone, and their curves are asymmetric, because the cascode regulators reference the y pair's degeneration midpoint on one side and the z pair's on the other.
+The model gives 47.9 to 48.1 dB of SNDR at -6 dBFS over the corners, short of the 54 dB that the specification asks for.
+With the gm-C pairs' curves replaced by their slope at zero the same model gives 57.7 dB at tt instead of 48.0 dB, so the loss is the gm-C's large-signal behaviour: its pairs compress by 3 to 5 % at the y and z peaks of a -6 dBFS tone, and their curves are asymmetric, because the cascode regulators reference the y pair's degeneration midpoint on one side and the z pair's on the other.
 The peak SNDR is 52.5 dB at -12 dBFS.
-The signal transfer at 10 MHz is 13.8 dB below that at 300 kHz at tt and 17.1 dB at ss_cold, but only 8.3 dB at ff_hot, against 10 dB.
+The signal transfer at 10 MHz is 12.9 dB below that at 300 kHz at tt and 16.1 dB at ss_cold, but only 8.9 dB at ff_hot, against 10 dB.
 
 .. image:: spectrum.png
 

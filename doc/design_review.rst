@@ -24,12 +24,12 @@ Findings on the plan
      - A loop zero in series with C2 reached the input too, so the loop's own STF rose 5.3 dB at 10 MHz and the rejection fell to 9.7 dB (7.9 dB at ff_hot).
      - serious
      - The zero comes from a second small RZ DAC, and a T-network pole near 6 MHz sits at the input (C_in between the midpoints of the split R_in).
-     - ``stf_rejection`` row (``model`` bench): 13.8 dB at tt and 17.1 dB at ss_cold, but 8.3 dB at ff_hot, so open there. The model sweep of the STF (``make sweeps``) gives -12.6 dB at 9.1 MHz at tt (``runs/model.rst``).
+     - ``stf_rejection`` row (``model`` bench): 12.9 dB at tt and 16.1 dB at ss_cold, but 8.9 dB at ff_hot, so open there. The model sweep of the STF (``make sweeps``) gives -12.6 dB at 9.1 MHz at tt (``runs/model.rst``).
    * - 2
      - OTA2's plateau during each pulse reached x2 through the zero resistor and was sampled, which cost about 20 dB of SNDR in a loop macromodel.
      - serious
      - No resistor in series with C2, and OTA2 at OTA1's gm/C. The model must give OTA2 its own finite gm, feedthrough and second pole.
-     - ``sndr`` row (``model`` bench, where OTA2 has its own curve, output conductance and node capacitances from its block run): 48.1 dB at every corner, so open, because of the gm-C pairs (S3). The model fault (R_fbc from three bars) takes the SNDR to 29.8 dB at tt, but cannot count as caught while the clean design misses the row.
+     - ``sndr`` row (``model`` bench, where OTA2 has its own curve, output conductance and node capacitances from its block run): 47.9 to 48.1 dB over the corners, so open, because of the gm-C pairs (S3). The model fault (R_fbc from three bars) takes the SNDR to 29.7 dB at tt, but cannot count as caught while the clean design misses the row.
    * - 3
      - OTA2 at a third of the current drove as much capacitance as OTA1, so the path sum was 2.3 dB and 26 degrees off at 10 MHz.
      - serious
@@ -39,7 +39,7 @@ Findings on the plan
      - With k1 = 0.2, x1 swung 0.73 Vpp and y 0.49 Vpp at -6 dBFS, because x1 carries the input times fu1/fp.
      - serious
      - k1 = 0.1 (C1 = 31 pF with R_in = 5 kOhm), swing budgets from the loop equations.
-     - ``modulator`` bench prints the peaks at every corner: x1 0.18 V, z 0.16 V, x2 0.25 V differential at tt with a DC input at 0.3 of full scale. The ``model`` bench prints the peaks of its -6 dBFS record: x1 0.22 V, y 0.14 V, z 0.19 V at tt, and 0.25, 0.15 and 0.21 V at ff_hot.
+     - ``modulator`` bench prints the peaks at every corner: x1 0.18 V, z 0.16 V, x2 0.25 V differential at tt with a DC input at 0.3 of full scale. The ``model`` bench prints the peaks of its -6 dBFS record: x1 0.21 V, y 0.14 V, z 0.19 V at tt, and 0.25, 0.15 and 0.21 V at ff_hot.
    * - 5
      - A fixed output common mode of 0.65 V put the input pair and cascode into triode at ff_hot.
      - serious
@@ -84,7 +84,7 @@ Findings on the plan
      - Three settling cycles gave a tone gain that moved with start phase, and a 10 MHz tone on bin 5/32 locked into a pattern.
      - minor
      - One settling period before two measured ones, on a coherent tone (213 cycles a period).
-     - ``tone`` bench (built as described). The model's STF tones are coherent on odd bins of a 65536-cycle record at one level (-6 dBFS), and the bench refuses a 10 MHz record whose tone does not stand 10 dB above the bins around it.
+     - ``tone`` bench (built as described). The model's STF tones are coherent on odd bins of a 65536-cycle record at one level (-6 dBFS), and the bench leaves the STF figure out, so that its row reads as not measured, when the 10 MHz tone does not stand 10 dB above the bins around it.
    * - 14
      - MIM area counted as bare plate.
      - minor
@@ -122,7 +122,7 @@ Second review
      - With constant gm in the model, the SNDR row cannot see the transconductors' distortion, which this loop hardly suppresses.
      - serious
      - Held: the model must take the large-signal curves of both gm pairs and of OTA1 from block runs at each corner for its SNDR and interferer runs.
-     - The model takes both pair curves and both OTA curves from its block runs at each corner. With them its SNDR is 48.1 dB, against 57.1 dB with the pairs' slopes alone (``runs/model.rst``), so open.
+     - The model takes both pair curves and both OTA curves from its block runs at each corner. With them its SNDR is 48.0 dB at tt, against 57.7 dB with the pairs' slopes alone (``runs/model.rst``), so open.
 
 Later changes to the plan
 -------------------------

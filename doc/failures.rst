@@ -155,8 +155,8 @@ Model and logic
 ---------------
 
 Model SNDR 48 dB
-   With the parameters of its block runs the model gives 48.1 dB at -6 dBFS at every corner, against 54 dB.
-   The gm-C pairs' compression and the asymmetry of their one-sided cascode regulation cost 9 dB (57.1 dB with the pairs' slopes alone, ``runs/model.rst``).
+   With the parameters of its block runs the model gives 47.9 to 48.1 dB at -6 dBFS over the corners, against 54 dB.
+   The gm-C pairs' compression and the asymmetry of their one-sided cascode regulation cost about 10 dB (57.7 dB with the pairs' slopes alone, ``runs/model.rst``).
    Open: the second cut's gm-C must see y and z symmetrically and stay more linear at their peaks.
 
 Tone phase on a 1 ns grid in Verilator
@@ -165,7 +165,7 @@ Tone phase on a 1 ns grid in Verilator
 
 Locked 10 MHz record read as 217 dB of rejection
    With R_fbc from three bars the loop settles into a 12-cycle pattern, and the 10 MHz bin of that record is empty, which read as a huge rejection.
-   The model bench now refuses a record whose tone does not stand 10 dB above the bins around it.
+   The model bench now leaves the STF figure out when the tone does not stand 10 dB above the bins around it, so its row reads as not measured, and still prints the SNDR.
 
 Gear integration no longer needed
    The modulator bench carried gear integration (three to four times the CPU time) for a time-step stop at ss_cold on an earlier gm-C.

@@ -7,14 +7,14 @@ The bench and corner of each run are named with it.
 Model bench
 -----------
 
-``signoff sim signoff/vouqa.toml model --corner CORNER``, -6 dBFS at 299.8 kHz and at 10.001 MHz, 65536 counted cycles each after 2048 settling cycles.
+The ``model`` bench of the last CI run (``signoff run signoff/vouqa.toml``), -6 dBFS at 299.8 kHz and at 10.001 MHz, 65536 counted cycles each after 2048 settling cycles, on the model's grid of 20 points a period.
 
 ========= ======== =============== ============ ======= ======= ======= =======
 corner    SNDR     STF rejection   at 10 MHz    x1 peak y peak  z peak  x2 peak
 ========= ======== =============== ============ ======= ======= ======= =======
-tt        48.1 dB  13.8 dB         -20.2 dBFS   0.216 V 0.138 V 0.188 V 0.302 V
-ss_cold   48.1 dB  17.1 dB         -23.5 dBFS   0.195 V 0.127 V 0.176 V 0.252 V
-ff_hot    48.2 dB  8.3 dB          -14.6 dBFS   0.250 V 0.150 V 0.209 V 0.357 V
+tt        47.9 dB  12.9 dB         -19.3 dBFS   0.214 V 0.138 V 0.187 V 0.306 V
+ss_cold   48.1 dB  16.1 dB         -22.5 dBFS   0.195 V 0.127 V 0.176 V 0.259 V
+ff_hot    48.1 dB  8.9 dB          -15.3 dBFS   0.251 V 0.153 V 0.209 V 0.357 V
 ========= ======== =============== ============ ======= ======= ======= =======
 
 Both rows miss: SNDR at every corner against 54 dB, and the STF rejection at ff_hot against 10 dB.
@@ -22,26 +22,27 @@ Both rows miss: SNDR at every corner against 54 dB, and the STF rejection at ff_
 Where the SNDR goes
 -------------------
 
-The tt parameter file of the model bench was copied and edited by hand, and the model was run on each copy with the same -6 dBFS record (Verilator, 65536 cycles, on the model's first grid of 50 points a period).
+The tt parameter file of the CI run's model bench was copied and edited by a short script, and the model was run on each copy with the same -6 dBFS record (Verilator, 65536 cycles, 20-point grid).
 
 ===================================================== ========
 parameters                                            SNDR
 ===================================================== ========
-as measured                                           48.1 dB
-without the input noise                               47.9 dB
-OTA curves replaced by their slope at zero            47.7 dB
+as measured                                           48.0 dB
+without the input noise                               48.0 dB
+OTA curves replaced by their slope at zero            47.6 dB
 gm-C pair curves made odd (mean of both halves)       50.7 dB
-gm-C pair curves replaced by their slope at zero      57.1 dB
+gm-C pair curves replaced by their slope at zero      57.7 dB
 ===================================================== ========
 
-The gm-C's pairs cost 9 dB.
-Their curves compress by 3 to 5 % at the y and z peaks of a -6 dBFS tone (0.14 V and 0.19 V), which costs about 6 dB, and they are asymmetric (at 0.2 V the y pair gives 90.4 uA one way and 94.8 uA the other, and the z pair the mirror image), which costs the rest.
+The copy as measured reads 48.0 dB against the bench's 47.9 dB, because its tone level was written with fewer digits and the record is chaotic in its details.
+The gm-C's pairs cost about 10 dB.
+Their curves compress by 3 to 5 % at the y and z peaks of a -6 dBFS tone (0.14 V and 0.19 V), which costs about 7 dB, and they are asymmetric (at 0.2 V the y pair gives 90.4 uA one way and 94.8 uA the other, and the z pair the mirror image), which costs the rest.
 The asymmetry is the one-sided cascode regulation of the second design review's finding 16: the P side's regulator references the y pair's degeneration midpoint and the N side's the z pair's.
 The loop hardly suppresses either, because the first integrator's gain at the second and third harmonics of a 300 kHz tone is only about 2.
 The first cut's own ``gmc`` bench shows the same compression (``y_pair_range`` and ``z_pair_range``).
 This is for the second cut's gm-C, which sees y and z symmetrically.
 
-The STF rejection at ff_hot was split the same way, on copies of the ff_hot parameter file with one group of values taken from tt (a 0.2 V tone, so the clean copy reads 9.3 dB here against 8.3 dB in the bench at 0.2005 V: the figure moves by about 1 dB with the tone's exact level, because the loop's pattern at 10 MHz does).
+The STF rejection at ff_hot was split the same way, on copies of the ff_hot parameter file with one group of values taken from tt (on the 50-point grid, with a 0.2 V tone, so the clean copy reads 9.3 dB here against 8.3 dB in the bench at 0.2005 V on that grid: the figure moves by about 1 dB with the tone's exact level, because the loop's pattern at 10 MHz does).
 
 ============================================================ ==============
 ff_hot parameters, with these from tt                        STF rejection
@@ -71,7 +72,7 @@ A 65536-cycle record is chaotic in its details: the same parameters on the 50-po
 Agreement
 ---------
 
-``signoff sim signoff/vouqa.toml agreement --corner CORNER``, DC at 0.3 of full scale, 64 settling and 256 counted cycles of the model and of the transistor modulator (the ``modulator`` bench's deck).
+The ``agreement`` bench of the last CI run, DC at 0.3 of full scale, 64 settling and 256 counted cycles of the model and of the transistor modulator (the ``modulator`` bench's deck).
 
 ========= ============== ===================== ============
 corner    model density  transistor density    difference
@@ -81,7 +82,7 @@ ss_cold   0.6445         0.6445                0
 ff_hot    0.6445         0.6406                0.0039
 ========= ============== ===================== ============
 
-The transistor run took 9 minutes of CPU at tt with gear integration, and 3 minutes with the trapezoidal default, which ran through at every corner.
+The transistor run took 9 minutes of CPU at tt with gear integration in a first trial, and 2.5 to 4.3 minutes with the trapezoidal default, which ran through at every corner.
 
 Interferer on transistors
 -------------------------

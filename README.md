@@ -20,16 +20,15 @@ Every block is hand-written SPICE on the kit's devices, and every figure below c
 
 Transistor figures are from the schematic with estimated wire loads (no block is drawn yet).
 Model figures are from the real-number model, whose every circuit value comes from block runs made in the same bench run at that corner.
-The transistor figures of the first cut were made by `signoff run signoff/vouqa.toml` on the committed cells, except the mismatch spreads at tt and the paths and psrr figures at ss_cold and ff_hot, which come from `signoff sim signoff/vouqa.toml BENCH --corner CORNER` on the same cells.
-The model, agreement, logic and flow figures come from `signoff sim signoff/vouqa.toml BENCH --corner CORNER`.
+Every figure in the table was made by the CI run below (`make test` on a clean clone), on the committed cells and code.
 A full run leaves the whole table in `build/signoff/vouqa/spec/table.md`.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS at 300 kHz, 1 MHz band | 48.1 dB | 48.1 dB | 48.2 dB | at least 54 dB | model | model |
-| STF at 10 MHz below 300 kHz | 13.8 dB | 17.1 dB | 8.3 dB | at least 10 dB | model | model |
+| SNDR, -6 dBFS at 300 kHz, 1 MHz band | 47.9 dB | 48.1 dB | 48.1 dB | at least 54 dB | model | model |
+| STF at 10 MHz below 300 kHz | 12.9 dB | 16.1 dB | 8.9 dB | at least 10 dB | model | model |
 | Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | 0 | 0 | 0.0039 | at most 0.02 | model and schematic | agreement |
-| Tone gain, -6 dBFS at 300.5 kHz | -0.40 dB | | | within 0.5 dB | schematic | tone |
+| Tone gain, -6 dBFS at 300.5 kHz | -0.44 dB | | | within 0.5 dB | schematic | tone |
 | Ones density error, DC at 0.3 of full scale, 256 cycles | 0.0055 | 0.0055 | 0.0094 | at most 0.02 | schematic | modulator |
 | Power, supply and reference | 1068 uW | | | at most 1200 uW | schematic | modulator |
 | Supply rejection at 1 MHz, input referred, worst of 16 samples | 56.6 dB | 57.3 dB | 54.9 dB | at least 45 dB | schematic | psrr |
@@ -42,17 +41,20 @@ A full run leaves the whole table in `build/signoff/vouqa/spec/table.md`.
 | Zero-DAC step spread, x2 at -0.15 V against +0.15 V | 2.4 % | 0.3 % | 17 % | at most 5 % (own row) | schematic | gmc |
 | y pair compression at its -2 dBFS peak | 6.7 % | 8.4 % | 5.5 % | at most 5 % (own row) | schematic | gmc |
 | z pair compression at its -2 dBFS peak | 11.0 % | 14.4 % | 8.9 % | at most 5 % (own row) | schematic | gmc |
-| Peak x1 / z / x2 swing, DC at 0.3 of full scale | 0.18 / 0.16 / 0.25 V | 0.15 / 0.14 / 0.16 V | 0.20 / 0.18 / 0.25 V | | schematic | modulator |
+| Peak x1 / z / x2 swing, DC at 0.3 of full scale | 0.18 / 0.16 / 0.26 V | 0.15 / 0.14 / 0.16 V | 0.22 / 0.19 / 0.36 V | | schematic | modulator |
 | Decimator words against the bench's FIR, Icarus and Verilator | 0 failures, 0 unknown outputs | | | 0 | RTL | logic |
 | Decimator setup / hold slack, slow / fast Liberty, 5 % derate | 3.26 / 0.10 ns | | | at least 0 | routed layout | flow |
 | Decimator route violations | 0 | | | 0 | routed layout | flow |
 
 The missed rows, and the parts not built yet (the core's layout and the start-up bench), are listed with their reasons in `signoff/pending`.
-The SNDR row misses because of the gm-C: with its pairs' curves replaced by their slope at zero the model gives 57.1 dB at tt (`runs/model.rst`).
+The SNDR row misses because of the gm-C: with its pairs' curves replaced by their slope at zero the model gives 57.7 dB at tt instead of 48.0 dB (`runs/model.rst`).
 The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis.
 The three own rows keep cases of the second design review (`doc/design_review.rst`).
 
-CI_TIME_PLACEHOLDER
+The last CI run on a clean clone (`bash .ci/run`, 8 cores) took 16 minutes and 73 minutes of CPU, so a 2-core machine needs about 40 minutes.
+The sign-off spec phase took 10 minutes and the three planted faults 6 minutes.
+The longest single run is the `tone` bench, 640 cycles of the whole transistor modulator with trapezoidal integration: 4.9 minutes of CPU at tt.
+The agreement bench's transistor run takes 2.5 to 4.3 minutes at each corner, and the offset nulls of the 96 paths and psrr runs take a few seconds each.
 
 ![Model spectrum](doc/spectrum.png)
 
