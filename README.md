@@ -51,8 +51,8 @@ The SNDR row misses because of the gm-C: with its pairs' curves replaced by thei
 The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis.
 The three own rows keep cases of the second design review (`doc/design_review.rst`).
 
-The last CI run on a clean clone (`bash .ci/run`, 8 cores) took 16 minutes and 73 minutes of CPU, so a 2-core machine needs about 40 minutes.
-The sign-off spec phase took 10 minutes and the three planted faults 6 minutes.
+The last CI run on a clean clone (`bash .ci/run`, 8 cores) took 18 minutes and 83 minutes of CPU, so a 2-core machine needs about 45 minutes.
+The sign-off spec phase took 12 minutes and the three planted faults 6 minutes.
 The longest single run is the `tone` bench, 640 cycles of the whole transistor modulator with trapezoidal integration: 4.9 minutes of CPU at tt.
 The agreement bench's transistor run takes 2.5 to 4.3 minutes at each corner, and the offset nulls of the 96 paths and psrr runs take a few seconds each.
 
