@@ -375,7 +375,7 @@ def main(argv=None):
     try:
         {"model": bench_model, "agreement": bench_agreement, "interferer": bench_interferer,
          "sweeps": bench_sweeps}[args.command](args)
-    except (RunError, spectrum.MeasureError) as error:
+    except (RunError, spectrum.MeasureError, bitstream.MeasureError) as error:
         print(f"model: {error}")
         return 1
     return 0
