@@ -1,13 +1,14 @@
 * Whole modulator with its bench supply, references, bias and clock
 
 .param period=15.625n
+.include benches/levels.inc
 
 * supply, references and bias
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 0.2
-Vrp vrp_src 0 1.1
+Vrp vrp_src 0 {vrefp_level}
 Rrp vrp_src vrefp 5
-Vrn vrn_src 0 0.3
+Vrn vrn_src 0 {vrefn_level}
 Rrn vrn_src vrefn 5
 * the bias current is drawn from the bench supply, so it counts in the power
 Ibias vdd ibias 10u

@@ -1,8 +1,8 @@
 Vouqa gm-C: zero-DAC step against x2, leak, and each pair's current at its peak swing
 
 * core DAC nodes held at their common mode; the DAC pulse below reaches the gm-C alone
-Vdp dacp_src 0 0.7
-Vdn dacn_src 0 0.7
+Vdp dacp_src 0 {input_cm}
+Vdn dacn_src 0 {input_cm}
 Rdp dacp_src dacp 50
 Rdn dacn_src dacn 50
 
@@ -15,7 +15,7 @@ Vqb qbd 0 0
 Xzero vdd 0 vrefp vrefn ck qd qbd zdacp zdacn dzp dzn vouqa_dac
 Rzlp zdacp dac_cm 3.75k
 Rzln zdacn dac_cm 3.75k
-Vzcm dac_cm 0 0.7
+Vzcm dac_cm 0 {input_cm}
 
 .include benches/open_loop.inc
 

@@ -1,15 +1,15 @@
 Vouqa modulator, DC input at 0.3 of full scale
 
-* 0.3 of full scale is 0.12 V differential around 0.7 V
-Vip inp_src 0 0.76
-Vin inn_src 0 0.64
+* 0.3 of full scale is 0.12 V differential around the input common mode
+Vip inp_src 0 {input_cm + 0.06}
+Vin inn_src 0 {input_cm - 0.06}
 
 .include benches/closed_loop.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(bit) v(inp) v(inn) v(vdd_src) i(vdd) i(vrp) i(vrn)
+save v(clk) v(bit) v(inp) v(inn) v(vdd_src) v(vrp_src) v(vrn_src) i(vdd) i(vrp) i(vrn)
 + v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.yp) v(xdut.yn) v(xdut.zp) v(xdut.zn) v(xdut.x2p) v(xdut.x2n)
 
 * 64 settling and 256 counted cycles
@@ -22,9 +22,11 @@ meas tran supply avg v(vdd_src) from=$&start to=$&stop
 meas tran idd avg i(vdd) from=$&start to=$&stop
 meas tran irefp avg i(vrp) from=$&start to=$&stop
 meas tran irefn avg i(vrn) from=$&start to=$&stop
+meas tran vrefp avg v(vrp_src) from=$&start to=$&stop
+meas tran vrefn avg v(vrn_src) from=$&start to=$&stop
 
 * a reference that sinks current still costs its buffer that power
-let power = -supply * idd + abs(1.1 * irefp) + abs(0.3 * irefn)
+let power = -supply * idd + abs(vrefp * irefp) + abs(vrefn * irefn)
 let power_uw = power * 1e6
 echo "power_uw = $&power_uw"
 let supply_ua = -idd * 1e6

@@ -1,16 +1,18 @@
 * Core, gm-C and latch load with the loop open at x2, offsets nulled by a DC search
 
+.include benches/levels.inc
+
 * supply, references and bias
 Vdd vdd_src 0 dc {vdd} ac 0
 Rdd vdd_src vdd 0.2
-Vrp vrp_src 0 1.1
+Vrp vrp_src 0 {vrefp_level}
 Rrp vrp_src vrefp 5 noisy=0
-Vrn vrn_src 0 0.3
+Vrn vrn_src 0 {vrefn_level}
 Rrn vrn_src vrefn 5 noisy=0
 Ibias vdd ibias 10u
 
-* differential input around 0.7 V; Vd carries the offset found below
-Vcm cm 0 0.7
+* differential input around the input common mode; Vd carries the offset found below
+Vcm cm 0 {input_cm}
 Vd vd 0 dc 0 ac 0
 Ep inp_src cm vd 0 0.5
 En inn_src cm vd 0 -0.5
@@ -18,7 +20,7 @@ Rip inp_src inp 50 noisy=0
 Rin inn_src inn 50 noisy=0
 
 * R_g returns to a fixed level, so the resonator loop is open
-Vx2 x2ref 0 0.75
+Vx2 x2ref 0 {x2_level}
 
 Xcore vdd 0 inp inn dacp dacn x2ref x2ref yp yn zp zn vrefp vrefn ibias ibgmc vouqa_core
 

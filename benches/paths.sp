@@ -1,8 +1,8 @@
 Vouqa path sum: gm-C output current over gm_a x1, AC from the DAC nodes
 
 * DAC nodes held at their common mode through the switch resistance
-Vdp dacp_src 0 dc 0.7 ac 0
-Vdn dacn_src 0 dc 0.7 ac 0
+Vdp dacp_src 0 dc {input_cm} ac 0
+Vdn dacn_src 0 dc {input_cm} ac 0
 Rdp dacp_src dacp 50
 Rdn dacn_src dacn 50
 

@@ -1,8 +1,8 @@
 Vouqa first-integrator supply rejection at 1 MHz, input referred
 
 * DAC nodes held at their common mode through the switch resistance
-Vdp dacp_src 0 0.7
-Vdn dacn_src 0 0.7
+Vdp dacp_src 0 {input_cm}
+Vdn dacn_src 0 {input_cm}
 Rdp dacp_src dacp 50
 Rdn dacn_src dacn 50
 

@@ -1,16 +1,18 @@
 Vouqa loop stability by Tian's method, and OTA headroom at the swing extremes
 
+.include benches/levels.inc
+
 * supply, references and bias
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 0.2
-Vrp vrp_src 0 1.1
+Vrp vrp_src 0 {vrefp_level}
 Rrp vrp_src vrefp 5
-Vrn vrn_src 0 0.3
+Vrn vrn_src 0 {vrefn_level}
 Rrn vrn_src vrefn 5
 Ibias vdd ibias 10u
 
-* input at 0.7 V; Vd is the x1 knob, split evenly between the two sides
-Vcm cm 0 0.7
+* input at its common mode; Vd is the x1 knob, split evenly between the two sides
+Vcm cm 0 {input_cm}
 Vd vd 0 0
 Ep inp_src cm vd 0 0.5
 En inn_src cm vd 0 -0.5
@@ -18,12 +20,12 @@ Rip inp_src inp 50
 Rin inn_src inn 50
 
 * DAC nodes during a pulse
-Vdcm dac_cm 0 0.7
+Vdcm dac_cm 0 {input_cm}
 Rdp dac_cm dacp 50
 Rdn dac_cm dacn 50
 
 * R_g returns to a fixed level, so the resonator loop is open
-Vx2 x2ref 0 0.75
+Vx2 x2ref 0 {x2_level}
 
 * the core rebuilt from its subcircuits, with its wire loads
 xbias vdd 0 vrefp vrefn ibias ibgmc vbp vbpc vbnc vouqa_bias

@@ -210,7 +210,7 @@ def bench_interferer(args):
             handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n")
 
             # the tones in series on each side, around the input common mode
-            handle.write("Vcm cm 0 0.7\n")
+            handle.write("Vcm cm 0 {input_cm}\n")
             for index, source in enumerate(sources):
                 last = index == len(sources) - 1
                 below = "cm" if index == 0 else f"inp_{index - 1}"

@@ -1,6 +1,6 @@
 * Bench supply, references, bias and common-mode levels, as in the loop benches
 
-.param vrefp_level=1.1 vrefn_level=0.3 input_cm=0.7
+.include benches/levels.inc
 .param dac_cm={(vrefp_level + vrefn_level) / 2}
 .param period=15.625n
 

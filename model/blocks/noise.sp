@@ -23,7 +23,7 @@ Rip inp_src inp 50 noisy=0
 Rin inn_src inn 50 noisy=0
 
 * R_g returns to a fixed level, so the resonator loop is open
-Vx2 x2ref 0 0.75
+Vx2 x2ref 0 {x2_level}
 Xcore vdd 0 inp inn dacp dacn x2ref x2ref yp yn zp zn vrefp vrefn ibias ibgmc vouqa_core
 
 * y source carries the x2 null
