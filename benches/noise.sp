@@ -14,9 +14,12 @@ if $nulled = 0
   quit
 end
 
-* an estimate: ngspice has no periodic noise analysis for the clocked loop
-noise v(outp,outn) vd dec 20 10k 1meg
-let noise_uvrms = inoise_total * 1e6
-echo "noise_uvrms = $&noise_uvrms"
+* An estimate, because ngspice has no periodic noise analysis for the clocked loop.
+* ngspice's own inoise_total reads several percent high where the spectrum rises, so the
+* spectral plot (the one before the totals) goes to noise_split.py, which integrates it.
+set filetype=ascii
+noise v(outp,outn) vd dec 50 10k 1meg 1
+setplot previous
+write noise_spectra.raw
 .endc
 .end

@@ -4,7 +4,7 @@
 
 * supply, references and bias
 Vdd vdd_src 0 dc {vdd} ac 0
-Rdd vdd_src vdd 0.2
+Rdd vdd_src vdd 0.2 noisy=0
 Vrp vrp_src 0 {vrefp_level}
 Rrp vrp_src vrefp 5 noisy=0
 Vrn vrn_src 0 {vrefn_level}

@@ -190,23 +190,28 @@ def bench_agreement(args):
 
 
 def bench_interferer(args):
-    """The whole modulator on transistors with a -20 dBFS tone, alone and beside an interferer."""
+    """The whole modulator on transistors with a -20 dBFS tone, alone and beside each interferer."""
     work = signoff_work()
     count, settle = args.cycles, 256
     wanted = frequency((BIN_WANTED * count // RECORD) | 1, count)
-    blocker = frequency(args.interferer_bin, count)
-    cases = {"alone": None, "beside": args.interferer_dbfs}
+    cases = {"alone": []}
+    for item in args.interferers:
+        bin_index, level = item.split(":")
+        name = f"{frequency(int(bin_index), count) / 1e6:.1f}mhz".replace(".", "p")
+        cases[name] = [(frequency(int(bin_index), count), float(level))]
+    if len(args.interferers) > 1:
+        cases["all"] = [tone for name, tones in cases.items() for tone in tones]
+
     running = {}
-    for name, level in cases.items():
+    for name, tones in cases.items():
         folder = os.path.join(work, name)
         os.makedirs(folder, exist_ok=True)
         sources = [f"sin(0 {dbfs_to_volts(-20) / 2:.6g} {wanted:.10g})"]
-        if level is not None:
-            sources.append(f"sin(0 {dbfs_to_volts(level) / 2:.6g} {blocker:.10g})")
+        sources += [f"sin(0 {dbfs_to_volts(level) / 2:.6g} {tone:.10g})" for tone, level in tones]
         stop = (settle + count + 1.5) * 15.625e-9
         deck = os.path.join(folder, "interferer.sp")
         with open(deck, "w") as handle:
-            handle.write("Vouqa modulator, wanted tone and out-of-band interferer\n")
+            handle.write("Vouqa modulator, wanted tone and out-of-band interferers\n")
             handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n")
 
             # the tones in series on each side, around the input common mode
@@ -225,34 +230,38 @@ def bench_interferer(args):
         log = open(os.path.join(folder, "ngspice.log"), "w")
         running[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log)
 
-    # both records at once, one thread each
-    results = {}
+    # every record at once, one thread each
+    transistor = {}
     for name, (process, log) in running.items():
         if process.wait() != 0:
             raise RunError(f"the {name} run failed, see {log.name}")
         log.close()
-        folder = os.path.join(work, name)
-        bits, _ = bitstream.decisions(bitstream.read_waves(os.path.join(folder, "waves.txt")), settle, count)
-        results[name] = (spectrum.band_noise_dbfs(bits, [wanted]),
-                         spectrum.tone_dbfs(bits, blocker) if cases[name] is not None else None)
+        bits, _ = bitstream.decisions(bitstream.read_waves(os.path.join(work, name, "waves.txt")), settle, count)
+        transistor[name] = bits
 
-    # the model on the same record
+    # the model on the same records
     model = Model(build(work), extract(work), work)
-    model_noise = {}
-    for name, level in cases.items():
+    simulated = {}
+    for name, tones in cases.items():
+        # the model's bench takes one interferer, so the record with all of them is transistors only
+        if len(tones) > 1:
+            continue
         stimulus = {"amplitude": dbfs_to_volts(-20), "frequency": wanted}
-        if level is not None:
-            stimulus.update(amplitude2=dbfs_to_volts(level), frequency2=blocker)
-        bits, _ = model.run(cycles=count, settle=settle, **stimulus)
-        model_noise[name] = (spectrum.band_noise_dbfs(bits, [wanted]),
-                             spectrum.tone_dbfs(bits, blocker) if level is not None else None)
+        if tones:
+            stimulus.update(amplitude2=dbfs_to_volts(tones[0][1]), frequency2=tones[0][0])
+        simulated[name], _ = model.run(cycles=count, settle=settle, **stimulus)
 
-    print(f"transistor_noise_rise_db = {results['beside'][0] - results['alone'][0]:.2f}")
-    print(f"transistor_interferer_dbfs = {results['beside'][1]:.2f}")
-    print(f"model_noise_rise_db = {model_noise['beside'][0] - model_noise['alone'][0]:.2f}")
-    print(f"model_interferer_dbfs = {model_noise['beside'][1]:.2f}")
-    print(f"transistor_noise_dbfs = {results['alone'][0]:.2f}")
-    print(f"model_noise_dbfs = {model_noise['alone'][0]:.2f}")
+    for source, records in (("transistor", transistor), ("model", simulated)):
+        floor = spectrum.band_noise_dbfs(records["alone"], [wanted])
+        print(f"{source}_noise_dbfs = {floor:.2f}")
+        for name, tones in cases.items():
+            if name == "alone" or name not in records:
+                continue
+            rise = spectrum.band_noise_dbfs(records[name], [wanted]) - floor
+            print(f"{source}_noise_rise_{name}_db = {rise:.2f}")
+            for tone, level in tones:
+                label = f"{tone / 1e6:.1f}mhz".replace(".", "p")
+                print(f"{source}_interferer_{label}_in_{name}_dbfs = {spectrum.tone_dbfs(records[name], tone):.2f}")
 
 
 # sweeps on the model, at one corner's parameters
@@ -367,8 +376,8 @@ def main(argv=None):
     commands.add_parser("agreement")
     interferer = commands.add_parser("interferer")
     interferer.add_argument("--cycles", type=int, default=4096)
-    interferer.add_argument("--interferer-bin", type=int, default=641, help="bin of the record")
-    interferer.add_argument("--interferer-dbfs", type=float, default=6.0)
+    interferer.add_argument("interferers", nargs="*", default=["307:0", "641:6"],
+                            help="BIN:DBFS of each interferer in the counted record (default 4.8 MHz at 0 dBFS, 10 MHz at +6)")
     sweeps = commands.add_parser("sweeps")
     sweeps.add_argument("sweep", nargs="*", help="spectrum, level, stf, interferer, overload (default: all)")
     args = parser.parse_args(argv)

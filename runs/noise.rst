@@ -68,3 +68,24 @@ Input-referred noise of the gm-C alone at y at 1 MHz, tt, 27 C (``benches/dev/gm
 
 The gm-C's core alone (inputs, tails, R_s) is about 19 nV/rtHz, and the loads add 20 nV/rtHz.
 Reaching the 22 nV/rtHz that the noise row needs from this block takes about 0.1 V more headroom at the top (degenerated loads) or much more current.
+
+First cut, integrated to 1 %
+----------------------------
+
+The ``noise`` bench now writes ngspice's spectral plot at 50 points a decade, and ``benches/noise_split.py`` integrates it by the trapezoid rule and splits it by device.
+ngspice's own inoise_total reads several percent high where the spectrum rises, and on this circuit it read 69.3 uV where the fine integral gives 61.5 uV.
+The test network in ``tests/test_noise.py`` has an analytic answer (75.43 uVrms), and the bench's integration lands within 0.02 % of it.
+The shares are the root-sum-square of each block's devices, and their squares add up to the total's.
+
+First cut at 105 C, schematic, commit 7aa0354 with the bench levels of that cut (0.7 V common mode), run with this bench.
+"ota2" holds OTA2 and its resistors (R_fbc, R_leak and the dummy legs), and "input" holds R_in, R_fb and R_g.
+
+======== ===== ===== ===== ===== ===== ===== ===== =====
+corner   total input ota1  ota2  gmc   bias  rlp   dac
+======== ===== ===== ===== ===== ===== ===== ===== =====
+tt       61.5  20.1  25.2  30.9  32.6  24.3  10.7  5.3
+ss_cold  72.2  20.9  26.2  37.8  41.1  27.2  13.6  6.5
+ff_hot   52.0  19.3  24.1  25.0  25.0  20.4  8.3   4.1
+======== ===== ===== ===== ===== ===== ===== ===== =====
+
+All values are uVrms, input-referred, 10 kHz to 1 MHz. The latch adds less than 0.01 uV.

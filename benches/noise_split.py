@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Input-referred noise from the .noise spectra, integrated by us, and each block's share of it."""
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+# first match wins; the path is the device's instance path without its type letter
+BLOCKS = [
+    ("input", r"xcore\.xrc\.x(rin|rfb[pn]|rg|cin|c1)"),
+    ("rlp", r"xcore\.xrc\.x(rlp|clp)"),
+    ("ota2", r"xcore\.xrc\.x(rfbc|rlk|rd|cc|cd)|xcore\.xota2\."),
+    ("ota1", r"xcore\.xota1\."),
+    ("bias", r"xcore\.xbias\."),
+    ("gmc", r"xgmc\."),
+    ("dac", r"xdac\."),
+    ("latch", r"xlatch\."),
+]
+
+# the device noise must add up to ngspice's output spectrum within this
+SUM_TOLERANCE = 0.01
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_spectra(path):
+    """Vectors of an ngspice ASCII raw file. Noise parts have spaces in their names, so the
+    variable lines are split on tabs."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + index].split("\t")[2] for index in range(count)]
+        values = lines[lines.index("Values:", first) + 1:]
+        numbers = [float(line.split("\t")[-1]) for line in values if line.strip()]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path} is not an ngspice ASCII raw file")
+    if count < 1 or points < 2 or len(numbers) != count * points:
+        raise MeasureError(f"{path} holds {len(numbers)} values, not {count} vectors of {points} points")
+    table = np.array(numbers).reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    spectra = {}
+    for name, column in zip(names, table.T):
+        spectra.setdefault(name, column)
+    for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if needed not in spectra:
+            raise MeasureError(f"{path} has no {needed} vector")
+    if np.any(np.diff(spectra["frequency"]) <= 0):
+        raise MeasureError(f"{path} has no rising frequency scale")
+    return spectra
+
+
+def band_rms(frequency, density):
+    """Trapezoid over the power density, which is exact enough on a fine grid whatever the slope."""
+    power = density ** 2
+    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
+
+
+def device_totals(names):
+    """ngspice lists each device's total and its parts (name_flicker, nr1_body); keep the totals."""
+    devices = sorted(name[len("onoise_"):] for name in names
+                     if name.startswith("onoise_") and name != "onoise_spectrum")
+    present = set(devices)
+    totals = []
+    for device in devices:
+        parts = device.split("_")
+        if any("_".join(parts[:cut]) in present for cut in range(1, len(parts))):
+            continue
+        totals.append(device)
+    return totals
+
+
+def block_of(device):
+    path = device.split(".", 1)[1] if re.match(r"^[a-z]\.", device) else device
+    for block, pattern in BLOCKS:
+        if re.match(pattern, path):
+            return block
+    raise MeasureError(f"noise source {device} belongs to no block")
+
+
+def split(spectra):
+    """Input-referred total and each block's share in Vrms; the shares' squares add up to the total's."""
+    frequency = spectra["frequency"]
+    total = band_rms(frequency, spectra["inoise_spectrum"])
+    if total <= 0:
+        raise MeasureError("the input-referred spectrum is empty")
+    gain = spectra["onoise_spectrum"] / spectra["inoise_spectrum"]
+
+    power = {block: np.zeros_like(frequency) for block, _ in BLOCKS}
+    for device in device_totals(spectra):
+        power[block_of(device)] += spectra["onoise_" + device] ** 2
+    summed = sum(power.values())
+    if np.any(np.abs(summed / spectra["onoise_spectrum"] ** 2 - 1) > SUM_TOLERANCE):
+        raise MeasureError("the devices' noise does not add up to the output spectrum")
+
+    shares = {block: band_rms(frequency, np.sqrt(power[block]) / gain) for block, _ in BLOCKS}
+    return total, shares
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spectra", help="ASCII raw file of the spectral plot, in $SIGNOFF_DIR unless absolute")
+    args = parser.parse_args(argv)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.spectra)
+    try:
+        total, shares = split(read_spectra(path))
+    except MeasureError as error:
+        print(f"noise_split: {error}", file=sys.stderr)
+        return 1
+    print(f"noise_uvrms = {total * 1e6:.3f}")
+    for block, value in shares.items():
+        print(f"noise_{block}_uv = {value * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
