@@ -3,7 +3,7 @@ LONG := benches/long.toml
 CORNER ?= tt
 BENCHES := modulator tone paths psrr noise stability gmc model agreement logic flow
 
-.PHONY: main test unit plots sweeps interferer speed $(BENCHES)
+.PHONY: main test unit plots sweeps interferer speed crossed power $(BENCHES)
 
 # whole modulator converting a -6 dBFS tone at the typical corner
 main: tone
@@ -26,8 +26,25 @@ sweeps:
 	for name in spectrum level stf interferer overload; do \
 	  cp build/signoff/vouqa-long.sim.sweeps/spec/sweeps/$(CORNER)/sweep_$$name.txt runs/sweeps/$(CORNER)_$$name.txt; done
 
+# transistor modulator at tt: a -20 dBFS tone alone and beside each interferer (4.8 MHz at 0 dBFS,
+# 10 MHz at +6 dBFS, both), then the model on the same records
 interferer:
 	signoff sim $(LONG) interferer --corner tt
+
+# each block's shortest bench at the crossed corners, one corner at a time
+CROSSED := ss_hot_low ff_cold_low tt_rc_wcs tt_rc_bcs
+crossed:
+	for corner in $(CROSSED); do \
+	  for bench in modulator psrr stability gmc startup; do \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench.$$corner \
+	      > build/crossed.$$bench.$$corner.log 2>&1 & \
+	  done; wait; \
+	done
+	cat build/crossed.*.log
+
+# supply and reference power split by block, at tt
+power:
+	signoff sim $(LONG) power --corner tt
 
 speed:
 	signoff sim $(LONG) speed --corner tt
