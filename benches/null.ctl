@@ -2,11 +2,12 @@
 * Set before: nullindex ( 1 2 ... ), nullsources, nullspans (the search stays within +-span),
 * nullplus, nullminus, nulltargets, all lists.
 * The knob is found on a DC sweep from zero, up to +span and, if the error keeps its sign there,
-* down to -span. The crossing is interpolated between its two sweep points and refined once by the
-* sweep's slope, and an operating point checks it. Sweep points start from their neighbours'
-* solutions, so the search costs a few seconds where a bisection on fresh operating points cost
-* about a minute. Only zero and the points near the crossing are fresh operating points, because
-* fresh ones off zero did not always converge under mismatch.
+* down to -span. The two sweep points around the first sign change bracket the crossing, and up to
+* twelve operating points close in on it by false position, halving the kept end's error each time
+* so that a railed end does not stall the search. With an open-loop gain of 60 to 80 dB a sweep
+* step moves the node by tens of millivolts to volts, so one interpolation is not enough.
+* Sweep points start from their neighbours' solutions. Only zero and the points near the crossing
+* are fresh operating points, because fresh ones off zero did not always converge under mismatch.
 * ngspice's meas skips a crossing in the first interval of a sweep, so the crossing is found from
 * the error's signs instead. A failed search clears nulled for the rest of the run.
 * Every analysis starts a new plot, so the search state lives in shell variables.
@@ -27,6 +28,7 @@ foreach knob $nullindex
   op
   let error = v($plus) - v($minus) - $target
   set found = 0
+  set bracketed = 0
   if abs(error) lt 1e-5
     set found = 1
   end
@@ -47,11 +49,18 @@ foreach knob $nullindex
           set after = "$&after"
           let before = $after - 1
           set before = "$&before"
-          let slope = (error[$after] - error[$before]) / $step
+          let lowset = $before * $step
+          let lowerr = error[$before]
+          let highset = $after * $step
+          let higherr = error[$after]
           let crossing = ($before + error[$before] / (error[$before] - error[$after])) * $step
-          set slope = "$&slope"
+          set lowset = "$&lowset"
+          set lowerr = "$&lowerr"
+          set highset = "$&highset"
+          set higherr = "$&higherr"
           set setting = "$&crossing"
           set found = 1
+          set bracketed = 1
         end
       end
     end
@@ -62,18 +71,32 @@ foreach knob $nullindex
     set nulled = 0
   end
 
-  * one step along the sweep's slope from the interpolated crossing
+  * false position inside the bracket
   alter $source dc = $setting
   op
-  let error = v($plus) - v($minus) - $target
-  if $?slope
-    let refined = $setting - error / $slope
-    set setting = "$&refined"
-    unset slope
-    alter $source dc = $setting
-    op
-    let error = v($plus) - v($minus) - $target
+  if $bracketed = 1
+    repeat 12
+      let error = v($plus) - v($minus) - $target
+      if abs(error) gt 1e-4
+        if error * $lowerr gt 0
+          set lowset = "$setting"
+          set lowerr = "$&error"
+          let halved = $higherr / 2
+          set higherr = "$&halved"
+        else
+          set highset = "$setting"
+          set higherr = "$&error"
+          let halved = $lowerr / 2
+          set lowerr = "$&halved"
+        end
+        let guess = ($lowset * $higherr - $highset * $lowerr) / ($higherr - $lowerr)
+        set setting = "$&guess"
+        alter $source dc = $setting
+        op
+      end
+    end
   end
+  let error = v($plus) - v($minus) - $target
 
   if abs(error) > 0.005
     echo "error: $plus - $minus stays $&error V off its target with $source within +-$span"

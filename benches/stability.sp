@@ -28,10 +28,10 @@ Rdn dac_cm dacn 50
 Vx2 x2ref 0 {x2_level}
 
 * the core rebuilt from its subcircuits, with its wire loads
-xbias vdd 0 vrefp vrefn ibias ibgmc vbp vbpc vbnc vouqa_bias
+xbias vdd 0 vrefp vrefn ibias ibgmc vbp vbpc vbnc vbl vouqa_bias
 xrc 0 inp inn dacp dacn x2ref x2ref x1p x1n s1p s1n yp yn zp zn s2p s2n vouqa_rc
-xota1 vdd 0 g1p g1n x1p x1n c1p c1n ibias vbp vbpc vbnc vouqa_ota1
-xota2 vdd 0 g2p g2n zp zn c2p c2n ibias vbp vbpc vbnc vouqa_ota2
+xota1 vdd 0 g1p g1n o1p o1n x1p x1n ibias vbp vbpc vbnc vouqa_ota1
+xota2 vdd 0 g2p g2n o2p o2n zp zn ibias vbp vbpc vbnc vbl vouqa_ota2
 Cw_x1p x1p 0 20f
 Cw_x1n x1n 0 20f
 Cw_s1p s1p 0 15f
@@ -56,15 +56,16 @@ iota2_dmn 0 s2n dc 0 ac 0
 * differential current into OTA2's summing nodes sets z for the headroom runs
 Iz s2n s2p dc 0
 
-* common-mode loops opened at the sense gates
-vota1_cmp x1p c1p dc 0 ac 0
-vota1_cmn x1n c1n dc 0 ac 0
-iota1_cmp 0 x1p dc 0 ac 0
-iota1_cmn 0 x1n dc 0 ac 0
-vota2_cmp zp c2p dc 0 ac 0
-vota2_cmn zn c2n dc 0 ac 0
-iota2_cmp 0 zp dc 0 ac 0
-iota2_cmn 0 zn dc 0 ac 0
+* common-mode loops opened at the OTA outputs, so that the feedback through the sense gates
+* and that through C1, C_c and R_leak into the input pair's tail are both inside the loop
+vota1_cmp o1p x1p dc 0 ac 0
+vota1_cmn o1n x1n dc 0 ac 0
+iota1_cmp 0 o1p dc 0 ac 0
+iota1_cmn 0 o1n dc 0 ac 0
+vota2_cmp o2p zp dc 0 ac 0
+vota2_cmn o2n zn dc 0 ac 0
+iota2_cmp 0 o2p dc 0 ac 0
+iota2_cmn 0 o2n dc 0 ac 0
 
 * gm-C on y and z, its common-mode loop opened at the sense gates; Vyo is the x2 knob
 Vyo ytp yp 0
@@ -97,27 +98,28 @@ if $nulled = 0
 end
 set tianloops = ( ota1_dm ota1_cm ota2_dm ota2_cm gmc_cm )
 set tiansigns = ( -1 1 -1 1 1 )
-set tianxp = ( s1p x1p s2p zp outp )
-set tianxn = ( s1n x1n s2n zn outn )
+set tianxp = ( s1p o1p s2p o2p outp )
+set tianxn = ( s1n o1n s2n o2n outn )
 .endc
 .include benches/tian.ctl
 
-* headroom with x1 and z at both ends of their swing (0.25 V differential); a small input
+* headroom with x1 and z at both ends of their swing: the -3 dBFS peaks of an ideal loop,
+* 0.30 V differential at x1 and 0.21 V at z for k1 = 0.12 and fp = 1.95 MHz; a small input
 * offset moves x1, and a current into OTA2's summing nodes moves z
 .control
 setplot const
 let headroom = vector(5) * 0 + 1
 set nullindex = ( 1 2 )
 set nullsources = ( iz vd )
-set nullspans = ( 40e-6 0.02 )
+set nullspans = ( 80e-6 0.02 )
 set nullplus = ( zp x1p )
 set nullminus = ( zn x1n )
-set nulltargets = ( 0.25 0.25 )
+set nulltargets = ( 0.21 0.30 )
 .endc
 .include benches/null.ctl
 .include benches/headroom.ctl
 .control
-set nulltargets = ( -0.25 -0.25 )
+set nulltargets = ( -0.21 -0.30 )
 .endc
 .include benches/null.ctl
 .include benches/headroom.ctl

@@ -3,126 +3,223 @@
 .subckt vouqa_ota1 VDD VSS INP INN OUTP OUTN CMSP CMSN VBN VBP VBPC VBNC
 
 * input pair
-XM1 DN INP TAIL VSS sg13_lv_nmos w=120u l=1u ng=30   ; weak inversion, gm/Id ~ 25, long for 1/f
-XM2 DP INN TAIL VSS sg13_lv_nmos w=120u l=1u ng=30   ; matches XM1
+XM1 DN INP TAIL VSS sg13_lv_nmos w=192u l=1u ng=48
+XM2 DP INN TAIL VSS sg13_lv_nmos w=192u l=1u ng=48
 
 * NMOS cascodes
-XM3 OUTN VBNC DN VSS sg13_lv_nmos w=60u l=0.5u ng=15   ; weak inversion, Vdsat ~ 0.14 V
-XM4 OUTP VBNC DP VSS sg13_lv_nmos w=60u l=0.5u ng=15   ; matches XM3
+XM3 OUTN VBNC DN VSS sg13_lv_nmos w=240u l=0.5u ng=48
+XM4 OUTP VBNC DP VSS sg13_lv_nmos w=240u l=0.5u ng=48
 
 * PMOS cascodes
-XM5 OUTN VBPC PN VDD sg13_lv_pmos w=240u l=0.3u ng=60   ; Vdsat ~ 0.13 V, short for less output cap
-XM6 OUTP VBPC PP VDD sg13_lv_pmos w=240u l=0.3u ng=60   ; matches XM5
+XM5 OUTN VBPC PN VDD sg13_lv_pmos w=480u l=0.3u ng=96
+XM6 OUTP VBPC PP VDD sg13_lv_pmos w=480u l=0.3u ng=96
 
-* PMOS current sources
-XM7 PN VBP VDD VDD sg13_lv_pmos w=300u l=0.5u ng=75   ; Vdsat 0.13 V, 4 um fingers as in the replica
-XM8 PP VBP VDD VDD sg13_lv_pmos w=300u l=0.5u ng=75   ; matches XM7
+* PMOS current sources, long for flicker noise
+XM7 PN VBP VDD VDD sg13_lv_pmos w=1920u l=2u ng=240
+XM8 PP VBP VDD VDD sg13_lv_pmos w=1920u l=2u ng=240
 
-* tail: a fifth fixed from VBN, the rest in triode for common-mode gain
-XM9 TAIL VBN VSS VSS sg13_lv_nmos w=24u l=2u ng=12   ; 6 x the bias diode, 60 uA
-XM10 TAIL CMSP VSS VSS sg13_lv_nmos w=12u l=5u ng=24   ; triode, senses OUTP, 120 uA
-XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=12u l=5u ng=24   ; triode, senses OUTN, matches XM10
+* tail: a fifth fixed from VBN, the rest in triode under the output common mode
+XM9 TAIL VBN VSS VSS sg13_lv_nmos w=256u l=2u ng=32
+XM10 TAIL CMSP VSS VSS sg13_lv_nmos w=16u l=6.2u ng=16
+XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=16u l=6.2u ng=16
 
-Cw_tail TAIL VSS 10f   ; estimated wire load
+Cw_tail TAIL VSS 10f
 .ends vouqa_ota1
 
-.subckt vouqa_ota2 VDD VSS INP INN OUTP OUTN CMSP CMSN VBN VBP VBPC VBNC
+.subckt vouqa_ota2 VDD VSS INP INN OUTP OUTN CMSP CMSN VBN VBP VBPC VBNC VBL
 
 * input pair
-XM1 DN INP TAIL VSS sg13_lv_nmos w=40u l=1u ng=10   ; weak inversion, gm/Id ~ 25, long for 1/f
-XM2 DP INN TAIL VSS sg13_lv_nmos w=40u l=1u ng=10   ; matches XM1
+XM1 DN INP TAIL VSS sg13_lv_nmos w=96u l=1u ng=24
+XM2 DP INN TAIL VSS sg13_lv_nmos w=96u l=1u ng=24
 
 * NMOS cascodes
-XM3 OUTN VBNC DN VSS sg13_lv_nmos w=20u l=0.5u ng=5   ; weak inversion, Vdsat ~ 0.14 V
-XM4 OUTP VBNC DP VSS sg13_lv_nmos w=20u l=0.5u ng=5   ; matches XM3
+XM3 OUTN VBNC DN VSS sg13_lv_nmos w=120u l=0.5u ng=24
+XM4 OUTP VBNC DP VSS sg13_lv_nmos w=120u l=0.5u ng=24
 
 * PMOS cascodes
-XM5 OUTN VBPC PN VDD sg13_lv_pmos w=80u l=0.3u ng=20   ; Vdsat ~ 0.13 V, short for less output cap
-XM6 OUTP VBPC PP VDD sg13_lv_pmos w=80u l=0.3u ng=20   ; matches XM5
+XM5 OUTN VBPC PN VDD sg13_lv_pmos w=240u l=0.3u ng=48
+XM6 OUTP VBPC PP VDD sg13_lv_pmos w=240u l=0.3u ng=48
 
-* PMOS current sources
-XM7 PN VBP VDD VDD sg13_lv_pmos w=100u l=0.5u ng=25   ; Vdsat 0.13 V, 4 um fingers as in the replica
-XM8 PP VBP VDD VDD sg13_lv_pmos w=100u l=0.5u ng=25   ; matches XM7
+* PMOS current sources, long for flicker noise
+XM7 PN VBP VDD VDD sg13_lv_pmos w=960u l=2u ng=120
+XM8 PP VBP VDD VDD sg13_lv_pmos w=960u l=2u ng=120
 
-* tail: a fifth fixed from VBN, the rest in triode for common-mode gain
-XM9 TAIL VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4   ; 2 x the bias diode, 20 uA
-XM10 TAIL CMSP VSS VSS sg13_lv_nmos w=4u l=5u ng=8   ; triode, senses OUTP, 40 uA
-XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=4u l=5u ng=8   ; triode, senses OUTN, matches XM10
+* tail: a fifth fixed from VBN, the rest in triode under the output common mode
+XM9 TAIL VBN VSS VSS sg13_lv_nmos w=128u l=2u ng=16
+XM10 TAIL CMSP VSS VSS sg13_lv_nmos w=8u l=6.2u ng=8
+XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=8u l=6.2u ng=8
 
-Cw_tail TAIL VSS 10f   ; estimated wire load
+* R_leak's DC current, fed from a replica of the leak path in the bias so that
+* the input and cascode branches carry exactly half of OTA1's current
+XM12 OUTN VBL VDD VDD sg13_lv_pmos w=96u l=4u ng=8
+XM13 OUTP VBL VDD VDD sg13_lv_pmos w=96u l=4u ng=8
+
+Cw_tail TAIL VSS 10f
 .ends vouqa_ota2
 
-.subckt vouqa_bias VDD VSS VREFP VREFN IBIAS IBGMC VBP VBPC VBNC
+.subckt vouqa_bias VDD VSS VREFP VREFN IBIAS IBGMC VBP VBPC VBNC VBL
 
-* IBIAS diode
-XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=2   ; 10 uA reference
+* IBIAS diode, 1.25 uA a finger in every mirror
+XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=64u l=2u ng=8
 
-* common-mode reference, a fixed drop below VDD
-XRCM1 VDD RCM1 VSS rppd w=1u l=148u
-XRCM2 RCM1 VCMREF VSS rppd w=1u l=148u
-XMB1 VCMREF IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1   ; 5 uA
-XCCM VDD VCMREF cap_cmim w=20u l=20u   ; keeps VCMREF on VDD at high frequency
+* reference ladders: input common mode at the middle, NMOS cascode bias
+XRLCM1 VREFP LCM_1 VSS rppd w=1u l=38.9u
+XRLCM2 LCM_1 LCM_2 VSS rppd w=1u l=38.9u
+XRLCM3 LCM_2 LCM_3 VSS rppd w=1u l=38.9u
+XRLCM4 LCM_3 LCM_4 VSS rppd w=1u l=38.9u
+XRLCM5 LCM_4 LCM_5 VSS rppd w=1u l=38.9u
+XRLCM6 LCM_5 LCM_6 VSS rppd w=1u l=38.9u
+XRLCM7 LCM_6 LCM_7 VSS rppd w=1u l=38.9u
+XRLCM8 LCM_7 VCMIN VSS rppd w=1u l=38.9u
+XRLCM9 VCMIN LCM_9 VSS rppd w=1u l=38.9u
+XRLCM10 LCM_9 LCM_10 VSS rppd w=1u l=38.9u
+XRLCM11 LCM_10 LCM_11 VSS rppd w=1u l=38.9u
+XRLCM12 LCM_11 LCM_12 VSS rppd w=1u l=38.9u
+XRLCM13 LCM_12 LCM_13 VSS rppd w=1u l=38.9u
+XRLCM14 LCM_13 LCM_14 VSS rppd w=1u l=38.9u
+XRLCM15 LCM_14 LCM_15 VSS rppd w=1u l=38.9u
+XRLCM16 LCM_15 VREFN VSS rppd w=1u l=38.9u
+XRLNC1 VREFP LNC_1 VSS rppd w=1u l=38.9u
+XRLNC2 LNC_1 LNC_2 VSS rppd w=1u l=38.9u
+XRLNC3 LNC_2 LNC_3 VSS rppd w=1u l=38.9u
+XRLNC4 LNC_3 LNC_4 VSS rppd w=1u l=38.9u
+XRLNC5 LNC_4 LNC_5 VSS rppd w=1u l=38.9u
+XRLNC6 LNC_5 LNC_6 VSS rppd w=1u l=38.9u
+XRLNC7 LNC_6 VBNC VSS rppd w=1u l=38.9u
+XRLNC8 VBNC LNC_8 VSS rppd w=1u l=38.9u
+XRLNC9 LNC_8 LNC_9 VSS rppd w=1u l=38.9u
+XRLNC10 LNC_9 LNC_10 VSS rppd w=1u l=38.9u
+XRLNC11 LNC_10 LNC_11 VSS rppd w=1u l=38.9u
+XRLNC12 LNC_11 LNC_12 VSS rppd w=1u l=38.9u
+XRLNC13 LNC_12 LNC_13 VSS rppd w=1u l=38.9u
+XRLNC14 LNC_13 LNC_14 VSS rppd w=1u l=38.9u
+XRLNC15 LNC_14 LNC_15 VSS rppd w=1u l=38.9u
+XRLNC16 LNC_15 LNC_16 VSS rppd w=1u l=38.9u
+XRLNC17 LNC_16 LNC_17 VSS rppd w=1u l=38.9u
+XRLNC18 LNC_17 LNC_18 VSS rppd w=1u l=38.9u
+XRLNC19 LNC_18 LNC_19 VSS rppd w=1u l=38.9u
+XRLNC20 LNC_19 LNC_20 VSS rppd w=1u l=38.9u
+XRLNC21 LNC_20 LNC_21 VSS rppd w=1u l=38.9u
+XRLNC22 LNC_21 LNC_22 VSS rppd w=1u l=38.9u
+XRLNC23 LNC_22 LNC_23 VSS rppd w=1u l=38.9u
+XRLNC24 LNC_23 LNC_24 VSS rppd w=1u l=38.9u
+XRLNC25 LNC_24 LNC_25 VSS rppd w=1u l=38.9u
+XRLNC26 LNC_25 VREFN VSS rppd w=1u l=38.9u
+XCBNC VBNC VSS cap_cmim w=38u l=38u
+XCCMIN VCMIN VSS cap_cmim w=38u l=38u
+
+* output common-mode target, a quarter of the way from 0.75 V to VDD, because the
+* bottom of the OTA stack rises at the fast hot corner
+XRCA1 VDD RCA_1 VSS rppd w=1u l=155.5u
+XRCA2 RCA_1 RCA_2 VSS rppd w=1u l=155.5u
+XRCA3 RCA_2 RCA_3 VSS rppd w=1u l=155.5u
+XRCA4 RCA_3 VCMREF VSS rppd w=1u l=155.5u
+XRCB1 VREFP RCB_1 VSS rppd w=1u l=155.5u
+XRCB2 RCB_1 VCMREF VSS rppd w=1u l=155.5u
+XRCC1 VCMREF RCC_1 VSS rppd w=1u l=155.5u
+XRCC2 RCC_1 RCC_2 VSS rppd w=1u l=155.5u
+XRCC3 RCC_2 RCC_3 VSS rppd w=1u l=155.5u
+XRCC4 RCC_3 VSS VSS rppd w=1u l=155.5u
+XCCMREF VCMREF VSS cap_cmim w=38u l=38u
 
 * PMOS cascode bias
-XMB2 VBPC VBPC VDD VDD sg13_lv_pmos w=4u l=2u ng=1   ; Vsg of XM5 plus Vdsat of XM7
-XMB3 VBPC IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1   ; 5 uA
+XMB2 VBPC VBPC VDD VDD sg13_lv_pmos w=1.6u l=0.3u ng=1
+XMB3 VBPC IBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 
-* NMOS cascode bias and input common mode from the reference ladder
-XRL1 VREFP VBNC VSS rppd w=1u l=155.5u   ; 40k, 0.9 V tap
-XRL2 VBNC VCMIN VSS rppd w=1u l=155.5u   ; 0.7 V tap
-XRL3 VCMIN RL3 VSS rppd w=1u l=155.5u
-XRL4 RL3 VREFN VSS rppd w=1u l=155.5u
-XCBNC VBNC VSS cap_cmim w=20u l=20u   ; filters DAC kicks on VREFP
-XCCMIN VCMIN VSS cap_cmim w=20u l=20u
+* replica half-circuit at 1/16 of an OTA1 half, whose cascode diode sets VBP
+XMR1 RD VCMIN RT VSS sg13_lv_nmos w=12u l=1u ng=3
+XMR3 VBP VBNC RD VSS sg13_lv_nmos w=15u l=0.5u ng=3
+XMR5 VBP VBPC RPS VDD sg13_lv_pmos w=30u l=0.3u ng=6
+XMR7 RPS VBP VDD VDD sg13_lv_pmos w=120u l=2u ng=15
+XMR9 RT IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=1
+XMR10 RT VCMREF VSS VSS sg13_lv_nmos w=1u l=6.2u ng=1
 
-* replica half-circuit at 1/15 of an OTA1 half; its cascode diode sets VBP
-XMR1 RD VCMIN RT VSS sg13_lv_nmos w=8u l=1u ng=2   ; XM1 / 15
-XMR3 VBP VBNC RD VSS sg13_lv_nmos w=4u l=0.5u ng=1   ; XM3 / 15
-XMR5 VBP VBPC RPS VDD sg13_lv_pmos w=16u l=0.3u ng=4   ; XM5 / 15
-XMR7 RPS VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5   ; XM7 / 15
-XMR9 RT IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1   ; half of XM9 / 15
-XMR10 RT VCMREF VSS VSS sg13_lv_nmos w=0.5u l=5u ng=1   ; XM10 / 15, gate at the target
+* leak replica: XML7 feeds an image of R_leak and the dummy legs at 8 times their
+* impedance, and the amplifier holds its top at VCMREF, so VBL gives OTA2's feed
+* devices R_leak's DC current at every corner
+XML7 ZR VBL VDD VDD sg13_lv_pmos w=12u l=4u ng=1
+
+* image of R_leak, the dummy leg and R_fbc, whose DAC level is the mean of the references
+XRLK1 ZR LRK_1 VSS rppd w=2u l=96.5u
+XRLK2 LRK_1 LRK_2 VSS rppd w=2u l=96.5u
+XRLK3 LRK_2 LRK_3 VSS rppd w=2u l=96.5u
+XRLK4 LRK_3 SR VSS rppd w=2u l=96.5u
+XRLD1 SR LRD_1 VSS rppd w=2u l=96.5u
+XRLD2 LRD_1 LRD_2 VSS rppd w=2u l=96.5u
+XRLD3 LRD_2 LRD_3 VSS rppd w=2u l=96.5u
+XRLD4 LRD_3 LRD_4 VSS rppd w=2u l=96.5u
+XRLD5 LRD_4 LRD_5 VSS rppd w=2u l=96.5u
+XRLD6 LRD_5 LRD_6 VSS rppd w=2u l=96.5u
+XRLD7 LRD_6 LRD_7 VSS rppd w=2u l=96.5u
+XRLD8 LRD_7 VSS VSS rppd w=2u l=96.5u
+XRLFP1 SR RLFP_1 VSS rppd w=2u l=247.4u
+XRLFP2 RLFP_1 RLFP_2 VSS rppd w=2u l=247.4u
+XRLFP3 RLFP_2 RLFP_3 VSS rppd w=2u l=247.4u
+XRLFP4 RLFP_3 RLFP_4 VSS rppd w=2u l=247.4u
+XRLFP5 RLFP_4 VREFP VSS rppd w=2u l=247.4u
+XRLFN1 SR RLFN_1 VSS rppd w=2u l=247.4u
+XRLFN2 RLFN_1 RLFN_2 VSS rppd w=2u l=247.4u
+XRLFN3 RLFN_2 RLFN_3 VSS rppd w=2u l=247.4u
+XRLFN4 RLFN_3 RLFN_4 VSS rppd w=2u l=247.4u
+XRLFN5 RLFN_4 VREFN VSS rppd w=2u l=247.4u
+
+* leak amplifier
+XMLA1 LA ZR LT VSS sg13_lv_nmos w=8u l=1u ng=2
+XMLA2 VBL VCMREF LT VSS sg13_lv_nmos w=8u l=1u ng=2
+XMLA3 LA LA VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XMLA4 VBL LA VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XMLA5 LT IBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+XCVBL VDD VBL cap_cmim w=38u l=38u
 
 * IBGMC source
-XMB4 VBG IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=2   ; 10 uA
-XMB5 VBG VBG VDD VDD sg13_lv_pmos w=12u l=2u ng=1   ; long for rds match
-XMB6 IBGMC VBG VDD VDD sg13_lv_pmos w=12u l=2u ng=1   ; matches XMB5
+XMB4 VBG IBIAS VSS VSS sg13_lv_nmos w=64u l=2u ng=8
+XMB5 VBG VBG VDD VDD sg13_lv_pmos w=12u l=2u ng=1
+XMB6 IBGMC VBG VDD VDD sg13_lv_pmos w=12u l=2u ng=1
 
-* VBP is bypassed to VDD because its noise reaches x1 and z as common mode,
-* and the gm-C turns part of that into differential noise
-XCVBP1 VDD VBP cap_cmim w=41.5u l=41.5u
-XCVBP2 VDD VBP cap_cmim w=41.5u l=41.5u
-XCVBP3 VDD VBP cap_cmim w=41.5u l=41.5u
-XCVBP4 VDD VBP cap_cmim w=41.5u l=41.5u
+* VBP is bypassed to VDD because its noise reaches x1 and z as common mode
+XCVBP1 VDD VBP cap_cmim w=38u l=38u
+XCVBP2 VDD VBP cap_cmim w=38u l=38u
+XCVBP3 VDD VBP cap_cmim w=38u l=38u
+XCVBP4 VDD VBP cap_cmim w=38u l=38u
+XCVBP5 VDD VBP cap_cmim w=38u l=38u
 
-Cw_vbp VBP VSS 20f   ; estimated wire load
-Cw_vbn IBIAS VSS 20f   ; estimated wire load
+Cw_vbp VBP VSS 20f
+Cw_vbn IBIAS VSS 20f
 .ends vouqa_bias
 
 .subckt vouqa_rc VSS INP INN DACP DACN X2P X2N X1P X1N S1P S1N YP YN ZP ZN S2P S2N
-* unit bar w=2u l=19.1u (2.5k), unit cap w=41.5u l=41.5u (2.58 pF)
+* unit bar w=2u l=9.4u (1.25k), unit capacitor w=38u l=38u (2.17 pF)
 
-* input resistors, P side (2 x 2.5k)
-XRINP1 INP MIP VSS rppd w=2u l=19.1u
-XRINBP1 MIP S1P VSS rppd w=2u l=19.1u
+* input resistors, P side (4 bars, 5k)
+XRINP1 INP RINP_1 VSS rppd w=2u l=9.4u
+XRINP2 RINP_1 MIP VSS rppd w=2u l=9.4u
+XRINBP1 MIP RINBP_1 VSS rppd w=2u l=9.4u
+XRINBP2 RINBP_1 S1P VSS rppd w=2u l=9.4u
 
-* input resistors, N side (2 x 2.5k)
-XRINN1 INN MIN VSS rppd w=2u l=19.1u
-XRINBN1 MIN S1N VSS rppd w=2u l=19.1u
+* input resistors, N side (4 bars, 5k)
+XRINN1 INN RINN_1 VSS rppd w=2u l=9.4u
+XRINN2 RINN_1 MIN VSS rppd w=2u l=9.4u
+XRINBN1 MIN RINBN_1 VSS rppd w=2u l=9.4u
+XRINBN2 RINBN_1 S1N VSS rppd w=2u l=9.4u
 
-* C_in between the midpoints (4 units, 10.3 pF)
-XCIN1 MIP MIN cap_cmim w=41.5u l=41.5u
-XCIN2 MIP MIN cap_cmim w=41.5u l=41.5u
-XCIN3 MIP MIN cap_cmim w=41.5u l=41.5u
-XCIN4 MIP MIN cap_cmim w=41.5u l=41.5u
+* C_in between the midpoints (5 units)
+XCIN1 MIP MIN cap_cmim w=38u l=38u
+XCIN2 MIP MIN cap_cmim w=38u l=38u
+XCIN3 MIP MIN cap_cmim w=38u l=38u
+XCIN4 MIP MIN cap_cmim w=38u l=38u
+XCIN5 MIP MIN cap_cmim w=38u l=38u
 
-* DAC resistor into S1N (5k)
-XRFBP1 DACP FBP_1 VSS rppd w=2u l=19.1u
-XRFBP2 FBP_1 S1N VSS rppd w=2u l=19.1u
+* DAC resistor into S1N (4 bars, 5k)
+XRFBP1 DACP FBP_1 VSS rppd w=2u l=9.4u
+XRFBP2 FBP_1 FBP_2 VSS rppd w=2u l=9.4u
+XRFBP3 FBP_2 FBP_3 VSS rppd w=2u l=9.4u
+XRFBP4 FBP_3 S1N VSS rppd w=2u l=9.4u
 
-* DAC resistor into S1P (5k)
-XRFBN1 DACN FBN_1 VSS rppd w=2u l=19.1u
-XRFBN2 FBN_1 S1P VSS rppd w=2u l=19.1u
+* DAC resistor into S1P (4 bars, 5k)
+XRFBN1 DACN FBN_1 VSS rppd w=2u l=9.4u
+XRFBN2 FBN_1 FBN_2 VSS rppd w=2u l=9.4u
+XRFBN3 FBN_2 FBN_3 VSS rppd w=2u l=9.4u
+XRFBN4 FBN_3 S1P VSS rppd w=2u l=9.4u
 
 * resonator resistor X2P into S1N (389k, not from the unit)
 XRGP1 X2P RGP_1 VSS rppd w=0.5u l=95.5u
@@ -144,145 +241,172 @@ XRGN6 RGN_5 RGN_6 VSS rppd w=0.5u l=95.5u
 XRGN7 RGN_6 RGN_7 VSS rppd w=0.5u l=95.5u
 XRGN8 RGN_7 S1P VSS rppd w=0.5u l=95.5u
 
-* C1 from S1P to X1N (12 units, 31 pF)
-XC1P1 S1P X1N cap_cmim w=41.5u l=41.5u
-XC1P2 S1P X1N cap_cmim w=41.5u l=41.5u
-XC1P3 S1P X1N cap_cmim w=41.5u l=41.5u
-XC1P4 S1P X1N cap_cmim w=41.5u l=41.5u
-XC1P5 S1P X1N cap_cmim w=41.5u l=41.5u
-XC1P6 S1P X1N cap_cmim w=41.5u l=41.5u
-XC1P7 S1P X1N cap_cmim w=41.5u l=41.5u
-XC1P8 S1P X1N cap_cmim w=41.5u l=41.5u
-XC1P9 S1P X1N cap_cmim w=41.5u l=41.5u
-XC1P10 S1P X1N cap_cmim w=41.5u l=41.5u
-XC1P11 S1P X1N cap_cmim w=41.5u l=41.5u
-XC1P12 S1P X1N cap_cmim w=41.5u l=41.5u
+* C1 from S1P to X1N (12 units)
+XC1P1 S1P X1N cap_cmim w=38u l=38u
+XC1P2 S1P X1N cap_cmim w=38u l=38u
+XC1P3 S1P X1N cap_cmim w=38u l=38u
+XC1P4 S1P X1N cap_cmim w=38u l=38u
+XC1P5 S1P X1N cap_cmim w=38u l=38u
+XC1P6 S1P X1N cap_cmim w=38u l=38u
+XC1P7 S1P X1N cap_cmim w=38u l=38u
+XC1P8 S1P X1N cap_cmim w=38u l=38u
+XC1P9 S1P X1N cap_cmim w=38u l=38u
+XC1P10 S1P X1N cap_cmim w=38u l=38u
+XC1P11 S1P X1N cap_cmim w=38u l=38u
+XC1P12 S1P X1N cap_cmim w=38u l=38u
 
-* C1 from S1N to X1P (12 units, 31 pF)
-XC1N1 S1N X1P cap_cmim w=41.5u l=41.5u
-XC1N2 S1N X1P cap_cmim w=41.5u l=41.5u
-XC1N3 S1N X1P cap_cmim w=41.5u l=41.5u
-XC1N4 S1N X1P cap_cmim w=41.5u l=41.5u
-XC1N5 S1N X1P cap_cmim w=41.5u l=41.5u
-XC1N6 S1N X1P cap_cmim w=41.5u l=41.5u
-XC1N7 S1N X1P cap_cmim w=41.5u l=41.5u
-XC1N8 S1N X1P cap_cmim w=41.5u l=41.5u
-XC1N9 S1N X1P cap_cmim w=41.5u l=41.5u
-XC1N10 S1N X1P cap_cmim w=41.5u l=41.5u
-XC1N11 S1N X1P cap_cmim w=41.5u l=41.5u
-XC1N12 S1N X1P cap_cmim w=41.5u l=41.5u
+* C1 from S1N to X1P (12 units)
+XC1N1 S1N X1P cap_cmim w=38u l=38u
+XC1N2 S1N X1P cap_cmim w=38u l=38u
+XC1N3 S1N X1P cap_cmim w=38u l=38u
+XC1N4 S1N X1P cap_cmim w=38u l=38u
+XC1N5 S1N X1P cap_cmim w=38u l=38u
+XC1N6 S1N X1P cap_cmim w=38u l=38u
+XC1N7 S1N X1P cap_cmim w=38u l=38u
+XC1N8 S1N X1P cap_cmim w=38u l=38u
+XC1N9 S1N X1P cap_cmim w=38u l=38u
+XC1N10 S1N X1P cap_cmim w=38u l=38u
+XC1N11 S1N X1P cap_cmim w=38u l=38u
+XC1N12 S1N X1P cap_cmim w=38u l=38u
 
-* R_LP and C_LP, P side (5k, 7 units)
-XRLPP1 X1P LPP_1 VSS rppd w=2u l=19.1u
-XRLPP2 LPP_1 YP VSS rppd w=2u l=19.1u
-XCLPP1 YP VSS cap_cmim w=41.5u l=41.5u
-XCLPP2 YP VSS cap_cmim w=41.5u l=41.5u
-XCLPP3 YP VSS cap_cmim w=41.5u l=41.5u
-XCLPP4 YP VSS cap_cmim w=41.5u l=41.5u
-XCLPP5 YP VSS cap_cmim w=41.5u l=41.5u
-XCLPP6 YP VSS cap_cmim w=41.5u l=41.5u
-XCLPP7 YP VSS cap_cmim w=41.5u l=41.5u
+* R_LP and C_LP, P side (3 bars, 10 units)
+XRLPP1 X1P LPP_1 VSS rppd w=2u l=9.4u
+XRLPP2 LPP_1 LPP_2 VSS rppd w=2u l=9.4u
+XRLPP3 LPP_2 YP VSS rppd w=2u l=9.4u
+XCLPP1 YP VSS cap_cmim w=38u l=38u
+XCLPP2 YP VSS cap_cmim w=38u l=38u
+XCLPP3 YP VSS cap_cmim w=38u l=38u
+XCLPP4 YP VSS cap_cmim w=38u l=38u
+XCLPP5 YP VSS cap_cmim w=38u l=38u
+XCLPP6 YP VSS cap_cmim w=38u l=38u
+XCLPP7 YP VSS cap_cmim w=38u l=38u
+XCLPP8 YP VSS cap_cmim w=38u l=38u
+XCLPP9 YP VSS cap_cmim w=38u l=38u
+XCLPP10 YP VSS cap_cmim w=38u l=38u
 
-* R_LP and C_LP, N side (5k, 7 units)
-XRLPN1 X1N LPN_1 VSS rppd w=2u l=19.1u
-XRLPN2 LPN_1 YN VSS rppd w=2u l=19.1u
-XCLPN1 YN VSS cap_cmim w=41.5u l=41.5u
-XCLPN2 YN VSS cap_cmim w=41.5u l=41.5u
-XCLPN3 YN VSS cap_cmim w=41.5u l=41.5u
-XCLPN4 YN VSS cap_cmim w=41.5u l=41.5u
-XCLPN5 YN VSS cap_cmim w=41.5u l=41.5u
-XCLPN6 YN VSS cap_cmim w=41.5u l=41.5u
-XCLPN7 YN VSS cap_cmim w=41.5u l=41.5u
+* R_LP and C_LP, N side (3 bars, 10 units)
+XRLPN1 X1N LPN_1 VSS rppd w=2u l=9.4u
+XRLPN2 LPN_1 LPN_2 VSS rppd w=2u l=9.4u
+XRLPN3 LPN_2 YN VSS rppd w=2u l=9.4u
+XCLPN1 YN VSS cap_cmim w=38u l=38u
+XCLPN2 YN VSS cap_cmim w=38u l=38u
+XCLPN3 YN VSS cap_cmim w=38u l=38u
+XCLPN4 YN VSS cap_cmim w=38u l=38u
+XCLPN5 YN VSS cap_cmim w=38u l=38u
+XCLPN6 YN VSS cap_cmim w=38u l=38u
+XCLPN7 YN VSS cap_cmim w=38u l=38u
+XCLPN8 YN VSS cap_cmim w=38u l=38u
+XCLPN9 YN VSS cap_cmim w=38u l=38u
+XCLPN10 YN VSS cap_cmim w=38u l=38u
 
-* compensating DAC resistor into S2N (15k)
-XRFBCP1 DACP FBCP_1 VSS rppd w=2u l=19.1u
-XRFBCP2 FBCP_1 FBCP_2 VSS rppd w=2u l=19.1u
-XRFBCP3 FBCP_2 FBCP_3 VSS rppd w=2u l=19.1u
-XRFBCP4 FBCP_3 FBCP_4 VSS rppd w=2u l=19.1u
-XRFBCP5 FBCP_4 FBCP_5 VSS rppd w=2u l=19.1u
-XRFBCP6 FBCP_5 S2N VSS rppd w=2u l=19.1u
+* compensating DAC resistor into S2N (8 bars)
+XRFBCP1 DACP FBCP_1 VSS rppd w=2u l=9.4u
+XRFBCP2 FBCP_1 FBCP_2 VSS rppd w=2u l=9.4u
+XRFBCP3 FBCP_2 FBCP_3 VSS rppd w=2u l=9.4u
+XRFBCP4 FBCP_3 FBCP_4 VSS rppd w=2u l=9.4u
+XRFBCP5 FBCP_4 FBCP_5 VSS rppd w=2u l=9.4u
+XRFBCP6 FBCP_5 FBCP_6 VSS rppd w=2u l=9.4u
+XRFBCP7 FBCP_6 FBCP_7 VSS rppd w=2u l=9.4u
+XRFBCP8 FBCP_7 S2N VSS rppd w=2u l=9.4u
 
-* compensating DAC resistor into S2P (15k)
-XRFBCN1 DACN FBCN_1 VSS rppd w=2u l=19.1u
-XRFBCN2 FBCN_1 FBCN_2 VSS rppd w=2u l=19.1u
-XRFBCN3 FBCN_2 FBCN_3 VSS rppd w=2u l=19.1u
-XRFBCN4 FBCN_3 FBCN_4 VSS rppd w=2u l=19.1u
-XRFBCN5 FBCN_4 FBCN_5 VSS rppd w=2u l=19.1u
-XRFBCN6 FBCN_5 S2P VSS rppd w=2u l=19.1u
+* compensating DAC resistor into S2P (8 bars)
+XRFBCN1 DACN FBCN_1 VSS rppd w=2u l=9.4u
+XRFBCN2 FBCN_1 FBCN_2 VSS rppd w=2u l=9.4u
+XRFBCN3 FBCN_2 FBCN_3 VSS rppd w=2u l=9.4u
+XRFBCN4 FBCN_3 FBCN_4 VSS rppd w=2u l=9.4u
+XRFBCN5 FBCN_4 FBCN_5 VSS rppd w=2u l=9.4u
+XRFBCN6 FBCN_5 FBCN_6 VSS rppd w=2u l=9.4u
+XRFBCN7 FBCN_6 FBCN_7 VSS rppd w=2u l=9.4u
+XRFBCN8 FBCN_7 S2P VSS rppd w=2u l=9.4u
 
-* C_c and R_leak from S2P to ZN (4 units, 3 bars plus 2 in parallel = 8.75k)
-XCCP1 S2P ZN cap_cmim w=41.5u l=41.5u
-XCCP2 S2P ZN cap_cmim w=41.5u l=41.5u
-XCCP3 S2P ZN cap_cmim w=41.5u l=41.5u
-XCCP4 S2P ZN cap_cmim w=41.5u l=41.5u
-XRLKP1 S2P LKP_1 VSS rppd w=2u l=19.1u
-XRLKP2 LKP_1 LKP_2 VSS rppd w=2u l=19.1u
-XRLKP3 LKP_2 LKPM VSS rppd w=2u l=19.1u
-XRLKP4 LKPM ZN VSS rppd w=2u l=19.1u
-XRLKP5 LKPM ZN VSS rppd w=2u l=19.1u
+* C_c and R_leak from S2P to ZN (6 units, 5 bars)
+XCCP1 S2P ZN cap_cmim w=38u l=38u
+XCCP2 S2P ZN cap_cmim w=38u l=38u
+XCCP3 S2P ZN cap_cmim w=38u l=38u
+XCCP4 S2P ZN cap_cmim w=38u l=38u
+XCCP5 S2P ZN cap_cmim w=38u l=38u
+XCCP6 S2P ZN cap_cmim w=38u l=38u
+XRLKP1 S2P LKP_1 VSS rppd w=2u l=9.4u
+XRLKP2 LKP_1 LKP_2 VSS rppd w=2u l=9.4u
+XRLKP3 LKP_2 LKP_3 VSS rppd w=2u l=9.4u
+XRLKP4 LKP_3 LKP_4 VSS rppd w=2u l=9.4u
+XRLKP5 LKP_4 ZN VSS rppd w=2u l=9.4u
 
-* C_c and R_leak from S2N to ZP (4 units, 3 bars plus 2 in parallel = 8.75k)
-XCCN1 S2N ZP cap_cmim w=41.5u l=41.5u
-XCCN2 S2N ZP cap_cmim w=41.5u l=41.5u
-XCCN3 S2N ZP cap_cmim w=41.5u l=41.5u
-XCCN4 S2N ZP cap_cmim w=41.5u l=41.5u
-XRLKN1 S2N LKN_1 VSS rppd w=2u l=19.1u
-XRLKN2 LKN_1 LKN_2 VSS rppd w=2u l=19.1u
-XRLKN3 LKN_2 LKNM VSS rppd w=2u l=19.1u
-XRLKN4 LKNM ZP VSS rppd w=2u l=19.1u
-XRLKN5 LKNM ZP VSS rppd w=2u l=19.1u
+* C_c and R_leak from S2N to ZP (6 units, 5 bars)
+XCCN1 S2N ZP cap_cmim w=38u l=38u
+XCCN2 S2N ZP cap_cmim w=38u l=38u
+XCCN3 S2N ZP cap_cmim w=38u l=38u
+XCCN4 S2N ZP cap_cmim w=38u l=38u
+XCCN5 S2N ZP cap_cmim w=38u l=38u
+XCCN6 S2N ZP cap_cmim w=38u l=38u
+XRLKN1 S2N LKN_1 VSS rppd w=2u l=9.4u
+XRLKN2 LKN_1 LKN_2 VSS rppd w=2u l=9.4u
+XRLKN3 LKN_2 LKN_3 VSS rppd w=2u l=9.4u
+XRLKN4 LKN_3 LKN_4 VSS rppd w=2u l=9.4u
+XRLKN5 LKN_4 ZP VSS rppd w=2u l=9.4u
 
-* OTA2 dummy input legs (22.5k a side, far ends joined)
-XRDIP1 S2P DIP_1 VSS rppd w=2u l=19.1u
-XRDIP2 DIP_1 DIP_2 VSS rppd w=2u l=19.1u
-XRDIP3 DIP_2 DIP_3 VSS rppd w=2u l=19.1u
-XRDIP4 DIP_3 DIP_4 VSS rppd w=2u l=19.1u
-XRDIP5 DIP_4 DIP_5 VSS rppd w=2u l=19.1u
-XRDIP6 DIP_5 DIP_6 VSS rppd w=2u l=19.1u
-XRDIP7 DIP_6 DIP_7 VSS rppd w=2u l=19.1u
-XRDIP8 DIP_7 DIP_8 VSS rppd w=2u l=19.1u
-XRDIP9 DIP_8 DJ VSS rppd w=2u l=19.1u
-XRDIN1 S2N DIN_1 VSS rppd w=2u l=19.1u
-XRDIN2 DIN_1 DIN_2 VSS rppd w=2u l=19.1u
-XRDIN3 DIN_2 DIN_3 VSS rppd w=2u l=19.1u
-XRDIN4 DIN_3 DIN_4 VSS rppd w=2u l=19.1u
-XRDIN5 DIN_4 DIN_5 VSS rppd w=2u l=19.1u
-XRDIN6 DIN_5 DIN_6 VSS rppd w=2u l=19.1u
-XRDIN7 DIN_6 DIN_7 VSS rppd w=2u l=19.1u
-XRDIN8 DIN_7 DIN_8 VSS rppd w=2u l=19.1u
-XRDIN9 DIN_8 DJ VSS rppd w=2u l=19.1u
+* OTA2 dummy input legs (10 bars a side) to VSS: with z at 0.25 V above S2 they
+* take R_leak's DC current, so S2 sits at S1's level
+XRDIP1 S2P DIP_1 VSS rppd w=2u l=9.4u
+XRDIP2 DIP_1 DIP_2 VSS rppd w=2u l=9.4u
+XRDIP3 DIP_2 DIP_3 VSS rppd w=2u l=9.4u
+XRDIP4 DIP_3 DIP_4 VSS rppd w=2u l=9.4u
+XRDIP5 DIP_4 DIP_5 VSS rppd w=2u l=9.4u
+XRDIP6 DIP_5 DIP_6 VSS rppd w=2u l=9.4u
+XRDIP7 DIP_6 DIP_7 VSS rppd w=2u l=9.4u
+XRDIP8 DIP_7 DIP_8 VSS rppd w=2u l=9.4u
+XRDIP9 DIP_8 DIP_9 VSS rppd w=2u l=9.4u
+XRDIP10 DIP_9 VSS VSS rppd w=2u l=9.4u
+XRDIN1 S2N DIN_1 VSS rppd w=2u l=9.4u
+XRDIN2 DIN_1 DIN_2 VSS rppd w=2u l=9.4u
+XRDIN3 DIN_2 DIN_3 VSS rppd w=2u l=9.4u
+XRDIN4 DIN_3 DIN_4 VSS rppd w=2u l=9.4u
+XRDIN5 DIN_4 DIN_5 VSS rppd w=2u l=9.4u
+XRDIN6 DIN_5 DIN_6 VSS rppd w=2u l=9.4u
+XRDIN7 DIN_6 DIN_7 VSS rppd w=2u l=9.4u
+XRDIN8 DIN_7 DIN_8 VSS rppd w=2u l=9.4u
+XRDIN9 DIN_8 DIN_9 VSS rppd w=2u l=9.4u
+XRDIN10 DIN_9 VSS VSS rppd w=2u l=9.4u
 
-* OTA2 dummy output leg, P side (R_LP x 4, C_LP / 4)
-XRDOP1 ZP DOP_1 VSS rppd w=2u l=19.1u
-XRDOP2 DOP_1 DOP_2 VSS rppd w=2u l=19.1u
-XRDOP3 DOP_2 DOP_3 VSS rppd w=2u l=19.1u
-XRDOP4 DOP_3 DOP_4 VSS rppd w=2u l=19.1u
-XRDOP5 DOP_4 DOP_5 VSS rppd w=2u l=19.1u
-XRDOP6 DOP_5 DOP_6 VSS rppd w=2u l=19.1u
-XRDOP7 DOP_6 DOP_7 VSS rppd w=2u l=19.1u
-XRDOP8 DOP_7 DOPY VSS rppd w=2u l=19.1u
-XCDOP1 DOPY VSS cap_cmim w=41.5u l=41.5u
-XCDOPF DOPY VSS cap_cmim w=35.94u l=35.94u   ; fraction of a unit
+* OTA2 dummy output leg, P side (10 bars, 4 units), sized for the path sum
+XRDOP1 ZP DOP_1 VSS rppd w=2u l=9.4u
+XRDOP2 DOP_1 DOP_2 VSS rppd w=2u l=9.4u
+XRDOP3 DOP_2 DOP_3 VSS rppd w=2u l=9.4u
+XRDOP4 DOP_3 DOP_4 VSS rppd w=2u l=9.4u
+XRDOP5 DOP_4 DOP_5 VSS rppd w=2u l=9.4u
+XRDOP6 DOP_5 DOP_6 VSS rppd w=2u l=9.4u
+XRDOP7 DOP_6 DOP_7 VSS rppd w=2u l=9.4u
+XRDOP8 DOP_7 DOP_8 VSS rppd w=2u l=9.4u
+XRDOP9 DOP_8 DOP_9 VSS rppd w=2u l=9.4u
+XRDOP10 DOP_9 DOPY VSS rppd w=2u l=9.4u
+XCDOP1 DOPY VSS cap_cmim w=38u l=38u
+XCDOP2 DOPY VSS cap_cmim w=38u l=38u
+XCDOP3 DOPY VSS cap_cmim w=38u l=38u
+XCDOP4 DOPY VSS cap_cmim w=38u l=38u
 
-* OTA2 dummy output leg, N side (R_LP x 4, C_LP / 4)
-XRDON1 ZN DON_1 VSS rppd w=2u l=19.1u
-XRDON2 DON_1 DON_2 VSS rppd w=2u l=19.1u
-XRDON3 DON_2 DON_3 VSS rppd w=2u l=19.1u
-XRDON4 DON_3 DON_4 VSS rppd w=2u l=19.1u
-XRDON5 DON_4 DON_5 VSS rppd w=2u l=19.1u
-XRDON6 DON_5 DON_6 VSS rppd w=2u l=19.1u
-XRDON7 DON_6 DON_7 VSS rppd w=2u l=19.1u
-XRDON8 DON_7 DONY VSS rppd w=2u l=19.1u
-XCDON1 DONY VSS cap_cmim w=41.5u l=41.5u
-XCDONF DONY VSS cap_cmim w=35.94u l=35.94u   ; fraction of a unit
+* OTA2 dummy output leg, N side (10 bars, 4 units), sized for the path sum
+XRDON1 ZN DON_1 VSS rppd w=2u l=9.4u
+XRDON2 DON_1 DON_2 VSS rppd w=2u l=9.4u
+XRDON3 DON_2 DON_3 VSS rppd w=2u l=9.4u
+XRDON4 DON_3 DON_4 VSS rppd w=2u l=9.4u
+XRDON5 DON_4 DON_5 VSS rppd w=2u l=9.4u
+XRDON6 DON_5 DON_6 VSS rppd w=2u l=9.4u
+XRDON7 DON_6 DON_7 VSS rppd w=2u l=9.4u
+XRDON8 DON_7 DON_8 VSS rppd w=2u l=9.4u
+XRDON9 DON_8 DON_9 VSS rppd w=2u l=9.4u
+XRDON10 DON_9 DONY VSS rppd w=2u l=9.4u
+XCDON1 DONY VSS cap_cmim w=38u l=38u
+XCDON2 DONY VSS cap_cmim w=38u l=38u
+XCDON3 DONY VSS cap_cmim w=38u l=38u
+XCDON4 DONY VSS cap_cmim w=38u l=38u
 
 .ends vouqa_rc
 
 .subckt vouqa_core VDD VSS INP INN DACP DACN X2P X2N YP YN ZP ZN VREFP VREFN IBIAS IBGMC
 
-xbias VDD VSS VREFP VREFN IBIAS IBGMC VBP VBPC VBNC vouqa_bias
+xbias VDD VSS VREFP VREFN IBIAS IBGMC VBP VBPC VBNC VBL vouqa_bias
 xota1 VDD VSS S1P S1N X1P X1N X1P X1N IBIAS VBP VBPC VBNC vouqa_ota1
-xota2 VDD VSS S2P S2N ZP ZN ZP ZN IBIAS VBP VBPC VBNC vouqa_ota2
+xota2 VDD VSS S2P S2N ZP ZN ZP ZN IBIAS VBP VBPC VBNC VBL vouqa_ota2
 xrc VSS INP INN DACP DACN X2P X2N X1P X1N S1P S1N YP YN ZP ZN S2P S2N vouqa_rc
 
 * estimated wire loads

@@ -41,3 +41,30 @@ Figures are gain error in dB / phase error in degrees.
 Attempts 1 to 3 scaled OTA2's source and tail with another finger width, which the finger-width rule of the core does not allow, so they tested the idea only.
 A throw-away deck with ideal transconductors at the real gm (about 2.5 mS per input device) still left 1.5 to 3.5 degrees, so the network alone cannot reach the limit at ff_hot.
 The rows stay open in ``signoff/pending``.
+
+Second cut
+----------
+
+The second cut runs at k1 = 0.12 and fp = 1.95 MHz, with OTA2 a half-current copy of OTA1 behind every impedance doubled: R_fbc = 10 kOhm, C_c = 13.0 pF and R_leak = 6.25 kOhm, all from the 1.25 kOhm bar and the 2.17 pF unit of the first path.
+R_leak carries 40 uA of DC current from z into S2, so OTA2's feed devices (XM12, XM13) supply it at z and the dummy input legs (10 bars a side) take it to VSS.
+With that, z sits within 7 mV of y and S2 within 7 mV of S1 at every corner (``runs/stack_table.rst``).
+
+Each attempt below is the whole core with one change to the compensating path's loads.
+Figures are the worst and best of 16 mismatch samples from the paths bench at each corner, gain error in dB / phase error in degrees.
+
+== ====================================================== ======================= ======================= =======================
+#  change                                                 tt                      ss_cold                 ff_hot
+== ====================================================== ======================= ======================= =======================
+1  dummy output leg 2 R_LP (6 bars) and C_LP/2 (5 units)  0.48-0.60 / 4.80-5.22   not run                 not run
+2  dummy output leg 13 bars and 4 units                   0.36-0.46 / 3.32-3.62   0.36-0.46 / 3.09-3.35   0.42-0.53 / 4.26-4.55
+3  dummy output leg 10 bars and 4 units (kept)            0.31-0.39 / 3.48-3.81   0.30-0.39 / 3.13-3.38   0.34-0.40 / 4.53-5.00
+== ====================================================== ======================= ======================= =======================
+
+Attempt 1 missed both rows at tt, so it was not run at the other corners.
+At ss_cold, attempt 2 lost one sample (its operating point failed) and attempt 3 lost four (the offset null left x1 21 mV off zero, or the gm-C's null railed x2), so both rows read "not measured" there even though every measured sample passes.
+
+The dummy output leg of attempts 2 and 3 came from a small admittance model of both integrators (ideal transconductors with a second pole, the real network), searched over the leg's resistor and capacitor for transconductances of 1.8 to 2.6 mS.
+With gm limited to what 100 uA a side gives, the model could not get below about 0.35 dB and 3 degrees by any passive load on S2 or z.
+The reason is R_leak: in OTA2 it adds a conductance across the OTA that C1 does not have, and its share of the error goes as R_leak's conductance over gm, about 13 % of OTA2's own error, at every frequency where z matters.
+A dummy on S2 can match the error at low frequency (the 10-bar legs do nearly that, which is why they also set S2's level) and the output leg can trade the error between 1 and 10 MHz, but neither removes the part that scales with 1/gm.
+The remaining lever is more transconductance in both OTAs, which the power budget does not leave.
