@@ -240,10 +240,12 @@ def rc_parameters(folder):
     yp = table(folder / "rc_yp.txt", 3)
     parameters["c_lp"] = complex_at(yp, 1e6, 1).imag / omega
     parameters["r_fbc"] = 1 / complex_at(dacn, 1, 3).real
-    s2p = table(folder / "rc_s2p.txt", 5)
+    s2p = table(folder / "rc_s2p.txt", 9)
     parameters["c_c"] = complex_at(s2p, 1e6, 1).imag / omega
     parameters["r_leak"] = 1 / complex_at(s2p, 1, 1).real
-    parameters["r_dummy_in"] = 1 / (2 * complex_at(s2p, 1, 3).real)
+    # the dummy input legs end on VSS: what S2P draws beyond R_leak, R_fbc and S2N
+    dummy = sum(sign * complex_at(s2p, 1, column).real for sign, column in ((1, 5), (-1, 1), (-1, 3), (-1, 7)))
+    parameters["r_dummy_in"] = 1 / dummy
     leg = 1 / complex_at(table(folder / "rc_zp.txt", 3), 1e6, 1)
     parameters["r_dummy_out"] = leg.real
     parameters["c_dummy_out"] = -1 / (omega * leg.imag)

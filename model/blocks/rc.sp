@@ -75,7 +75,9 @@ alter @vs2p[acmag] = 1
 ac dec 1 1 1meg
 let zn = i(vzn)
 let s2n = i(vs2n)
-wrdata rc_s2p.txt zn s2n
+let total = -i(vs2p)
+let dacn = i(vdacn)
+wrdata rc_s2p.txt zn s2n total dacn
 alter @vs2p[acmag] = 0
 alter @vzp[acmag] = 1
 ac dec 1 1 1meg
