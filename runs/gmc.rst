@@ -1,0 +1,84 @@
+Second cut of the gm-C
+======================
+
+The second cut keeps the first cut's topology (two degenerated NMOS pairs with their own tails, regulated NMOS cascodes, cascoded PMOS loads, difference-difference CMFB) and changes four things.
+
+* Each cascode regulator is split in two halves, one on the y pair's R_s midpoint and one on the z pair's, and the load replica has one input device on each of YP, YN, ZP and ZN. A y-against-z common-mode difference therefore stays common mode at x2.
+* The pairs are linear to 5 % at the scaled -2 dBFS peaks (0.31 V at y, 0.28 V at z), so R_s grew from 2.0 to 5.7 kOhm and Gm fell from 0.5 to 0.25 mS. C_g and R_d follow the loop scaling for k1 = 0.12 (Gm/C_g = 1.6e7/k1 per second, R_d C_g = 35.6 ns), which keeps the zero-DAC step near 180 mV.
+* The input devices are half as wide (15 um), so their Vgs is larger and the stack fits at ff_hot with 50 mV more room than at 30 um.
+* The loads are a fixed part biased from a replica (117 uA) and a CMFB part (20 uA, mirrored 1:4). The replica runs at 15 uA so that VBP slews onto the load gates fast enough at power-up.
+
+Attempts
+--------
+
+Development runs drive y and z from ideal sources at a common mode of 0.75 or 0.78 V with IBGMC at 10 uA. Noise is the gm-C alone referred to y at 1 MHz, tt, 105 C.
+
+== ========================================================================== ==================================================================
+#  change                                                                     figures
+== ========================================================================== ==================================================================
+0  first cut at the new levels, peaks 0.31 / 0.28 V                           compression y / z 18.0 / 14.0 % tt, 15.0 / 11.7 % ff_hot; DC gain 52.8 / 49.3 dB; 35.7 nV/rtHz; 328 uA tt
+1  split regulation, R_s 3.3 k, 100 uA per side bled from VDD into CSP/CSN     y 20 % tt: the cascodes then carry less DC current than the pair's peak signal plus the zero-DAC pulse; dropped
+2  rppd-degenerated loads (0.8 k) instead of the PMOS cascodes, R_s 4.2 k      y / z 5.6 / 4.3 % tt, DC gain 32 to 40 dB (leak pole near 250 kHz), 38.8 nV/rtHz with loads at 19; dropped for the gain
+3  input devices at L = 0.5 um                                                y 10.1 % tt; dropped
+4  cascoded loads entirely under CMFB, R_s 5.7 k                              y 3.96 / 4.43 / 3.01 % (tt / ss_cold / ff_hot), 60 nV/rtHz; CMFB phase margin 16 deg, because the 30 pF of load gates put a pole at VCMFB near 0.5 MHz; dropped
+5  attempt 4 with 15 um input devices                                         ff_hot NMOS cascode headroom -61 to -11 mV, ss_cold tail headroom 89 to 60 mV
+6  replica-biased fixed loads with a 1:4 CMFB part, 1 um / 2 um sense devices  the figures below
+== ========================================================================== ==================================================================
+
+Attempt 6 with ideal y and z at 0.75 V and IBGMC at 10 uA:
+
+====================================== ======= ======= =======
+Figure                                 tt      ss_cold ff_hot
+====================================== ======= ======= =======
+supply current (uA)                    346     305     388
+DC gain (dB)                           51.7    53.6    48.4
+y / z compression at 0.31 / 0.28 V (%) 3.8/3.0 2.1/1.7 2.9/2.3
+headroom, input pairs (mV)             38      56      34
+headroom, tails (mV)                   108     59      166
+headroom, NMOS cascodes (mV)           49      110     -51
+headroom, PMOS cascodes (mV)           32      84      -8
+headroom, loads (mV)                   35      30      38
+noise at y, 1 MHz, 105 C (nV/rtHz)     61.9    63.3    59.2
+====================================== ======= ======= =======
+
+At tt the noise splits into the loads (45 nV/rtHz), the tails of both pairs (29), the input devices (19), R_s (17), the regulation amplifiers and followers (17) and R_d (6).
+
+Figures on the cells
+--------------------
+
+The benches with the committed core (``gmc``, ``stability``, ``startup`` and ``noise``). This core feeds the gm-C 13.4, 12.0 and 15.0 uA on IBGMC at tt, ss_cold and ff_hot instead of 10 uA, which raises every current in the gm-C by the same factor and takes 15 mV from the PMOS cascodes at tt. Its y and z sit at 0.75, 0.73 and 0.76 V.
+
+=================================== ======= ======= =======
+Figure                              tt      ss_cold ff_hot
+=================================== ======= ======= =======
+zero-DAC step spread (%)            1.5     0.6     10.2
+zero-DAC step, x2 at -0.15 V (mV)   180     163     182
+y / z compression (%)               3.8/3.0 0.0/0.6 2.9/2.3
+common-mode rejection at 1 MHz (dB) 136     135     137
+headroom, input pairs (mV)          40      53      35
+headroom, tails (mV)                87      33      145
+headroom, NMOS cascodes (mV)        54      129     -63
+headroom, PMOS cascodes (mV)        17      68      -29
+headroom, loads (mV)                47      37      55
+DC gain (dB)                        51.3    53.2    48.2
+leak pole (kHz)                     62      46      94
+Gm (mS)                             0.254   0.249   0.261
+CMFB phase margin (deg)             50.1    50.6    51.1
+supply current (uA)                 439     347     546
+start-up settling (us)              3.8     4.9     3.2
+=================================== ======= ======= =======
+
+The start-up time is that of y and z, which reach their levels 3 to 5 us after the ramp. With the first cut's core the same gm-C settles in 1.39, 2.00 and 1.01 us (tt, ss_cold, ff_hot).
+
+The noise bench at tt and 105 C reads 60.6 uV in all, of which the gm-C is 49.9 uV (the input network 20.1, OTA2 19.9, OTA1 17.2, R_LP 7.7, DAC 4.1).
+
+Where the limits are
+--------------------
+
+Noise and linearity trade against each other at a fixed current. The pair can only swing its peak current to about 0.6 of its tail current before it compresses by 5 %, so Gm is about 1.2 I_tail / V_peak, and everything after the pair (loads, tails through R_s/2, the regulation through the cascode-source conductance) is referred to y through that Gm. At 300 to 360 uA the gm-C alone reads about 60 nV/rtHz at y, against about 25 nV/rtHz for the 18 uV budget. Raising k1 does not help the gm-C, because its swing rises with k1 as its noise falls with it. Meeting the budget at this linearity takes about six times the current, or a less noisy load than a weak-inversion PMOS (attempt 2 shows that degeneration needs the headroom that the PMOS cascode uses).
+
+The stack fits at tt and ss_cold but not at ff_hot. There the input Vgs is only about 0.4 V, so the pair's sources sit near 0.32 V with 166 mV of tail headroom unused, and the NMOS cascode, the swing and the PMOS side need about 120 mV more than the 1.26 V supply leaves. The gm-C would fit at every corner with y and z near 0.65 V at ff_hot, or with y and z tracking the NMOS threshold downwards with temperature.
+
+The regulation follows the mean of the two pairs' source levels, so a y-against-z common-mode difference takes half of itself from the input headroom of the higher pair. With y at 0.85 V and z at 0.65 V (the first-cut core at the new levels) the y pair runs in triode and compresses by 12 %.
+
+The regulated cascode loop has no second operating point in this cut: from cascode sources forced to ground, from node sets at ground and from a supply ramp, it always settles where the reference operating point is, at every corner. The start-up row therefore measures how fast y and z settle. A copy with the auxiliary amplifiers at L = 0.3 um (24 um wide), whose Vgs falls below the followers' Vsg, sits with its cascode sources at 4 mV and fails the start-up bench with an error.
