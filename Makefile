@@ -19,11 +19,11 @@ unit:
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# model sweeps (level, STF, interferer, overload) and the long transistor runs, recorded in runs/
+# model sweeps (level, STF, interferer, overload, interferer causes) and the long transistor runs, recorded in runs/
 sweeps:
 	signoff sim $(LONG) sweeps --corner $(CORNER)
 	mkdir -p runs/sweeps
-	for name in spectrum level stf interferer overload; do \
+	for name in spectrum level stf interferer overload causes; do \
 	  cp build/signoff/vouqa-long.sim.sweeps/spec/sweeps/$(CORNER)/sweep_$$name.txt runs/sweeps/$(CORNER)_$$name.txt; done
 
 # transistor modulator at tt: a -20 dBFS tone alone and beside each interferer (4.8 MHz at 0 dBFS,

@@ -337,6 +337,47 @@ def sweep_overload(model, out):
     return rows
 
 
+def linearised(params, curves, path):
+    """A copy of a parameter file with the named curves replaced by their slope at zero."""
+    with open(params) as handle:
+        lines = handle.read().splitlines()
+    kept = [line for line in lines if line.split()[0] not in curves]
+    for name in curves:
+        points = np.array([[float(value) for value in line.split()[1:]] for line in lines if line.split()[0] == name])
+        if len(points) < 3:
+            raise RunError(f"{params} has no {name}")
+        middle = int(np.argmin(np.abs(points[:, 0])))
+        slope = (points[middle + 1, 1] - points[middle - 1, 1]) / (points[middle + 1, 0] - points[middle - 1, 0])
+        kept += [f"{name} {x:.9g} {slope * x:.9g}" for x in points[:, 0]]
+    with open(path, "w") as handle:
+        handle.write("\n".join(kept) + "\n")
+    return path
+
+
+def sweep_causes(model, out):
+    """In-band noise rise by each plan interferer, with the circuit's curves and with each block's made linear."""
+    wanted = frequency(BIN_WANTED)
+    interferers = [(frequency(int(round(4.8e6 * RECORD / SAMPLE_RATE)) | 1), 0.0),
+                   (frequency(int(round(10e6 * RECORD / SAMPLE_RATE)) | 1), 6.0)]
+    variants = [("circuit", ()), ("linear_ota1", ("ota1_curve",)), ("linear_ota2", ("ota2_curve",)),
+                ("linear_pairs", ("gma_curve", "gmb_curve"))]
+    rows = []
+    for index, (name, curves) in enumerate(variants):
+        params = linearised(model.params, curves, os.path.join(model.work, f"params_{name}.txt"))
+        variant = Model(model.binary, params, model.work)
+        bits, _ = variant.run(amplitude=dbfs_to_volts(-20), frequency=wanted)
+        floor = spectrum.band_noise_dbfs(bits, [wanted])
+        row = [index, floor]
+        for tone, level in interferers:
+            bits, _ = variant.run(amplitude=dbfs_to_volts(-20), frequency=wanted,
+                                  amplitude2=dbfs_to_volts(level), frequency2=tone)
+            row += [spectrum.band_noise_dbfs(bits, [wanted]) - floor, spectrum.tone_dbfs(bits, tone)]
+        rows.append(row)
+    write_table(out, "variant(" + ",".join(name for name, _ in variants) + ") floor_dbfs "
+                "rise_4p8m_db tone_4p8m_dbfs rise_10m_db tone_10m_dbfs", rows)
+    return rows
+
+
 def write_table(path, header, rows):
     with open(path, "w") as handle:
         handle.write(f"# {header}\n# written by model/run.py on the model with the block runs' parameters\n")
@@ -347,13 +388,13 @@ def write_table(path, header, rows):
 def bench_sweeps(args):
     work = signoff_work()
     model = Model(build(work), extract(work), work)
-    known = ["spectrum", "level", "stf", "interferer", "overload"]
+    known = ["spectrum", "level", "stf", "interferer", "overload", "causes"]
     chosen = args.sweep or known
     if set(chosen) - set(known):
         raise RunError(f"unknown sweep {sorted(set(chosen) - set(known))}")
     for name in chosen:
         rows = {"spectrum": record_spectrum, "level": sweep_level, "stf": sweep_stf,
-                "interferer": sweep_interferer, "overload": sweep_overload}[name](
+                "interferer": sweep_interferer, "overload": sweep_overload, "causes": sweep_causes}[name](
                     model, os.path.join(work, f"sweep_{name}.txt"))
         if name == "spectrum":
             print(f"spectrum_sndr_db = {rows[0][1]:.2f}")
@@ -365,8 +406,12 @@ def bench_sweeps(args):
         elif name == "interferer":
             for tone, allowed in rows:
                 print(f"allowed_{tone / 1e6:.0f}m_dbfs = {allowed:.2f}")
-        else:
+        elif name == "overload":
             print(f"overload_sndr_loss_db = {rows[0][0] - rows[0][1]:.2f}")
+        else:
+            for row, label in zip(rows, ("circuit", "linear_ota1", "linear_ota2", "linear_pairs")):
+                print(f"rise_4p8m_{label}_db = {row[2]:.2f}")
+                print(f"rise_10m_{label}_db = {row[4]:.2f}")
 
 
 def main(argv=None):
@@ -379,7 +424,7 @@ def main(argv=None):
     interferer.add_argument("interferers", nargs="*", default=["307:0", "641:6"],
                             help="BIN:DBFS of each interferer in the counted record (default 4.8 MHz at 0 dBFS, 10 MHz at +6)")
     sweeps = commands.add_parser("sweeps")
-    sweeps.add_argument("sweep", nargs="*", help="spectrum, level, stf, interferer, overload (default: all)")
+    sweeps.add_argument("sweep", nargs="*", help="spectrum, level, stf, interferer, overload, causes (default: all)")
     args = parser.parse_args(argv)
     try:
         {"model": bench_model, "agreement": bench_agreement, "interferer": bench_interferer,
