@@ -28,10 +28,10 @@ Rdn dac_cm dacn 50
 Vx2 x2ref 0 {x2_level}
 
 * the core rebuilt from its subcircuits, with its wire loads
-xbias vdd 0 vrefp vrefn ibias ibgmc vbp vbpc vbnc vbl vouqa_bias
+xbias vdd 0 vrefp vrefn ibias ibgmc vbp vbpc vbnc vbnc2 vbl vblr vouqa_bias
 xrc 0 inp inn dacp dacn x2ref x2ref x1p x1n s1p s1n yp yn zp zn s2p s2n vouqa_rc
 xota1 vdd 0 g1p g1n o1p o1n x1p x1n ibias vbp vbpc vbnc vouqa_ota1
-xota2 vdd 0 g2p g2n o2p o2n zp zn ibias vbp vbpc vbnc vbl vouqa_ota2
+xota2 vdd 0 g2p g2n o2p o2n zp zn ibias vbp vbpc vbnc2 vblo vouqa_ota2
 Cw_x1p x1p 0 20f
 Cw_x1n x1n 0 20f
 Cw_s1p s1p 0 15f
@@ -67,6 +67,15 @@ vota2_cmn o2n zn dc 0 ac 0
 iota2_cmp 0 o2p dc 0 ac 0
 iota2_cmn 0 o2n dc 0 ac 0
 
+* leak loop opened at the amplifier's output: one probe to the replica's feed gate (VBLR),
+* one to OTA2's feed gates, both from vbl. tian.ctl's common-mode form with vbl on both sides
+* then injects exactly 1 V across the whole break, and halves the 2 A that the two current
+* sources put into vbl.
+vleakp vbl vblr dc 0 ac 0
+vleakn vbl vblo dc 0 ac 0
+ileakp 0 vbl dc 0 ac 0
+ileakn 0 vbl dc 0 ac 0
+
 * gm-C on y and z, its common-mode loop opened at the sense gates; Vyo is the x2 knob
 Vyo ytp yp 0
 xgmc vdd 0 ytp yn zp zn dzp dzn outp outn ibgmc senp senn vouqa_gmc_core
@@ -96,10 +105,10 @@ if $nulled = 0
   echo "error: operating point outside the swing window, no figures"
   quit
 end
-set tianloops = ( ota1_dm ota1_cm ota2_dm ota2_cm gmc_cm )
-set tiansigns = ( -1 1 -1 1 1 )
-set tianxp = ( s1p o1p s2p o2p outp )
-set tianxn = ( s1n o1n s2n o2n outn )
+set tianloops = ( ota1_dm ota1_cm ota2_dm ota2_cm gmc_cm leak )
+set tiansigns = ( -1 1 -1 1 1 1 )
+set tianxp = ( s1p o1p s2p o2p outp vbl )
+set tianxn = ( s1n o1n s2n o2n outn vbl )
 .endc
 .include benches/tian.ctl
 

@@ -3,66 +3,68 @@
 .subckt vouqa_ota1 VDD VSS INP INN OUTP OUTN CMSP CMSN VBN VBP VBPC VBNC
 
 * input pair
-XM1 DN INP TAIL VSS sg13_lv_nmos w=192u l=1u ng=48
-XM2 DP INN TAIL VSS sg13_lv_nmos w=192u l=1u ng=48
+XM1 DN INP TAIL VSS sg13_lv_nmos w=192u l=1u ng=48   ; weak inversion, gm/Id 21 at tt, long for 1/f
+XM2 DP INN TAIL VSS sg13_lv_nmos w=192u l=1u ng=48   ; matches XM1
 
 * NMOS cascodes
-XM3 OUTN VBNC DN VSS sg13_lv_nmos w=240u l=0.5u ng=48
-XM4 OUTP VBNC DP VSS sg13_lv_nmos w=240u l=0.5u ng=48
+XM3 OUTN VBNC DN VSS sg13_lv_nmos w=240u l=0.5u ng=48   ; wide for the weak-inversion floor of Vdsat (115 mV at tt)
+XM4 OUTP VBNC DP VSS sg13_lv_nmos w=240u l=0.5u ng=48   ; matches XM3
 
 * PMOS cascodes
-XM5 OUTN VBPC PN VDD sg13_lv_pmos w=480u l=0.3u ng=96
-XM6 OUTP VBPC PP VDD sg13_lv_pmos w=480u l=0.3u ng=96
+XM5 OUTN VBPC PN VDD sg13_lv_pmos w=480u l=0.3u ng=96   ; Vdsat 117 mV at tt, short for less output capacitance
+XM6 OUTP VBPC PP VDD sg13_lv_pmos w=480u l=0.3u ng=96   ; matches XM5
 
 * PMOS current sources, long for flicker noise
-XM7 PN VBP VDD VDD sg13_lv_pmos w=1920u l=2u ng=240
-XM8 PP VBP VDD VDD sg13_lv_pmos w=1920u l=2u ng=240
+XM7 PN VBP VDD VDD sg13_lv_pmos w=1920u l=2u ng=240   ; 8 um fingers as in the replica, Vdsat 114 mV at tt
+XM8 PP VBP VDD VDD sg13_lv_pmos w=1920u l=2u ng=240   ; matches XM7
 
 * tail: a fifth fixed from VBN, the rest in triode under the output common mode
-XM9 TAIL VBN VSS VSS sg13_lv_nmos w=256u l=2u ng=32
-XM10 TAIL CMSP VSS VSS sg13_lv_nmos w=16u l=6.2u ng=16
-XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=16u l=6.2u ng=16
+XM9 TAIL VBN VSS VSS sg13_lv_nmos w=256u l=2u ng=32   ; 32 fingers of the 1.25 uA diode, 40 uA
+XM10 TAIL CMSP VSS VSS sg13_lv_nmos w=16u l=6.2u ng=16   ; triode, senses OUTP, 86 uA at tt
+XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=16u l=6.2u ng=16   ; triode, senses OUTN, matches XM10
 
-Cw_tail TAIL VSS 10f
+Cw_tail TAIL VSS 10f   ; estimated wire load
 .ends vouqa_ota1
 
 .subckt vouqa_ota2 VDD VSS INP INN OUTP OUTN CMSP CMSN VBN VBP VBPC VBNC VBL
 
 * input pair
-XM1 DN INP TAIL VSS sg13_lv_nmos w=96u l=1u ng=24
-XM2 DP INN TAIL VSS sg13_lv_nmos w=96u l=1u ng=24
+XM1 DN INP TAIL VSS sg13_lv_nmos w=96u l=1u ng=24   ; half of OTA1 XM1, same fingers
+XM2 DP INN TAIL VSS sg13_lv_nmos w=96u l=1u ng=24   ; matches XM1
 
 * NMOS cascodes
-XM3 OUTN VBNC DN VSS sg13_lv_nmos w=120u l=0.5u ng=24
-XM4 OUTP VBNC DP VSS sg13_lv_nmos w=120u l=0.5u ng=24
+XM3 OUTN VBNC DN VSS sg13_lv_nmos w=120u l=0.5u ng=24   ; half of OTA1 XM3
+XM4 OUTP VBNC DP VSS sg13_lv_nmos w=120u l=0.5u ng=24   ; matches XM3
 
 * PMOS cascodes
-XM5 OUTN VBPC PN VDD sg13_lv_pmos w=240u l=0.3u ng=48
-XM6 OUTP VBPC PP VDD sg13_lv_pmos w=240u l=0.3u ng=48
+XM5 OUTN VBPC PN VDD sg13_lv_pmos w=240u l=0.3u ng=48   ; half of OTA1 XM5
+XM6 OUTP VBPC PP VDD sg13_lv_pmos w=240u l=0.3u ng=48   ; matches XM5
 
 * PMOS current sources, long for flicker noise
-XM7 PN VBP VDD VDD sg13_lv_pmos w=960u l=2u ng=120
-XM8 PP VBP VDD VDD sg13_lv_pmos w=960u l=2u ng=120
+XM7 PN VBP VDD VDD sg13_lv_pmos w=960u l=2u ng=120   ; half of OTA1 XM7
+XM8 PP VBP VDD VDD sg13_lv_pmos w=960u l=2u ng=120   ; matches XM7
 
 * tail: a fifth fixed from VBN, the rest in triode under the output common mode
-XM9 TAIL VBN VSS VSS sg13_lv_nmos w=128u l=2u ng=16
-XM10 TAIL CMSP VSS VSS sg13_lv_nmos w=8u l=6.2u ng=8
-XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=8u l=6.2u ng=8
+XM9 TAIL VBN VSS VSS sg13_lv_nmos w=128u l=2u ng=16   ; 16 fingers, 20 uA
+XM10 TAIL CMSP VSS VSS sg13_lv_nmos w=8u l=6.2u ng=8   ; triode, senses OUTP, half of OTA1 XM10
+XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=8u l=6.2u ng=8   ; triode, senses OUTN, matches XM10
 
 * R_leak's DC current, fed from a replica of the leak path in the bias so that
 * the input and cascode branches carry exactly half of OTA1's current
-XM12 OUTN VBL VDD VDD sg13_lv_pmos w=96u l=4u ng=8
-XM13 OUTP VBL VDD VDD sg13_lv_pmos w=96u l=4u ng=8
+XM12 OUTN VBL VDD VDD sg13_lv_pmos w=96u l=4u ng=8   ; 8 x XML7, 40 uA at tt, long for output resistance
+XM13 OUTP VBL VDD VDD sg13_lv_pmos w=96u l=4u ng=8   ; matches XM12
 
-Cw_tail TAIL VSS 10f
+Cw_tail TAIL VSS 10f   ; estimated wire load
 .ends vouqa_ota2
 
-.subckt vouqa_bias VDD VSS VREFP VREFN IBIAS IBGMC VBP VBPC VBNC VBL
+.subckt vouqa_bias VDD VSS VREFP VREFN IBIAS IBGMC VBP VBPC VBNC VBNC2 VBL VBLR
 
 * IBIAS diode, 1.25 uA a finger in every mirror
-XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=64u l=2u ng=8
+XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=64u l=2u ng=8   ; 10 uA reference
 
-* reference ladders: input common mode at the middle, NMOS cascode bias
+* reference ladders: input common mode at the middle, NMOS cascode bias. OTA2's cascodes
+* take the tap one step (31 mV) above OTA1's, because its input pair also carries R_leak's
+* current at the swing extremes (17 uA on 53 uA a side) and runs out of drain room first.
 XRLCM1 VREFP LCM_1 VSS rppd w=1u l=38.9u
 XRLCM2 LCM_1 LCM_2 VSS rppd w=1u l=38.9u
 XRLCM3 LCM_2 LCM_3 VSS rppd w=1u l=38.9u
@@ -84,8 +86,8 @@ XRLNC2 LNC_1 LNC_2 VSS rppd w=1u l=38.9u
 XRLNC3 LNC_2 LNC_3 VSS rppd w=1u l=38.9u
 XRLNC4 LNC_3 LNC_4 VSS rppd w=1u l=38.9u
 XRLNC5 LNC_4 LNC_5 VSS rppd w=1u l=38.9u
-XRLNC6 LNC_5 LNC_6 VSS rppd w=1u l=38.9u
-XRLNC7 LNC_6 VBNC VSS rppd w=1u l=38.9u
+XRLNC6 LNC_5 VBNC2 VSS rppd w=1u l=38.9u
+XRLNC7 VBNC2 VBNC VSS rppd w=1u l=38.9u
 XRLNC8 VBNC LNC_8 VSS rppd w=1u l=38.9u
 XRLNC9 LNC_8 LNC_9 VSS rppd w=1u l=38.9u
 XRLNC10 LNC_9 LNC_10 VSS rppd w=1u l=38.9u
@@ -105,39 +107,48 @@ XRLNC23 LNC_22 LNC_23 VSS rppd w=1u l=38.9u
 XRLNC24 LNC_23 LNC_24 VSS rppd w=1u l=38.9u
 XRLNC25 LNC_24 LNC_25 VSS rppd w=1u l=38.9u
 XRLNC26 LNC_25 VREFN VSS rppd w=1u l=38.9u
-XCBNC VBNC VSS cap_cmim w=38u l=38u
-XCCMIN VCMIN VSS cap_cmim w=38u l=38u
+XCBNC VBNC VSS cap_cmim w=38u l=38u   ; filters DAC kicks on VREFP
+XCBNC2 VBNC2 VSS cap_cmim w=38u l=38u   ; as XCBNC
+XCCMIN VCMIN VSS cap_cmim w=38u l=38u   ; as XCBNC
 
-* output common-mode target, a quarter of the way from 0.75 V to VDD, because the
-* bottom of the OTA stack rises at the fast hot corner
+* output common-mode target, VDD / 2 + VREFP / 6 (0.72, 0.75 and 0.78 V at ss_cold, tt
+* and ff_hot). It rises with VDD twice as fast as a plain quarter tap would, because the
+* bottom of the OTA stack rises at the fast hot corner while the top has no room at tt.
 XRCA1 VDD RCA_1 VSS rppd w=1u l=155.5u
-XRCA2 RCA_1 RCA_2 VSS rppd w=1u l=155.5u
-XRCA3 RCA_2 RCA_3 VSS rppd w=1u l=155.5u
-XRCA4 RCA_3 VCMREF VSS rppd w=1u l=155.5u
+XRCA2 RCA_1 VCMREF VSS rppd w=1u l=155.5u
 XRCB1 VREFP RCB_1 VSS rppd w=1u l=155.5u
-XRCB2 RCB_1 VCMREF VSS rppd w=1u l=155.5u
+XRCB2 RCB_1 RCB_2 VSS rppd w=1u l=155.5u
+XRCB3 RCB_2 RCB_3 VSS rppd w=1u l=155.5u
+XRCB4 RCB_3 RCB_4 VSS rppd w=1u l=155.5u
+XRCB5 RCB_4 RCB_5 VSS rppd w=1u l=155.5u
+XRCB6 RCB_5 VCMREF VSS rppd w=1u l=155.5u
 XRCC1 VCMREF RCC_1 VSS rppd w=1u l=155.5u
 XRCC2 RCC_1 RCC_2 VSS rppd w=1u l=155.5u
-XRCC3 RCC_2 RCC_3 VSS rppd w=1u l=155.5u
-XRCC4 RCC_3 VSS VSS rppd w=1u l=155.5u
-XCCMREF VCMREF VSS cap_cmim w=38u l=38u
+XRCC3 RCC_2 VSS VSS rppd w=1u l=155.5u
+XCCMREF VCMREF VSS cap_cmim w=38u l=38u   ; keeps VCMREF quiet above the OTA loops
 
-* PMOS cascode bias
-XMB2 VBPC VBPC VDD VDD sg13_lv_pmos w=1.6u l=0.3u ng=1
-XMB3 VBPC IBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+* PMOS cascode bias. XMB2 is wide and sits about 140 mV above VBPC through XRPC1 and
+* XRPC2, so VBPC rises by 17 mV at ff_hot and falls by 20 mV at ss_cold against a plain
+* diode. That moves room from the PMOS sources to the PMOS cascodes where the
+* swing needs it, and leaves the sources 35 mV at tt.
+XMB2 PCD PCD VDD VDD sg13_lv_pmos w=12u l=0.3u ng=3   ; gm/Id 20 at tt, 4 um fingers
+XRPC1 PCD RPC_1 VSS rppd w=1u l=40u   ; with XRPC2, 140 mV at tt
+XRPC2 RPC_1 VBPC VSS rppd w=1u l=40u
+XMB3 VBPC IBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=4   ; 4 fingers of the diode, 6.7 uA at tt
 
 * replica half-circuit at 1/16 of an OTA1 half, whose cascode diode sets VBP
-XMR1 RD VCMIN RT VSS sg13_lv_nmos w=12u l=1u ng=3
-XMR3 VBP VBNC RD VSS sg13_lv_nmos w=15u l=0.5u ng=3
-XMR5 VBP VBPC RPS VDD sg13_lv_pmos w=30u l=0.3u ng=6
-XMR7 RPS VBP VDD VDD sg13_lv_pmos w=120u l=2u ng=15
-XMR9 RT IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=1
-XMR10 RT VCMREF VSS VSS sg13_lv_nmos w=1u l=6.2u ng=1
+XMR1 RD VCMIN RT VSS sg13_lv_nmos w=12u l=1u ng=3   ; XM1 / 16
+XMR3 VBP VBNC RD VSS sg13_lv_nmos w=15u l=0.5u ng=3   ; XM3 / 16
+XMR5 VBP VBPC RPS VDD sg13_lv_pmos w=30u l=0.3u ng=6   ; XM5 / 16
+XMR7 RPS VBP VDD VDD sg13_lv_pmos w=120u l=2u ng=15   ; XM7 / 16
+XMR9 RT IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=1   ; XM9 / 32
+XMR10 RT VCMREF VSS VSS sg13_lv_nmos w=1u l=6.2u ng=1   ; XM10 / 16, gate at the target
 
 * leak replica: XML7 feeds an image of R_leak and the dummy legs at 8 times their
 * impedance, and the amplifier holds its top at VCMREF, so VBL gives OTA2's feed
-* devices R_leak's DC current at every corner
-XML7 ZR VBL VDD VDD sg13_lv_pmos w=12u l=4u ng=1
+* devices R_leak's DC current at every corner. XML7's gate comes out as VBLR, which
+* the core ties to VBL, so that a testbench can open the leak loop between the two.
+XML7 ZR VBLR VDD VDD sg13_lv_pmos w=12u l=4u ng=1   ; XM12 / 8
 
 * image of R_leak, the dummy leg and R_fbc, whose DAC level is the mean of the references
 XRLK1 ZR LRK_1 VSS rppd w=2u l=96.5u
@@ -164,17 +175,17 @@ XRLFN4 RLFN_3 RLFN_4 VSS rppd w=2u l=247.4u
 XRLFN5 RLFN_4 VREFN VSS rppd w=2u l=247.4u
 
 * leak amplifier
-XMLA1 LA ZR LT VSS sg13_lv_nmos w=8u l=1u ng=2
-XMLA2 VBL VCMREF LT VSS sg13_lv_nmos w=8u l=1u ng=2
-XMLA3 LA LA VDD VDD sg13_lv_pmos w=4u l=1u ng=1
-XMLA4 VBL LA VDD VDD sg13_lv_pmos w=4u l=1u ng=1
-XMLA5 LT IBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=4
-XCVBL VDD VBL cap_cmim w=38u l=38u
+XMLA1 LA ZR LT VSS sg13_lv_nmos w=8u l=1u ng=2   ; gm/Id 23, 3 uA
+XMLA2 VBL VCMREF LT VSS sg13_lv_nmos w=8u l=1u ng=2   ; matches XMLA1
+XMLA3 LA LA VDD VDD sg13_lv_pmos w=4u l=1u ng=1   ; mirror load
+XMLA4 VBL LA VDD VDD sg13_lv_pmos w=4u l=1u ng=1   ; matches XMLA3
+XMLA5 LT IBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=4   ; 4 fingers of the diode, 6 uA
+XCVBL VDD VBL cap_cmim w=38u l=38u   ; dominant pole of the leak loop
 
 * IBGMC source
-XMB4 VBG IBIAS VSS VSS sg13_lv_nmos w=64u l=2u ng=8
-XMB5 VBG VBG VDD VDD sg13_lv_pmos w=12u l=2u ng=1
-XMB6 IBGMC VBG VDD VDD sg13_lv_pmos w=12u l=2u ng=1
+XMB4 VBG IBIAS VSS VSS sg13_lv_nmos w=64u l=2u ng=8   ; 8 fingers of the diode, 13 uA at tt from its higher Vds
+XMB5 VBG VBG VDD VDD sg13_lv_pmos w=12u l=2u ng=1   ; long for rds match
+XMB6 IBGMC VBG VDD VDD sg13_lv_pmos w=12u l=2u ng=1   ; matches XMB5
 
 * VBP is bypassed to VDD because its noise reaches x1 and z as common mode
 XCVBP1 VDD VBP cap_cmim w=38u l=38u
@@ -183,8 +194,8 @@ XCVBP3 VDD VBP cap_cmim w=38u l=38u
 XCVBP4 VDD VBP cap_cmim w=38u l=38u
 XCVBP5 VDD VBP cap_cmim w=38u l=38u
 
-Cw_vbp VBP VSS 20f
-Cw_vbn IBIAS VSS 20f
+Cw_vbp VBP VSS 20f   ; estimated wire load
+Cw_vbn IBIAS VSS 20f   ; estimated wire load
 .ends vouqa_bias
 
 .subckt vouqa_rc VSS INP INN DACP DACN X2P X2N X1P X1N S1P S1N YP YN ZP ZN S2P S2N
@@ -404,20 +415,20 @@ XCDON4 DONY VSS cap_cmim w=38u l=38u
 
 .subckt vouqa_core VDD VSS INP INN DACP DACN X2P X2N YP YN ZP ZN VREFP VREFN IBIAS IBGMC
 
-xbias VDD VSS VREFP VREFN IBIAS IBGMC VBP VBPC VBNC VBL vouqa_bias
+xbias VDD VSS VREFP VREFN IBIAS IBGMC VBP VBPC VBNC VBNC2 VBL VBL vouqa_bias
 xota1 VDD VSS S1P S1N X1P X1N X1P X1N IBIAS VBP VBPC VBNC vouqa_ota1
-xota2 VDD VSS S2P S2N ZP ZN ZP ZN IBIAS VBP VBPC VBNC VBL vouqa_ota2
+xota2 VDD VSS S2P S2N ZP ZN ZP ZN IBIAS VBP VBPC VBNC2 VBL vouqa_ota2
 xrc VSS INP INN DACP DACN X2P X2N X1P X1N S1P S1N YP YN ZP ZN S2P S2N vouqa_rc
 
 * estimated wire loads
-Cw_x1p X1P VSS 20f
-Cw_x1n X1N VSS 20f
-Cw_s1p S1P VSS 15f
-Cw_s1n S1N VSS 15f
-Cw_yp YP VSS 15f
-Cw_yn YN VSS 15f
-Cw_zp ZP VSS 20f
-Cw_zn ZN VSS 20f
-Cw_s2p S2P VSS 10f
-Cw_s2n S2N VSS 10f
+Cw_x1p X1P VSS 20f   ; estimated wire load
+Cw_x1n X1N VSS 20f   ; estimated wire load
+Cw_s1p S1P VSS 15f   ; estimated wire load
+Cw_s1n S1N VSS 15f   ; estimated wire load
+Cw_yp YP VSS 15f   ; estimated wire load
+Cw_yn YN VSS 15f   ; estimated wire load
+Cw_zp ZP VSS 20f   ; estimated wire load
+Cw_zn ZN VSS 20f   ; estimated wire load
+Cw_s2p S2P VSS 10f   ; estimated wire load
+Cw_s2n S2N VSS 10f   ; estimated wire load
 .ends vouqa_core
