@@ -213,12 +213,25 @@ XRINN2 RINN_1 MIN VSS rppd w=2u l=9.4u
 XRINBN1 MIN RINBN_1 VSS rppd w=2u l=9.4u
 XRINBN2 RINBN_1 S1N VSS rppd w=2u l=9.4u
 
-* C_in between the midpoints (5 units)
+* C_in between the midpoints (16 units, 34.7 pF, input pole near 1.8 MHz)
+* Half the units are turned over so that both midpoints carry the same bottom-plate load.
+* The pole sits this low because OTA1's input pair mixes out-of-band interferers into the band.
 XCIN1 MIP MIN cap_cmim w=38u l=38u
-XCIN2 MIP MIN cap_cmim w=38u l=38u
+XCIN2 MIN MIP cap_cmim w=38u l=38u
 XCIN3 MIP MIN cap_cmim w=38u l=38u
-XCIN4 MIP MIN cap_cmim w=38u l=38u
+XCIN4 MIN MIP cap_cmim w=38u l=38u
 XCIN5 MIP MIN cap_cmim w=38u l=38u
+XCIN6 MIN MIP cap_cmim w=38u l=38u
+XCIN7 MIP MIN cap_cmim w=38u l=38u
+XCIN8 MIN MIP cap_cmim w=38u l=38u
+XCIN9 MIP MIN cap_cmim w=38u l=38u
+XCIN10 MIN MIP cap_cmim w=38u l=38u
+XCIN11 MIP MIN cap_cmim w=38u l=38u
+XCIN12 MIN MIP cap_cmim w=38u l=38u
+XCIN13 MIP MIN cap_cmim w=38u l=38u
+XCIN14 MIN MIP cap_cmim w=38u l=38u
+XCIN15 MIP MIN cap_cmim w=38u l=38u
+XCIN16 MIN MIP cap_cmim w=38u l=38u
 
 * DAC resistor into S1N (4 bars, 5k)
 XRFBP1 DACP FBP_1 VSS rppd w=2u l=9.4u
