@@ -136,13 +136,14 @@ XRPC1 PCD RPC_1 VSS rppd w=1u l=40u   ; with XRPC2, 140 mV at tt
 XRPC2 RPC_1 VBPC VSS rppd w=1u l=40u
 XMB3 VBPC IBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=4   ; 4 fingers of the diode, 6.7 uA at tt
 
-* replica half-circuit at 1/16 of an OTA1 half, whose cascode diode sets VBP
-XMR1 RD VCMIN RT VSS sg13_lv_nmos w=12u l=1u ng=3   ; XM1 / 16
-XMR3 VBP VBNC RD VSS sg13_lv_nmos w=15u l=0.5u ng=3   ; XM3 / 16
-XMR5 VBP VBPC RPS VDD sg13_lv_pmos w=30u l=0.3u ng=6   ; XM5 / 16
-XMR7 RPS VBP VDD VDD sg13_lv_pmos w=120u l=2u ng=15   ; XM7 / 16
-XMR9 RT IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=1   ; XM9 / 32
-XMR10 RT VCMREF VSS VSS sg13_lv_nmos w=1u l=6.2u ng=1   ; XM10 / 16, gate at the target
+* replica half-circuit at 1/8 of an OTA1 half, whose cascode diode sets VBP. At 1/16
+* VBP settled after power-up with a time constant near 0.5 us.
+XMR1 RD VCMIN RT VSS sg13_lv_nmos w=24u l=1u ng=6   ; XM1 / 8
+XMR3 VBP VBNC RD VSS sg13_lv_nmos w=30u l=0.5u ng=6   ; XM3 / 8
+XMR5 VBP VBPC RPS VDD sg13_lv_pmos w=60u l=0.3u ng=12   ; XM5 / 8
+XMR7 RPS VBP VDD VDD sg13_lv_pmos w=240u l=2u ng=30   ; XM7 / 8
+XMR9 RT IBIAS VSS VSS sg13_lv_nmos w=16u l=2u ng=2   ; XM9 / 16
+XMR10 RT VCMREF VSS VSS sg13_lv_nmos w=2u l=6.2u ng=2   ; XM10 / 8, gate at the target
 
 * leak replica: XML7 feeds an image of R_leak and the dummy legs at 8 times their
 * impedance, and the amplifier holds its top at VCMREF, so VBL gives OTA2's feed
@@ -183,9 +184,17 @@ XMLA5 LT IBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=4   ; 4 fingers of the diode, 
 XCVBL VDD VBL cap_cmim w=38u l=38u   ; dominant pole of the leak loop
 
 * IBGMC source
-XMB4 VBG IBIAS VSS VSS sg13_lv_nmos w=64u l=2u ng=8   ; 8 fingers of the diode, 13 uA at tt from its higher Vds
-XMB5 VBG VBG VDD VDD sg13_lv_pmos w=12u l=2u ng=1   ; long for rds match
-XMB6 IBGMC VBG VDD VDD sg13_lv_pmos w=12u l=2u ng=1   ; matches XMB5
+* XMB4 gains about a third of its current per 0.4 V of extra Vds at L = 2 um, so its
+* cascode XMB7 holds its drain at the IBIAS level. XMB10 copies one finger of XMB0 and
+* XMB8 one finger of XMB7, so XMB7's source sits where XMB10's gate does. Their 1 uA
+* comes from PCD, which is up before VBG, so the loop through VBG cannot rest at zero.
+XMB4 BG4 IBIAS VSS VSS sg13_lv_nmos w=64u l=2u ng=8   ; 8 fingers of the diode, 10 uA
+XMB7 VBG VBC BG4 VSS sg13_lv_nmos w=64u l=4u ng=8   ; cascode, long against DIBL
+XMB8 VBC VBC BGR VSS sg13_lv_nmos w=8u l=4u ng=1   ; one finger of XMB7
+XMB9 VBC PCD VDD VDD sg13_lv_pmos w=4u l=1u ng=1   ; about 1 uA, need not be exact
+XMB10 BGR BGR VSS VSS sg13_lv_nmos w=8u l=2u ng=1   ; one finger of XMB0
+XMB5 VBG VBG VDD VDD sg13_lv_pmos w=24u l=4u ng=16   ; long for rds match
+XMB6 IBGMC VBG VDD VDD sg13_lv_pmos w=24u l=4u ng=16   ; matches XMB5
 
 * VBP is bypassed to VDD because its noise reaches x1 and z as common mode
 XCVBP1 VDD VBP cap_cmim w=38u l=38u
@@ -193,6 +202,14 @@ XCVBP2 VDD VBP cap_cmim w=38u l=38u
 XCVBP3 VDD VBP cap_cmim w=38u l=38u
 XCVBP4 VDD VBP cap_cmim w=38u l=38u
 XCVBP5 VDD VBP cap_cmim w=38u l=38u
+
+* VBP start-up
+* The bypass and the OTA source gates hold about 70 pF on VBP, and the bypass lifts it
+* with the supply ramp. XMS3 pulls it down until XMS1, six fingers of the replica's
+* source, outruns one finger's sink, and then stays off, so the replica alone sets VBP.
+XMS1 VBPS VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=6   ; XMR7 / 5, about 2.7 uA at the final VBP
+XMS2 VBPS IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=1   ; one finger of the diode
+XMS3 VSS VBPS VBP VDD sg13_lv_pmos w=10u l=0.5u ng=2   ; about 0.1 mA while VBPS is low
 
 Cw_vbp VBP VSS 20f   ; estimated wire load
 Cw_vbn IBIAS VSS 20f   ; estimated wire load

@@ -9,8 +9,9 @@ X1 VDD VSS YP YN ZP ZN DZP DZN OUTP OUTN IBGMC OUTP OUTN vouqa_gmc_core
 *
 * Loop scaling: Gm/C_g = 1.6e7/k1 per second and R_d C_g = 35.6 ns, both kept from the
 * first cut (Gm 0.5 mS, C_g 3.125 pF, R_d 11.4 k at k1 = 0.1). Here k1 = 0.12, so Gm is
-* 0.25 mS against an effective C_g of 1.9 pF, and R_d is 18.6 k. The pairs are linear to
+* 0.31 mS against an effective C_g of 2.29 pF, and R_d is 15.5 k. The pairs are linear to
 * 5 % at 0.31 V (y) and 0.28 V (z); for another k1, R_s scales with it and C_g, R_d follow.
+* For more current at the same linear range, R_s, R_d and 1/C_g scale down with it.
 *
 * Mirrors and their references use the same finger width, because the kit's threshold
 * moves with finger width (a 40 um single finger sat 0.11 V above 10 um fingers).
@@ -29,28 +30,28 @@ XMB2 VCP IBGMC VSS VSS sg13_lv_nmos w=8u l=2u ng=2          $ 2.5 uA into cascod
 XMBCP VCP VCP VDD VDD sg13_lv_pmos w=1u l=0.86u ng=1          $ weak diode, VCP ~0.48 V at tt
 
 * y pair
-XMTYP SYP IBGMC VSS VSS sg13_lv_nmos w=240u l=2u ng=60          $ 75 uA tail
-XMTYN SYN IBGMC VSS VSS sg13_lv_nmos w=240u l=2u ng=60          $ 75 uA tail
-XMYP CSN YP SYP VSS sg13_lv_nmos w=15u l=0.13u ng=3          $ short L for high Vth
-XMYN CSP YN SYN VSS sg13_lv_nmos w=15u l=0.13u ng=3          $ short L for high Vth
-XRSYP SYP MY VSS rppd w=1u l=11u          $ half of R_s, 2.86 k
-XRSYN MY SYN VSS rppd w=1u l=11u          $ half of R_s, 2.86 k
+XMTYP SYP IBGMC VSS VSS sg13_lv_nmos w=288u l=2u ng=72          $ 90 uA tail
+XMTYN SYN IBGMC VSS VSS sg13_lv_nmos w=288u l=2u ng=72          $ 90 uA tail
+XMYP CSN YP SYP VSS sg13_lv_nmos w=18u l=0.13u ng=3          $ short L for high Vth
+XMYN CSP YN SYN VSS sg13_lv_nmos w=18u l=0.13u ng=3          $ short L for high Vth
+XRSYP SYP MY VSS rppd w=1u l=9.17u          $ half of R_s, 2.38 k
+XRSYN MY SYN VSS rppd w=1u l=9.17u          $ half of R_s, 2.38 k
 
 * z pair
-XMTZP SZP IBGMC VSS VSS sg13_lv_nmos w=240u l=2u ng=60          $ 75 uA tail
-XMTZN SZN IBGMC VSS VSS sg13_lv_nmos w=240u l=2u ng=60          $ 75 uA tail
-XMZP CSN ZP SZP VSS sg13_lv_nmos w=15u l=0.13u ng=3          $ matched to y pair
-XMZN CSP ZN SZN VSS sg13_lv_nmos w=15u l=0.13u ng=3          $ matched to y pair
-XRSZP SZP MZ VSS rppd w=1u l=11u          $ half of R_s
-XRSZN MZ SZN VSS rppd w=1u l=11u          $ half of R_s
+XMTZP SZP IBGMC VSS VSS sg13_lv_nmos w=288u l=2u ng=72          $ 90 uA tail
+XMTZN SZN IBGMC VSS VSS sg13_lv_nmos w=288u l=2u ng=72          $ 90 uA tail
+XMZP CSN ZP SZP VSS sg13_lv_nmos w=18u l=0.13u ng=3          $ matched to y pair
+XMZN CSP ZN SZN VSS sg13_lv_nmos w=18u l=0.13u ng=3          $ matched to y pair
+XRSZP SZP MZ VSS rppd w=1u l=9.17u          $ half of R_s
+XRSZN MZ SZN VSS rppd w=1u l=9.17u          $ half of R_s
 
 * zero DAC
-XRDP DZP CSN VSS rppd w=1u l=71.6u          $ 18.6 k
-XRDN DZN CSP VSS rppd w=1u l=71.6u          $ 18.6 k
+XRDP DZP CSN VSS rppd w=1u l=59.7u          $ 15.5 k
+XRDN DZN CSP VSS rppd w=1u l=59.7u          $ 15.5 k
 
 * NMOS cascodes
-XMCP OUTP GCP CSP VSS sg13_lv_nmos w=450u l=0.75u ng=30          $ low Vdsat for the bottom of the swing
-XMCN OUTN GCN CSN VSS sg13_lv_nmos w=450u l=0.75u ng=30          $ low Vdsat for the bottom of the swing
+XMCP OUTP GCP CSP VSS sg13_lv_nmos w=540u l=0.75u ng=36          $ low Vdsat for the bottom of the swing
+XMCN OUTN GCN CSN VSS sg13_lv_nmos w=540u l=0.75u ng=36          $ low Vdsat for the bottom of the swing
 
 * cascode regulation
 * Each amplifier is split in two halves, one on each pair's R_s midpoint, so the
@@ -70,12 +71,12 @@ XMALP GCP VBP VDD VDD sg13_lv_pmos w=60u l=2u ng=6          $ 10 uA
 XMALN GCN VBP VDD VDD sg13_lv_pmos w=60u l=2u ng=6          $ 10 uA
 
 * PMOS loads
-XMLP LP VBP VDD VDD sg13_lv_pmos w=710u l=2u ng=71          $ 117 uA fixed part, L = 2u for 1/f
-XMLN LN VBP VDD VDD sg13_lv_pmos w=710u l=2u ng=71          $ 117 uA fixed part, L = 2u for 1/f
-XMLCP LP VCMFB VDD VDD sg13_lv_pmos w=160u l=2u ng=16          $ 20 uA under CMFB
-XMLCN LN VCMFB VDD VDD sg13_lv_pmos w=160u l=2u ng=16          $ 20 uA under CMFB
-XMPCP OUTP VCP LP VDD sg13_lv_pmos w=960u l=0.5u ng=48          $ cascode, top of swing
-XMPCN OUTN VCP LN VDD sg13_lv_pmos w=960u l=0.5u ng=48          $ cascode, top of swing
+XMLP LP VBP VDD VDD sg13_lv_pmos w=870u l=2u ng=87          $ 143 uA fixed part, L = 2u for 1/f
+XMLN LN VBP VDD VDD sg13_lv_pmos w=870u l=2u ng=87          $ 143 uA fixed part, L = 2u for 1/f
+XMLCP LP VCMFB VDD VDD sg13_lv_pmos w=190u l=2u ng=19          $ 24 uA under CMFB
+XMLCN LN VCMFB VDD VDD sg13_lv_pmos w=190u l=2u ng=19          $ 24 uA under CMFB
+XMPCP OUTP VCP LP VDD sg13_lv_pmos w=1160u l=0.5u ng=58          $ cascode, top of swing
+XMPCN OUTN VCP LN VDD sg13_lv_pmos w=1160u l=0.5u ng=58          $ cascode, top of swing
 
 * CMFB reference
 XRCM1 VDD VCMREF VSS rppd w=0.5u l=708u          $ VCMREF = 0.615 VDD
@@ -91,12 +92,12 @@ XMSB1 D1 SENSEN SB VSS sg13_lv_nmos w=1u l=2u ng=1          $ matched sense devi
 XMSB2 VCMFB VCMREF SB VSS sg13_lv_nmos w=1u l=2u ng=1          $ matched sense device
 XMD1 PD1 D1 VDD VDD sg13_lv_pmos w=40u l=2u ng=4          $ dummy load, keeps pairs balanced
 XMD1C D1 VCP PD1 VDD sg13_lv_pmos w=40u l=0.5u ng=2          $ cascode replica
-XMD2 PD2 VCMFB VDD VDD sg13_lv_pmos w=40u l=2u ng=4          $ 1:4 into the CMFB part
+XMD2 PD2 VCMFB VDD VDD sg13_lv_pmos w=40u l=2u ng=4          $ 4:19 into the CMFB part
 XMD2C VCMFB VCP PD2 VDD sg13_lv_pmos w=40u l=0.5u ng=2          $ cascode replica, PD2 at the LP level
 
 * integrating capacitors
-XCGP OUTP VSS cap_cmim w=24.2u l=24.2u          $ 0.88 pF, 1.9 pF with devices and latch
-XCGN OUTN VSS cap_cmim w=24.2u l=24.2u          $ matched to XCGP
+XCGP OUTP VSS cap_cmim w=26.2u l=26.2u          $ 1.03 pF, 2.29 pF with devices and latch
+XCGN OUTN VSS cap_cmim w=26.2u l=26.2u          $ matched to XCGP
 
 * estimated wire loads
 Cw_outp OUTP VSS 20f

@@ -82,3 +82,34 @@ The stack fits at tt and ss_cold but not at ff_hot. There the input Vgs is only 
 The regulation follows the mean of the two pairs' source levels, so a y-against-z common-mode difference takes half of itself from the input headroom of the higher pair. With y at 0.85 V and z at 0.65 V (the first-cut core at the new levels) the y pair runs in triode and compresses by 12 %.
 
 The regulated cascode loop has no second operating point in this cut: from cascode sources forced to ground, from node sets at ground and from a supply ramp, it always settles where the reference operating point is, at every corner. The start-up row therefore measures how fast y and z settle. A copy with the auxiliary amplifiers at L = 0.3 um (24 um wide), whose Vgs falls below the followers' Vsg, sits with its cascode sources at 4 mV and fails the start-up bench with an error.
+
+With IBGMC at 10 uA
+-------------------
+
+A copy of the core with a cascode on its IBGMC mirror feeds the gm-C 10.00, 9.92 and 10.06 uA (tt, ss_cold, ff_hot), and a start-up on its VBP brings y and z up within about 1.5 us of the ramp.
+At 10 uA the committed cell draws 335 uA at tt, and the modulator 1080 uW.
+The freed power went into the pairs (``runs/noise.rst``, second cut): tails, input devices, loads and both cascodes are 1.2 times wider, R_s and R_d are divided by 1.2, and C_g follows the loop scaling, so Gm is 0.31 mS against 2.29 pF.
+
+=================================== ======= ======= =======
+Figure                              tt      ss_cold ff_hot
+=================================== ======= ======= =======
+zero-DAC step spread (%)            0.86    0.45    7.63
+zero-DAC step, x2 at -0.15 V (mV)   180     163     185
+y / z compression (%)               3.9/3.1 0.3/1.0 3.0/2.3
+common-mode rejection at 1 MHz (dB) 135.0   134.2   136.6
+headroom, input pairs (mV)          35      50      31
+headroom, tails (mV)                109     47      178
+headroom, NMOS cascodes (mV)        56      128     -60
+headroom, PMOS cascodes (mV)        31      77      -9
+headroom, loads (mV)                35      29.7    37
+DC gain (dB)                        51.9    53.9    48.5
+leak pole (kHz)                     54      41      83
+Gm (mS)                             0.305   0.299   0.313
+supply current (uA)                 395     341     450
+start-up settling (us)              1.41    1.75    1.25
+=================================== ======= ======= =======
+
+The load headroom at ss_cold is 0.3 mV short of the 30 mV row.
+VCP comes from a diode on a quarter of IBGMC, so it rose when IBGMC fell from 12 to 10 uA at that corner.
+Moving VCP down shifts LP by about 0.8 times as much at ss_cold as at tt, so the 0.3 mV the loads need there would leave the PMOS cascodes at tt with about 0.5 mV above their row.
+A VCP that tracks the loads' Vdsat over temperature, or an output common mode a few millivolts lower, would give both some margin.

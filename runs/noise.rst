@@ -89,3 +89,76 @@ ff_hot   52.0  19.3  24.1  25.0  25.0  20.4  8.3   4.1
 ======== ===== ===== ===== ===== ===== ===== ===== =====
 
 All values are uVrms, input-referred, 10 kHz to 1 MHz. The latch adds less than 0.01 uV.
+
+Second cut
+----------
+
+The second cut's core and gm-C, with two changes to the core's bias that the gm-C needed.
+The core fed the gm-C 13.4, 12.0 and 15.0 uA on IBGMC instead of 10 uA.
+The error was in the NMOS mirror XMB4, not in the PMOS pair, because its drain sat 0.4 V above the diode's and this kit's NMOS gains about a third of its current over that at L = 2 um.
+A cascode on XMB4 now holds its drain at the IBIAS level, and IBGMC reads 10.00, 9.92 and 10.06 uA (tt, ss_cold, ff_hot).
+The replica now runs at 1/8 of an OTA1 half, and a three-device start-up pulls VBP down after the supply ramp, so the start-up bench reads 1.41, 1.75 and 1.25 us instead of 3.8, 4.9 and 3.2 us.
+What is left of the start-up time is OTA1's common-mode loop, which settles x1 and y with a time constant of about 0.4 us once VBP is in place, and the gm-C's cascode sources follow y.
+
+Every figure below is from the benches on the schematic, with the core at commit e7068aa plus the two bias changes.
+Noise is the ``noise`` bench at 105 C, and the gm-C's own rows are the ``gmc`` bench.
+
+== ======================================================================== ==========
+#  change                                                                   gm-C (uA)
+== ======================================================================== ==========
+1  committed second cut, IBGMC at 10 uA                                     335
+2  tails, input pairs, loads and cascodes 1.2 times wider, R_s and R_d      395
+   divided by 1.2, C_g 1.03 pF (kept)
+3  the same scaled by 1.28                                                  420
+== ======================================================================== ==========
+
+Noise in uVrms, input-referred, 10 kHz to 1 MHz:
+
+========= ===== ===== ===== ===== ===== ===== =====
+attempt   total input ota1  ota2  gmc   rlp   dac
+========= ===== ===== ===== ===== ===== ===== =====
+1 tt      59.3  20.1  17.2  19.9  48.5  7.7   4.1
+1 ss_cold 73.4  20.6  18.1  25.4  62.2  9.9   5.6
+1 ff_hot  47.3  19.3  16.1  15.2  36.5  5.9   3.2
+2 tt      56.3  20.1  17.2  19.9  44.8  7.7   4.1
+2 ss_cold 69.4  20.6  18.1  25.4  57.4  9.9   5.6
+2 ff_hot  45.2  19.3  16.1  15.2  33.7  5.9   3.2
+3 tt      55.3  20.1  17.2  19.9  43.5  7.7   4.1
+3 ss_cold 68.0  20.6  18.1  25.4  55.7  9.9   5.6
+3 ff_hot  44.5  19.3  16.1  15.2  32.8  5.9   3.2
+========= ===== ===== ===== ===== ===== ===== =====
+
+The bias block reads 0.0 uV in every run, and the latch less than 0.01 uV.
+
+The other rows are below. Headroom is the least Vds - Vdsat in mV of each device class, and power is from the ``modulator`` bench at tt.
+
+========= ========= ======== ========== ========= ========== ============ ===== ===== ========== ========== =====
+attempt   SNDR (dB) STF (dB) power (uW) y / z (%) spread (%) CM rej. (dB) input tail  NMOS casc. PMOS casc. load
+========= ========= ======== ========== ========= ========== ============ ===== ===== ========== ========== =====
+1 tt      57.1      15.1     1080       3.8 / 3.0 0.81       134.7        37.9  105.9 53.7       33.5       35.4
+1 ss_cold none      none                0.0 / 0.6 0.44       134.3        52.3  44.1  128.1      77.9       29.97
+1 ff_hot  58.0      11.8                2.9 / 2.3 8.38       136.6        33.3  175.4 -65.2      -3.7       37.8
+2 tt      57.3      16.5     1154       3.9 / 3.1 0.86       135.0        35.2  108.8 56.2       30.9       35.0
+2 ss_cold 56.0      18.4                0.3 / 1.0 0.45       134.2        49.8  47.2  128.0      77.2       29.7
+2 ff_hot  57.8      10.7                3.0 / 2.3 7.63       136.6        30.6  178.1 -60.2      -8.5       37.4
+3 tt      57.3      15.2     1184       3.9 / 3.1 0.85       135.0        34.3  109.8 55.4       31.6       34.9
+3 ss_cold 55.7      18.5                0.5 / 1.2 0.44       134.2        48.8  48.2  127.0      77.9       29.6
+3 ff_hot  58.1      10.9                3.0 / 2.3 7.60       136.6        29.6  178.9 -60.7      -8.0       37.2
+========= ========= ======== ========== ========= ========== ============ ===== ===== ========== ========== =====
+
+The model gave no figure for attempt 1 at ss_cold, because its latch block run stopped on a time step too small at that run's x2 common mode (0.692 V), and it runs at 0.6925 V.
+
+Attempt 2 is kept. Attempt 3 is quieter by 1.4 uV at ss_cold, but its wider input devices take the input pairs' headroom at ff_hot to 29.6 mV, below the 30 mV row, which attempt 2 keeps.
+The rows at ff_hot that miss in all three (zero-DAC spread, NMOS and PMOS cascode headroom) and the load headroom at ss_cold, 0.3 mV short, miss before the scaling too.
+The load headroom at ss_cold fell from 37 to 30 mV when IBGMC came down to 10 uA, because VCP is set by a diode on a quarter of IBGMC.
+
+What limits the noise row
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row is missed by 29 uV at ss_cold. Without the gm-C, the other blocks add up to 39.1 uV there (input 20.6, OTA2 25.4, OTA1 18.1, R_LP 9.9, DAC 5.6), so even a noiseless gm-C would leave under 1 uV of room at ss_cold.
+At tt the others add up to 34.1 uV, which leaves 20.9 uV for the gm-C against the 44.8 uV of attempt 2.
+
+Inside the gm-C (attempt 2, tt) the loads give 32.0 uV, the tails 20.1, the input devices 15.3, R_s 11.9, the cascode regulation 13.4 and R_d 4.1.
+Scaling by 1.2 lowered the loads, tails, inputs and R_s by 8 to 9 %, which is the 1 / sqrt(1.2) that the rule predicts, while the regulation stayed at 13.4 uV because its currents did not change.
+The loads and tails are weak-inversion current sources, whose noise current per unit of current cannot fall without more Vdsat, and the loads keep only 30 to 37 mV of headroom and the tails 47 mV at ss_cold.
+Reaching 21 uV at tt this way takes about seven times the pairs' current, near 2.5 mA, against the 46 uW left under the power limit.
