@@ -3,17 +3,23 @@ LONG := benches/long.toml
 CORNER ?= tt
 BENCHES := modulator tone paths psrr noise stability gmc model agreement logic flow
 
-.PHONY: main test unit plots sweeps interferer speed crossed power $(BENCHES)
+.PHONY: main test unit layout plots sweeps interferer speed crossed power $(BENCHES)
 
 # whole modulator converting a -6 dBFS tone at the typical corner
 main: tone
 
 # the project's tests, ending in the sign-off run of every configuration
-test: unit
+test: unit layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 unit:
 	python3 -m unittest discover -s tests -v
+
+# the core's layout, drawn from the table in layout/core.py into build/layout/, and its LVS reference
+layout:
+	mkdir -p build/layout
+	sed '/^Cw_/d' cells/vouqa_core.spice > build/layout/vouqa_core_lvs.spice
+	klayout -zz -r layout/core.py
 
 # one bench at one corner: make paths CORNER=ss_cold
 $(BENCHES):

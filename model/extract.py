@@ -90,14 +90,15 @@ def environment():
 
 # running the decks
 
-def start(deck, folder, told, levels):
+def start(deck, folder, told, levels, gear=False):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(BLOCKS / f"{deck}.sp", folder / f"{deck}.sp")
     (folder / "header.spice").symlink_to(Path(told["SIGNOFF_HEADER"]).resolve())
     (folder / "cells.spice").symlink_to(Path(told["SIGNOFF_NETLIST"]).resolve())
-    (folder / "levels.inc").write_text("".join(f".param {name}={value!r}\n" for name, value in levels.items()))
+    options = ".option method=gear reltol=1e-4\n" if gear else ""
+    (folder / "levels.inc").write_text(options + "".join(f".param {name}={value!r}\n" for name, value in levels.items()))
     output = open(folder / "ngspice.out", "w")
     process = subprocess.Popen(["ngspice", "-b", f"{deck}.sp", "-o", f"{deck}.log"], cwd=folder,
                                stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
@@ -130,8 +131,13 @@ def finish(deck, folder, status):
     return values
 
 
+def stopped_on_time_step(deck, folder):
+    log = folder / f"{deck}.log"
+    return log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+
+
 def run_decks(told, work):
-    results, levels, running, usage = {}, {}, {}, {}
+    results, levels, running, usage, geared = {}, {}, {}, {}, set()
     waiting = list(NEEDS)
     try:
         while waiting or running:
@@ -147,7 +153,14 @@ def run_decks(told, work):
                 continue
             deck, process = running.pop(pid)
             process.returncode = os.waitstatus_to_exitcode(status)
-            usage[deck] = resources.ru_utime + resources.ru_stime
+            usage[deck] = usage.get(deck, 0) + resources.ru_utime + resources.ru_stime
+
+            # the kit's models stop a transient now and then on a time step; such a deck runs once more with gear
+            if deck not in geared and stopped_on_time_step(deck, work / deck):
+                geared.add(deck)
+                process = start(deck, work / deck, told, levels, gear=True)
+                running[process.pid] = (deck, process)
+                continue
             results[deck] = finish(deck, work / deck, process.returncode)
             if deck == "ota":
                 levels.update({name: results["ota"][name] for name in LEVELS})
@@ -159,7 +172,7 @@ def run_decks(told, work):
             process.wait()
     with open(work / "cpu.txt", "w") as record:
         for deck, seconds in usage.items():
-            record.write(f"{deck} {seconds:.1f} s\n")
+            record.write(f"{deck} {seconds:.1f} s{' (twice, the second with gear)' if deck in geared else ''}\n")
         record.write(f"total {sum(usage.values()):.1f} s\n")
     return results
 

@@ -1,0 +1,97 @@
+Layout of the core
+==================
+
+``layout/core.py`` draws ``vouqa_core`` as one flat cell from the kit's PCells and writes ``build/layout/vouqa_core.gds``.
+It is run with ``klayout -zz -r layout/core.py`` and prints the cell's size.
+Every size and unit count is in the table at the top of the script, so a new cut of the schematic is followed by typing its numbers in.
+
+The drawing
+-----------
+
+The transistors sit in one band at the bottom: OTA1, then OTA2 beside it in the same orientation, then the bias.
+Every matched pair (input pair, cascodes, PMOS sources, triode tails, OTA2's feed devices) is cut into pieces of at most 36 um and placed ABBA in one row and BAAB in the next, so each input pair is common-centroid.
+Each device has its gate strap below, its drain strap over the channel and its source bar above, all on Metal2, and a tie strip follows every second row.
+
+All resistors of both paths come from one row of unit rppd bars with two dummy bars at each end.
+Each resistor's P and N bars are spread evenly over the row and mirrored about its centre, so R_in, R_fb, R_LP, R_fbc, R_leak and the dummy legs share one centroid.
+The long bars that are not from the unit (R_g, the reference and common-mode ladders, the leak replica) lie along x in folded chains and are packed on shelves beside the bias and above the transistors.
+
+The capacitor array is on top.
+C1, C_LP, C_c, the dummy-leg capacitors, C_in and the VBP bypass are unit MIM capacitors in a grid, each P unit a half turn from its N unit, and the two halves take turns, so every kind has its P and N centroids at the array's centre.
+C_in counts as a pair whose N unit is turned over (top plate on MIN), so its 8 units of each orientation share the centroid too and both midpoints see the same bottom-plate load.
+The single capacitors of the bias are paired up a half turn apart in the outer slots, any slot left over holds a spare unit with both plates on VSS, and a ring of narrow dummy strips with both plates on VSS surrounds the grid.
+Each slot brings both plates out in the gap to its right, and the wires run under the array on Metal3 and Metal4.
+
+Wiring is Metal3 drops onto Metal4 tracks.
+Each block's part of a net gets its own track, and the tracks of one net are then joined.
+VDD and VSS also reach two spines at the left edge.
+Every port is labelled on Metal4 in the top cell.
+
+Runs
+----
+
+``signoff extract`` was used for the match while drawing, then ``signoff run`` for DRC, LVS, extraction, the ``core_psrr`` bench and the planted fault.
+The configuration ``signoff/core.toml`` includes the core's locked row (first-integrator supply rejection at 1 MHz, input referred, at least 45 dB over 16 mismatch samples).
+The schematic was changing while the layout was drawn, so the runs were made on copies of it with the estimated wire loads removed.
+
+First cut of the schematic (C1 12 units a side, OTA2 at a third of OTA1), on the layout as it was drawn then:
+
+============================== ==========================================
+DRC (kit deck)                 no error
+LVS                            match
+area                           0.186 mm2 (402 x 464 um)
+wiring capacitance             5.29 pF in all
+core_psrr, tt, 16 samples      62.3 to 78.0 dB
+core_psrr, ss_cold, 16 samples 63.1 to 78.2 dB
+core_psrr, ff_hot, 16 samples  62.2 to 75.2 dB
+planted fault                  caught by LVS
+============================== ==========================================
+
+Second cut of the schematic as committed (C1 12 units of 38 um a side, 78 capacitors in all, OTA2 at half of OTA1 with its feed devices, new ladders and the leak replica), on the committed script:
+
+============================== ==========================================
+DRC (kit deck)                 no error
+LVS                            match
+area                           0.305 mm2 (439 x 695 um)
+wiring capacitance             10.7 pF in all
+core_psrr, tt, 16 samples      72.2 to 75.0 dB
+core_psrr, ss_cold, 4 samples  71.8 to 74.8 dB
+core_psrr, ff_hot, 4 samples   71.5 to 73.1 dB
+planted fault                  caught by LVS
+============================== ==========================================
+
+These figures are from ``signoff run`` on a copy of the configuration whose schematic is the committed one without its estimated wire loads, and the slow and fast corners from ``signoff sim`` with 4 samples each.
+
+Third cut of the schematic as committed (C_in from 16 units with every second one turned over, OTA2's cascodes on their own tap VBNC2 with its capacitor, XMB2 above two 40 um bars, the VCMREF ladder from 2, 6 and 3 bars, and XML7's gate brought out as VBLR), on the script as it stands:
+
+============================== ==========================================
+DRC (kit deck)                 no error
+LVS                            match
+area                           0.307 mm2 (439.5 x 697.5 um)
+wiring capacitance             11.4 pF in all
+core_psrr, tt, 16 samples      70.5 to 79.7 dB
+planted fault                  caught by LVS
+============================== ==========================================
+
+The run was ``signoff run`` with ``-j 2`` on a copy of ``signoff/core.toml`` whose schematic is the committed one without its ``Cw_`` lines, and it ended in SIGNOFF PASS.
+DRC took 53 s, LVS 13 s and the 16 bench runs 31 minutes on two cores, about 3.5 minutes each.
+The planted fault's LVS reports that ZP lacks one MIM bottom plate and ZN has one too many.
+Until the ``Cw_`` lines leave the schematic, LVS on ``signoff/core.toml`` itself fails as it did for the second cut.
+
+The array now holds 90 capacitors and no spare unit, in 9 columns and 10 rows (8 or 10 columns come out larger), so its area is what the unit count needs.
+The 90 units are 0.130 mm2 of MIM, or 0.143 mm2 with the dummy ring, and the array with its ring and plate wiring takes 0.176 mm2, which is 57 % of the core.
+The two OTAs with their long PMOS sources take about 0.04 mm2, and the resistors and the wiring channels the rest.
+The core does not fit the 0.2 mm2 budget.
+
+The bench
+---------
+
+``benches/core_psrr.sp`` holds the core alone.
+The DAC nodes are held at the input common mode through 50 Ohm, R_g returns to the open-loop x2 level, y and z each see 300 fF for the gm-C's gates, and IBGMC sees 50 kOhm for its bias diode.
+The input offset is nulled first (``benches/null.ctl``) so that x1 is centred, and the figure is x1's differential response to the input over its response to VDD, both at 1 MHz.
+
+The planted fault
+-----------------
+
+``tests/faults/layout_compensating_cap_output.patch`` gives the N half of C_c the wrong output (ZN instead of ZP) in the script's table.
+The fault's copy rebuilds the layout before sign-off, and LVS fails on it.
