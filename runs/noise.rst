@@ -24,7 +24,7 @@ The row stays open in ``signoff/pending``.
 Attempts on the core
 --------------------
 
-All figures are tt at 105 C, from the ``noise`` bench with the per-device spectra of a development copy (``benches/dev/core_noise.sp``).
+All figures are tt at 105 C, from the ``noise`` bench with the per-device spectra of a development copy (a development copy of the bench, since removed).
 The gm-C was being reworked at the same time, so attempts 1 to 9 were compared on frozen copies of it.
 
 == ============================================================================ ========== ==========================================
@@ -48,7 +48,7 @@ After attempt 7 the split is: gm-C 33 uV, resistor network 29, OTA2 26, OTA1 25 
 Attempts on the gm-C
 --------------------
 
-Input-referred noise of the gm-C alone at y at 1 MHz, tt, 27 C (``benches/dev/gmc_noise.sp``).
+Input-referred noise of the gm-C alone at y at 1 MHz, tt, 27 C (a development deck, since removed).
 
 == ============================================================================ ===========
 #  change                                                                       nV/rtHz
