@@ -61,3 +61,5 @@ plots:
 	signoff sim $(CONFIG) tone --corner tt
 	signoff sim $(CONFIG) paths --corner tt --samples 0
 	python3 doc/plots.py build/signoff/vouqa.sim.tone/spec/tone/tt build/signoff/vouqa.sim.paths/spec/paths/tt runs/sweeps
+	$(MAKE) layout
+	klayout -zz -r layout/picture.py

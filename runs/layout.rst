@@ -62,7 +62,7 @@ planted fault                  caught by LVS
 
 These figures are from ``signoff run`` on a copy of the configuration whose schematic is the committed one without its estimated wire loads, and the slow and fast corners from ``signoff sim`` with 4 samples each.
 
-Third cut of the schematic as committed (C_in from 16 units with every second one turned over, OTA2's cascodes on their own tap VBNC2 with its capacitor, XMB2 above two 40 um bars, the VCMREF ladder from 2, 6 and 3 bars, and XML7's gate brought out as VBLR), on the script as it stands:
+Third cut of the schematic as committed (C_in from 16 units with every second one turned over, OTA2's cascodes on their own tap VBNC2 with its capacitor, XMB2 above two 40 um bars, the VCMREF ladder from 2, 6 and 3 bars, and XML7's gate brought out as VBLR), on the script as it was then:
 
 ============================== ==========================================
 DRC (kit deck)                 no error
@@ -77,6 +77,20 @@ The run was ``signoff run`` with ``-j 2`` on a copy of ``signoff/core.toml`` who
 DRC took 53 s, LVS 13 s and the 16 bench runs 31 minutes on two cores, about 3.5 minutes each.
 The planted fault's LVS reports that ZP lacks one MIM bottom plate and ZN has one too many.
 Until the ``Cw_`` lines leave the schematic, LVS on ``signoff/core.toml`` itself fails as it did for the second cut.
+
+Fourth cut of the schematic as committed (the replica half-circuit at an eighth of an OTA1 half, the IBGMC source with its cascode XMB7, the XMB8 to XMB10 bias for it and XMB5 and XMB6 at 16 fingers of 4 um length, and the VBP start-up XMS1 to XMS3), on the script as it stands:
+
+============================== ==========================================
+DRC (kit deck)                 no error
+LVS                            match, 320 devices and 16 ports
+area                           0.307 mm2 (439.6 x 697.5 um)
+planted fault                  caught by LVS
+============================== ==========================================
+
+These came from ``signoff run`` with ``-j 2 --only drc,lvs`` and ``--only faults`` on the same kind of copy of the configuration, with the committed schematic less its ``Cw_`` lines.
+DRC took 34 s and LVS 12 s.
+The ``core_psrr`` bench and the wiring extraction were not run on this cut.
+The bias block is now 123 um tall instead of 63 um, which still fits beside OTA1 (137 um), so the core grew by 0.1 um in width only.
 
 The array now holds 90 capacitors and no spare unit, in 9 columns and 10 rows (8 or 10 columns come out larger), so its area is what the unit count needs.
 The 90 units are 0.130 mm2 of MIM, or 0.143 mm2 with the dummy ring, and the array with its ring and plate wiring takes 0.176 mm2, which is 57 % of the core.

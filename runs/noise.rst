@@ -24,7 +24,7 @@ The row stays open in ``signoff/pending``.
 Attempts on the core
 --------------------
 
-All figures are tt at 105 C, from the ``noise`` bench with the per-device spectra of a development copy (a development copy of the bench, since removed).
+All figures are tt at 105 C, from the ``noise`` bench with the per-device spectra of a development copy of the bench, since removed.
 The gm-C was being reworked at the same time, so attempts 1 to 9 were compared on frozen copies of it.
 
 == ============================================================================ ========== ==========================================
