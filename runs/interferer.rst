@@ -25,3 +25,48 @@ alone                      model         -67.2 dBFS (floor)
 
 The 4.8 MHz interferer reaches the bitstream at -6.9 dBFS, about 3 dB above an ideal loop with the same coefficients (-9.6 dBFS), and both interferers exceed the 1 dB of noise rise that the plan allows.
 On transistors the floor of the record alone is 4 dB above the model's, so the transistor rise at 4.8 MHz is measured against a higher floor.
+
+Second cut
+----------
+
+Schematic at commit 43fde0d (k1 = 0.12, fp = 1.95 MHz, input pole near 1.8 MHz from 16 C_in units), ``make interferer`` as described above, all four records.
+
+============================== ============= ===================== =====================
+record                         source        in-band noise rise    interferer in BIT
+============================== ============= ===================== =====================
+alone                          transistors   -68.0 dBFS (floor)
+alone                          model         -67.4 dBFS (floor)
+4.8 MHz at 0 dBFS              transistors   2.8 dB                -15.4 dBFS
+4.8 MHz at 0 dBFS              model         3.2 dB                -15.1 dBFS
+10 MHz at +6 dBFS              transistors   3.1 dB                -15.3 dBFS
+10 MHz at +6 dBFS              model         1.7 dB                -19.4 dBFS
+both                           transistors   5.4 dB                -15.3 and -15.6 dBFS
+============================== ============= ===================== =====================
+
+Both interferers now reach the bitstream about 7 to 9 dB lower than in the first cut, and the floor of the record alone is 5 dB lower.
+In absolute terms the in-band noise beside the 4.8 MHz interferer is -65.2 dBFS against -61.9 dBFS in the first cut.
+The rise is still above the 1 dB that the plan allows.
+
+What mixes the interferers into the band
+----------------------------------------
+
+The model sweep ``causes`` (``make sweeps``) runs the -20 dBFS tone alone and beside each interferer with the circuit's curves, and again with one block's curve replaced by its slope at zero.
+The same variants were first run on the parameters of commit e7068aa at tt, before C_in was enlarged (input pole at 5.9 MHz), over 65536 cycles:
+
+================================ ============================ ============================
+variant                          rise, 4.8 MHz at 0 dBFS      rise, 10 MHz at +6 dBFS
+================================ ============================ ============================
+circuit                          6.1 dB                       8.6 dB
+OTA1's curve linear              0.7 dB                       0.1 dB
+OTA2's curve linear              6.1 dB                       8.8 dB
+gm pairs' curves linear          6.4 dB                       9.7 dB
+================================ ============================ ============================
+
+OTA1's input pair is the mixer.
+It runs in weak inversion, compresses from about 30 mV of differential input, and the interferer's current through R_in reaches its summing node, because C1's admittance at 5 to 10 MHz (0.8 to 1.6 mS) is close to OTA1's transconductance (2.2 mS).
+The gm pairs and OTA2 play no part.
+
+With C_in three times larger (input pole near 1.8 MHz) the recorded sweep on the final parameters (``runs/sweeps/tt_causes.txt``) gives a rise of 0.7 and 1.3 dB with the circuit's curves, and the model's allowed interferer for a 1 dB rise is +0.75 dBFS at 5 MHz and +5.75 dBFS at 10 MHz (``runs/sweeps/tt_interferer.txt``), against 0 and +6 dBFS in the plan.
+The transistor records above show 2.8 and 3.1 dB over their 4096 cycles.
+The larger C_in changes OTA1's summing-node admittance above a few MHz, which OTA2's dummy input legs (plain resistors to VSS) do not copy, so the path sum at ff_hot grew from 0.39 dB and 5.0 degrees to 0.54 dB and 5.7 degrees.
+The next change is to make OTA2's dummy input legs a copy of the input T-network at twice its impedance (two halves with a capacitor between their midpoints), or to degenerate OTA1's input pair.
