@@ -6,6 +6,9 @@ Vin inn_src 0 {input_cm - 0.06}
 
 .include benches/closed_loop.inc
 
+* The trapezoidal default stopped on a time step at ss_cold after the VBP start-up was added.
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -9,13 +9,21 @@ Operation
 ---------
 
 The first integrator (OTA1 with C1) sums the input current through R_in, the DAC current through R_fb and a small resonator current from x2 through R_g.
-A passive RC low-pass (R_LP, C_LP, about 1.8 MHz) follows it and gives y.
+A passive RC low-pass (R_LP, C_LP, about 1.95 MHz) follows it and gives y.
 The compensating integrator (OTA2 with C_c and R_leak) sees only the DAC and gives z, which is the first integrator's DAC response times the complementary high-pass.
 The gm-C second integrator adds y and z as currents in two matched degenerated pairs, so from the DAC's side the loop is unchanged, while the input sees only the low-pass.
 A second, small return-to-zero DAC injects the loop's zero into the gm-C through R_d.
 The StrongARM latch decides on the rising clock edge, both DACs pulse in the second half of the period, and BIT is retimed on the falling edge.
 
-Full scale is 0.8 Vpp differential around 0.7 V, with 10 kOhm of differential input resistance.
+The input resistor R_in is split in two halves with C_in between their midpoints, which puts an input pole near 1.8 MHz.
+We put it that low because OTA1's input pair, which runs in weak inversion, mixes out-of-band interferers into the band once their current reaches its summing node (see "Interferers" below).
+The first integrator runs at k1 = T / (R_in C1) = 0.12 (R_in = 5 kOhm, C1 = 26 pF) and the low-pass corner sits at 1.95 MHz (R_LP = 3.75 kOhm, C_LP = 21.7 pF).
+Every resistor of both paths is made of one 1.25 kOhm rppd bar and every loop capacitor of one 2.17 pF MIM unit, so the ratios that the path sum rests on come from unit counts.
+OTA2 is OTA1 at half the current, and its resistors and capacitors are OTA1's at twice the impedance (R_fbc = 10 kOhm, C_c = 13 pF).
+R_leak carries DC current from z into OTA2's summing node, so OTA2 has two feed devices that supply that current at z, set by a scaled replica of the leak path in the bias, and its dummy input legs take it to VSS.
+This keeps OTA2's summing node and z within 7 mV of OTA1's.
+
+Full scale is 0.8 Vpp differential around 0.5 V, with 10 kOhm of differential input resistance.
 For a DC input at 0.3 of full scale the ones density of BIT is 0.65, and the decimator reads 2662.
 
 .. list-table:: Modulator ports
@@ -26,15 +34,42 @@ For a DC input at 0.3 of full scale the ones density of BIT is 0.65, and the dec
    * - VDD, VSS
      - 1.14 to 1.26 V
    * - INP, INN
-     - common mode 0.7 V, full scale 0.8 Vpp differential
+     - common mode 0.5 V, full scale 0.8 Vpp differential
    * - VREFP, VREFN
-     - 1.1 V and 0.3 V from the reference
+     - 0.9 V and 0.1 V from the reference
    * - IBIAS
      - 10 uA into the IP
    * - CLK
      - 64 MHz, 50 % duty, 0 to VDD
    * - BIT
      - decision of the cycle that began at the last rising edge, valid from the falling edge for one period (Q = 1 means x2 > 0)
+
+Operating levels
+----------------
+
+The summing nodes and the input sit at 0.5 V and the references at 0.9 and 0.1 V, chosen from the stack table below.
+The OTA output common mode (x1, y and z) follows VCMREF, which is VDD/2 + VREFP/6 (0.72, 0.75 and 0.78 V at ss_cold, tt and ff_hot), because the bottom of the telescopic stack rises at the fast hot corner.
+The gm-C's regulated cascodes follow the mean of the y and z pairs' source levels, so a common-mode difference between y and z stays common mode at x2.
+
+The stack table is measured from operating points of the core (PSP's vdss plus 30 mV for each device), in mV.
+
+======== ====== ====== ========== ============ ============ =========== ===============
+corner   VDD    source input pair NMOS cascode PMOS cascode PMOS source window left
+======== ====== ====== ========== ============ ============ =========== ===============
+ss_cold  1.14 V 135    126        119          121          120         519
+tt       1.20 V 206    153        145          147          144         405
+ff_hot   1.26 V 289    183        174          175          171         269
+======== ====== ====== ========== ============ ============ =========== ===============
+
+x1's -3 dBFS peak at k1 = 0.12 needs 0.30 V of window, so ff_hot is 31 mV short of a 30 mV margin on every device, and the headroom rows there read 18 to 26 mV.
+A lower common mode would help ff_hot one for one, but the tail at ss_cold has only 13 mV to give.
+``runs/stack_table.rst`` holds the OTA2 figures and the attempts at balancing the window.
+
+Power
+-----
+
+The modulator draws about 1.15 mW at tt from the supply and the reference.
+The split by block is in the README's table (``make power``).
 
 Decimator
 ---------
@@ -89,10 +124,11 @@ Results
 The README's table gives every figure with its corner, source and run.
 The model figures come from the ``model`` bench of the last CI run, at each corner with its own block runs, and the curves below from the model sweeps at tt (``make sweeps``, recorded in ``runs/sweeps``).
 
-The model gives 47.9 to 48.1 dB of SNDR at -6 dBFS over the corners, short of the 54 dB that the specification asks for.
-With the gm-C pairs' curves replaced by their slope at zero the same model gives 57.7 dB at tt instead of 48.0 dB, so the loss is the gm-C's large-signal behaviour: its pairs compress by 3 to 5 % at the y and z peaks of a -6 dBFS tone, and their curves are asymmetric, because the cascode regulators reference the y pair's degeneration midpoint on one side and the z pair's on the other.
-The peak SNDR is 52.5 dB at -12 dBFS.
-The signal transfer at 10 MHz is 12.9 dB below that at 300 kHz at tt and 16.1 dB at ss_cold, but only 8.9 dB at ff_hot, against 10 dB.
+The model gives 56.6, 53.8 and 57.4 dB of SNDR at -6 dBFS at tt, ss_cold and ff_hot, against the 54 dB that the specification asks for.
+At ss_cold OTA1's weak-inversion input pair costs about 2.5 dB (56.3 dB with both OTA curves made linear), and the 1.8 MHz input pole about 0.6 dB.
+The gm-C's pairs are now linear to 5 % at their -2 dBFS peaks, and their curves cost well under 1 dB.
+The peak SNDR at tt is 56.6 dB at -6 dBFS (``runs/sweeps/tt_level.txt``).
+The signal transfer at 10 MHz is 25.2, 26.6 and 17.3 dB below that at 300 kHz at tt, ss_cold and ff_hot.
 
 .. image:: spectrum.png
 
@@ -102,16 +138,32 @@ The signal transfer at 10 MHz is 12.9 dB below that at 300 kHz at tt and 16.1 dB
 
 .. image:: interferer.png
 
-The plan wants an interferer of 0 dBFS at 5 MHz and +6 dBFS at 10 MHz to raise the in-band noise by under 1 dB.
-The model allows -3.0 dBFS at 5 MHz and +1.0 dBFS at 10 MHz at tt.
-On the transistor modulator at tt a +6 dBFS interferer at 10 MHz raises the in-band noise beside a -20 dBFS tone by 4.5 dB and reaches the bitstream at -8.5 dBFS, and the model on the same 4096-cycle record gives 4.6 dB and -8.7 dBFS (``make interferer``, with the model on its first grid of 50 points a period).
-An overload of 1.5 times full scale for 300 cycles costs nothing measurable: the SNDR of the record that follows it is within 0.03 dB of a clean one.
+Interferers
+-----------
+
+The plan wants an interferer of 0 dBFS at 5 MHz and one of +6 dBFS at 10 MHz to raise the in-band noise by under 1 dB.
+The model allows +0.75 dBFS at 5 MHz and +5.75 dBFS at 10 MHz at tt (``runs/sweeps/tt_interferer.txt``).
+On the transistor modulator at tt, over 4096 cycles beside a -20 dBFS tone, the 4.8 MHz interferer raises the in-band noise by 2.8 dB, the 10 MHz one by 3.1 dB and both together by 5.4 dB, and each reaches the bitstream at about -15.4 dBFS (``make interferer``, ``runs/interferer.rst``).
+The model's sweep of causes shows where the mixing happens: with OTA1's curve made linear the rise disappears, while linear gm pairs or a linear OTA2 change nothing.
+OTA1's input pair runs in weak inversion and compresses from about 30 mV, and at 5 to 10 MHz C1's admittance is close to OTA1's transconductance, so the interferer's current moves the summing node.
+The input pole therefore sits near 1.8 MHz, a third of where the first cut had it.
+That attenuates the band edge by about 1 dB, which raises the input-referred noise by a tenth, and OTA2's dummy input legs do not copy the larger C_in, which costs path-sum margin at ff_hot.
+An overload of 1.5 times full scale for 300 cycles costs 0.06 dB in the record that follows it.
 
 .. image:: tone.png
 
 .. image:: path_sum.png
 
-The core is not drawn yet, so there is no layout plot.
+Layout
+------
+
+The core is drawn by ``layout/core.py`` with klayout.db and the kit's PCells (``make layout``).
+The transistors sit in one band at the bottom, OTA1 and OTA2 side by side in the same orientation with common-centroid input pairs, and the bias beside them.
+The resistors of both paths are interleaved in one row of unit rppd bars with dummy bars at the ends, and every loop capacitor is a unit of one MIM array with a dummy ring, each P unit half a turn from its N unit.
+The core measures 439.6 x 697.5 um (0.307 mm2), of which the MIM array with its ring takes 0.176 mm2, against 0.2 mm2 in the plan.
+It is DRC clean, matches its schematic, and its supply rejection at 1 MHz on the extracted netlist is 70 to 80 dB over 16 samples at tt (``signoff/core.toml``).
+
+.. image:: layout.png
 
 Changes from the published 1.8 V design
 ---------------------------------------
@@ -131,6 +183,7 @@ Single real path
 
 Swing
    At 1.8 V the telescopic first stage allowed 0.5 Vpp differential.
-   At 1.2 V the same five-device stack leaves only a few tens of millivolts per device, so the first integrator's gain k1 was halved to 0.1, which keeps x1 and z near 0.5 Vpp and y near 0.4 Vpp at -2 dBFS, and the output common mode is held a fixed drop below VDD by a replica.
+   At 1.2 V the same five-device stack leaves only a few tens of millivolts per device, so the summing nodes sit at 0.5 V and the first integrator's gain k1 is 0.12, which keeps x1 near 0.6 Vpp and z near 0.42 Vpp at -3 dBFS.
+   The output common mode follows VDD through VCMREF, and the stack still falls about 10 % short of that swing at ff_hot.
 
-Every transistor figure so far comes from the schematic with estimated wire loads, and the noise figure is a ``.noise`` estimate of the frozen circuit, because ngspice has no periodic noise analysis.
+Every transistor figure of the modulator comes from the schematic with estimated wire loads, the core's own supply rejection from its extracted layout, and the noise figure is a ``.noise`` estimate of the frozen circuit, because ngspice has no periodic noise analysis.

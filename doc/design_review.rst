@@ -148,3 +148,69 @@ Two changes made during the first cut alter the plan's architecture, so their fa
      - serious
      - The gm-C's cascode sources follow its input common mode through the auxiliary loop.
      - ``gmc`` bench at every corner, and the gm-C block bench (Gm within 3 % from 0.65 to 0.90 V). The gm-C's NMOS cascode is still about 200 mV short at ff_hot with x2 at its swing: open.
+
+Review of the second-cut plan
+-----------------------------
+
+The first cut was reviewed from its netlists, waveforms, pending list and sign-off run, and the plan was revised for the second cut.
+Figures in this table are from the second cut on the schematic, from the benches and runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The gm-C's P-side cascode regulator referenced the y pair's degeneration midpoint and the N side the z pair's, so a y-against-z common-mode difference turned differential at x2. With the references moved down, the first-cut core put z 0.1 V below y and x2 railed.
+     - serious
+     - Each regulation amplifier is split in two halves, one on each pair's midpoint, and the load replica has one input device on each of YP, YN, ZP and ZN.
+     - Own row ``gmc_cm_rejection`` (``gmc`` bench): x2 per volt of y-against-z common mode at 1 MHz is about 135 dB at every corner below the differential gain, against 40 dB. The noise bench's block shares carry no bias term (0.0 uV at every corner).
+   * - 17
+     - ngspice's inoise_total reads 5.5 % high on a first-order network at 20 points a decade, and 69.3 against 61.5 uV on the first cut.
+     - serious
+     - The noise bench writes the spectral plot at 50 points a decade and integrates it by the trapezoid rule (``benches/noise_split.py``).
+     - ``tests/test_noise.py``: the bench's grid lands within 0.02 % of the analytic 75.43 uV on the test network, with a 0.5 % tolerance that ngspice's own integral at 20 points a decade fails. The first cut read again in ``runs/noise.rst``.
+   * - 18
+     - With k1 = 0.1 everything after the first integrator reached the input at nearly unity gain, about 46 of 62 uV.
+     - serious
+     - k1 = 0.12, OTA2 at twice OTA1's impedance, OTA1's PMOS sources at L = 2 um.
+     - ``noise`` bench with block shares at every corner (62 / 80 / 48 uV at tt / ss_cold / ff_hot), open; attempts in ``runs/noise.rst``.
+   * - 19
+     - With the summing nodes at 0.7 V the OTA input pair was 48 mV short at tt and 120 mV at ff_hot.
+     - serious
+     - Summing-node common mode 0.5 V and references 0.9 / 0.1 V from the stack table (``runs/stack_table.rst``), output common mode a quarter of the way from 0.75 V to VDD.
+     - Own headroom rows ``ota_*_headroom`` (``stability`` bench, x1 and z at their -3 dBFS peaks of 0.30 and 0.21 V): met at tt and ss_cold, 19 to 26 mV at ff_hot, so open there.
+   * - 20
+     - Four devices at Vdsat near 0.13 V at ff_hot leave only about 0.3 V of window at a 0.55 V common mode.
+     - serious
+     - k1 = 0.12, the least the plan allows. The stack table shows 269 mV of window at ff_hot against the 300 mV that x1's -3 dBFS peak needs, so ff_hot cannot carry it with 30 mV a device.
+     - Stack table and headroom rows; open at ff_hot, listed.
+   * - 21
+     - The gm-C's load, tail and CMFB noise is referred to y through Gm, which falls as y and z grow.
+     - serious
+     - Pairs linear to 5 % at the scaled peaks (Gm 0.25 mS). This doubled the gm-C's noise at y, so the row's attempts spend the power on the pairs.
+     - ``noise`` bench shares, ``runs/noise.rst`` and ``runs/gmc.rst``; open.
+   * - 22
+     - R_leak's DC current put OTA2's summing node about 80 mV above OTA1's.
+     - minor
+     - Feed devices in OTA2 carry R_leak's DC current, set by a replica of the leak path in the bias, and the dummy input legs return to VSS.
+     - z within 7 mV of y and S2 within 7 mV of S1 at every corner (``runs/stack_table.rst``); the replica loop's phase margin (``leak_pm_deg``, 60 to 70 degrees); path-sum rows.
+   * - 23
+     - C1 only falls from 31 to 26 pF, so the feedthrough zero moves by the same small factor.
+     - minor
+     - The path sum is shown by the bench, and OTA2's dummy output leg was retuned in three recorded attempts.
+     - ``paths`` bench, 16 samples at every corner: 0.35 to 0.46 dB and 4.2 to 4.8 degrees at tt and ss_cold, 0.54 dB and 5.75 degrees at ff_hot since C_in was tripled, so open there (``runs/path_sum.rst``).
+   * - 24
+     - The gm-C's regulated cascode loop could settle with its sources at ground and 1.9 mA.
+     - serious
+     - A start-up bench from a dead supply, which fails on a run that ends in the wrong state.
+     - ``startup`` row at every corner: 1.44 / 1.71 / 1.36 us at tt / ss_cold / ff_hot against 2 us. On a patched copy with the trap forced the bench fails with an error line (``runs/gmc.rst``).
+   * - 25
+     - A 0 dBFS interferer at 4.8 MHz with a +6 dBFS one at 10 MHz raised the in-band noise by about 11 dB on the first cut.
+     - serious
+     - The model's sweep of causes shows that OTA1's input pair mixes the interferers into the band: with its curve made linear the rise falls from 6.1 to 0.7 dB at 4.8 MHz and from 8.6 to 0.1 dB at 10 MHz, while the pairs' curves change nothing. The input pole moves from 5.9 to about 2 MHz (C_in three times larger), so a third of the interferer reaches the summing node.
+     - ``make interferer`` on transistors at tt, first and second cut (``runs/interferer.rst``): in-band noise rise of 1.3 dB (4.8 MHz, 0 dBFS) and 4.5 dB (10 MHz, +6 dBFS) on the first cut, over a floor 5 dB higher, and 2.8, 3.1 and 5.4 dB (both) on the second cut, so open. Model sweep ``causes`` (``make sweeps``).

@@ -175,3 +175,38 @@ Offset null took a minute a bench
    The null search bisected on fresh operating points, about 50 of them at 1.2 s each on the core and gm-C, so the paths and psrr benches spent about 140 of CI's 190 CPU minutes on it over their 96 mismatch samples.
    The search now runs DC sweeps from zero outwards and a fine sweep across the crossing, which continue from their neighbours' solutions, and finds the same null in a few seconds.
    Its failure flag now also holds across the stability bench's second include.
+
+Second cut
+----------
+
+First-cut core and gm-C at the lower common mode
+   With the references at 0.9 / 0.1 V, R_leak's DC current put z about 0.1 V below y, and the gm-C's one-sided regulation turned that into a railed x2, so no bench found its null.
+   OTA2 now has feed devices that carry R_leak's current, set by a replica of the leak path, and the gm-C's regulation is split over both pairs' midpoints.
+
+OTA2's common-mode loop showed no gain at its sense gates
+   Most of OTA2's common-mode feedback runs through R_leak into the tail, so the loop opened at the triode sense gates stayed below 0 dB.
+   The stability bench now opens both common-mode loops at the OTA outputs, which catches both paths.
+
+Headroom short at ff_hot
+   The OTA stack leaves 269 mV of window at ff_hot against the 300 mV that x1's -3 dBFS peak needs at k1 = 0.12, and one VBNC could not suit both OTAs, because R_leak's current unbalances OTA2's pair at the z extremes.
+   OTA2's cascodes have their own tap, and VCMREF follows VDD, which raised the least margin at ff_hot from 3.5 to 18.5 mV (open, ``runs/stack_table.rst``).
+
+Offset null missed 4 of 16 samples at ss_cold
+   With 60 to 80 dB of open-loop gain one sweep step moves x1 or x2 by tens of millivolts to volts, and one interpolation with one slope step from a railed end landed 20 mV to 0.6 V off.
+   The null now closes in on the bracketing sweep points by false position, with the kept end's error halved each step, and every sample nulls.
+
+Model block run divided by zero
+   The RC network's block run took the dummy input legs' resistance from the current between S2P and S2N, which is zero now that the legs end on VSS.
+   It is now what S2P draws beyond R_leak, R_fbc and S2N.
+
+IBGMC at 13.4 uA instead of 10 uA
+   The PMOS mirror that feeds the gm-C has its output at about 0.7 V of Vds against its diode's 0.26 V, and the kit's PMOS output resistance is low even at L = 2 um.
+   Every current in the gm-C rose by a third, and the modulator drew 1201.6 uW against 1200 uW.
+
+gm-C noise doubled with linear pairs
+   Linear to 5 % at the scaled peaks of y and z, the pairs fell from 0.5 to 0.25 mS, and the loads, tails and regulation are referred to y through Gm, so the gm-C's share went from 33 to 50 uV at tt and 105 C (``runs/gmc.rst``, ``runs/noise.rst``).
+
+Out-of-band interferers mixed into the band by OTA1
+   The model's sweep of causes puts the in-band noise rise of a 0 dBFS 4.8 MHz interferer at 6.1 dB with the circuit's curves and 0.7 dB with OTA1's curve made linear (8.6 and 0.1 dB for +6 dBFS at 10 MHz), while linear gm pairs change nothing.
+   OTA1's input pair works in weak inversion and compresses from about 30 mV, and the interferer current through R_in reaches its summing node.
+   C_in is now three times larger, so the input pole sits near 1.8 MHz instead of 5.9 MHz.

@@ -18,7 +18,7 @@ Every block is hand-written SPICE on the kit's devices, and every figure below c
 
 ## Results
 
-Transistor figures are from the schematic with estimated wire loads (no block is drawn yet).
+Transistor figures are from the schematic with estimated wire loads, except the core's own configuration, which simulates the extracted core.
 Model figures are from the real-number model, whose every circuit value comes from block runs made in the same bench run at that corner.
 Every figure in the table was made by the CI run below (`make test` on a clean clone), on the committed cells and code.
 A full run leaves the whole table in `build/signoff/vouqa/spec/table.md`.
@@ -46,15 +46,21 @@ A full run leaves the whole table in `build/signoff/vouqa/spec/table.md`.
 | Decimator setup / hold slack, slow / fast Liberty, 5 % derate | 3.26 / 0.10 ns | | | at least 0 | routed layout | flow |
 | Decimator route violations | 0 | | | 0 | routed layout | flow |
 
-The missed rows, and the parts not built yet (the core's layout and the start-up bench), are listed with their reasons in `signoff/pending`.
-The SNDR row misses because of the gm-C: with its pairs' curves replaced by their slope at zero the model gives 57.7 dB at tt instead of 48.0 dB (`runs/model.rst`).
-The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis.
-The three own rows keep cases of the second design review (`doc/design_review.rst`).
+The missed rows and the open items are listed with their reasons in `signoff/pending`.
+The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis, and it is the furthest from its limit: the gm-C alone gives about 50 uV at tt, and the other blocks add up to 39 uV at ss_cold (`runs/noise.rst`).
+At ff_hot the OTA stack is 10 % short of the window that x1's -3 dBFS peak needs at k1 = 0.12 (`runs/stack_table.rst`), which is why the headroom rows miss there.
+The own rows keep cases of the design reviews (`doc/design_review.rst`).
 
-The last CI run on a clean clone (`bash .ci/run`, 8 cores) took 18 minutes and 83 minutes of CPU, so a 2-core machine needs about 45 minutes.
-The sign-off spec phase took 12 minutes and the three planted faults 6 minutes.
-The longest single run is the `tone` bench, 640 cycles of the whole transistor modulator with trapezoidal integration: 4.9 minutes of CPU at tt.
-The agreement bench's transistor run takes 2.5 to 4.3 minutes at each corner, and the offset nulls of the 96 paths and psrr runs take a few seconds each.
+The drawn core (`signoff/core.toml`, kind analog) is DRC clean and matches its schematic, and its supply rejection on the extracted netlist is met.
+The vouqa configuration still simulates the core's schematic, because the extracted core made the offset nulls sixty times slower (`signoff/pending`, `runs/layout.rst`).
+
+Power at tt from a 128-cycle transient (`make power`, schematic):
+
+| Core | gm-C | Latch | DAC drivers | Reference | Total |
+|---|---|---|---|---|---|
+| 563 uW | 471 uW | 9 uW | 31 uW | 85 uW | 1160 uW |
+
+{CI_TIME}
 
 ![Model spectrum](doc/spectrum.png)
 
@@ -79,8 +85,8 @@ The datasheet (`doc/datasheet.rst`) has the other curves, all made by `make plot
 | Top port | Level |
 |---|---|
 | VDD, VSS | 1.14 to 1.26 V |
-| INP, INN | common mode 0.7 V, full scale 0.8 Vpp differential, 10 kOhm differential input resistance |
-| VREFP, VREFN | 1.1 V and 0.3 V from the reference |
+| INP, INN | common mode 0.5 V, full scale 0.8 Vpp differential, 10 kOhm differential input resistance |
+| VREFP, VREFN | 0.9 V and 0.1 V from the reference |
 | IBIAS | 10 uA into the IP |
 | CLK | 64 MHz, 50 % duty, 0 to VDD |
 | BIT | decision of the cycle that began at the last rising edge, valid from the falling edge for one period |
@@ -104,7 +110,9 @@ The tests (the measurement code's own tests, then the sign-off run of every conf
 
 One bench at one corner, while designing: `make paths CORNER=ss_cold` (benches: modulator, tone, paths, psrr, noise, stability, gmc, model, agreement, logic, flow).
 The model sweeps of SNDR against level, STF against frequency, the allowed interferer and overload recovery: `make sweeps` (about 4 minutes of CPU), which copies its tables to `runs/sweeps/`.
-The transistor modulator with a +6 dBFS 10 MHz interferer beside a -20 dBFS tone, against the model on the same record: `make interferer` (about 2 x 50 minutes of CPU at tt).
+The transistor modulator with a -20 dBFS tone alone and beside a 0 dBFS 4.8 MHz interferer, a +6 dBFS 10 MHz one and both, against the model on the same records: `make interferer` (four runs of about 45 minutes of CPU at tt, recorded in `runs/interferer.rst`).
+The power split by block: `make power`. Each block's shortest bench at the crossed corners (slow at 105 C and 1.14 V, fast at -40 C and 1.14 V, typical with the passives at both extremes): `make crossed`.
+The core's layout (klayout.db and the kit's PCells): `make layout`, which `make test` runs first.
 The model's cost per cycle against the transistor modulator's: `make speed`.
 The datasheet curves: `make plots`, which installs matplotlib if it is missing.
 
