@@ -56,7 +56,7 @@ class Integration(unittest.TestCase):
 
 class Split(unittest.TestCase):
     def setUp(self):
-        self.spectra = noise_split.read_spectra(os.path.join(CASES, "noise_blocks.raw"))
+        self.spectra = noise_split.read_spectra(os.path.join(CASES, "noise_blocks_raw.txt"))
 
     def test_parts_are_not_counted(self):
         self.assertEqual(noise_split.device_totals(self.spectra),
@@ -89,11 +89,11 @@ class Split(unittest.TestCase):
 
     def test_truncated_file_fails(self):
         with self.assertRaises(noise_split.MeasureError):
-            noise_split.read_spectra(os.path.join(CASES, "truncated_noise.raw"))
+            noise_split.read_spectra(os.path.join(CASES, "truncated_noise_raw.txt"))
 
     def test_missing_file_fails(self):
         with self.assertRaises(noise_split.MeasureError):
-            noise_split.read_spectra(os.path.join(CASES, "no_such_file.raw"))
+            noise_split.read_spectra(os.path.join(CASES, "no_such_file_raw.txt"))
 
     def test_garbled_file_fails(self):
         with self.assertRaises(noise_split.MeasureError):
