@@ -21,30 +21,34 @@ Every block is hand-written SPICE on the kit's devices, and every figure below c
 Transistor figures are from the schematic with estimated wire loads, except the core's own configuration, which simulates the extracted core.
 Model figures are from the real-number model, whose every circuit value comes from block runs made in the same bench run at that corner.
 Every figure in the table was made by the CI run below (`make test` on a clean clone), on the committed cells and code.
-A full run leaves the whole table in `build/signoff/vouqa/spec/table.md`.
+A full run leaves the whole table in `build/signoff/vouqa/spec/table.md` and `build/signoff/core/spec/table.md`.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS at 300 kHz, 1 MHz band | 47.9 dB | 48.1 dB | 48.1 dB | at least 54 dB | model | model |
-| STF at 10 MHz below 300 kHz | 12.9 dB | 16.1 dB | 8.9 dB | at least 10 dB | model | model |
-| Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | 0 | 0 | 0.0039 | at most 0.02 | model and schematic | agreement |
-| Tone gain, -6 dBFS at 300.5 kHz | -0.44 dB | | | within 0.5 dB | schematic | tone |
-| Ones density error, DC at 0.3 of full scale, 256 cycles | 0.0055 | 0.0055 | 0.0094 | at most 0.02 | schematic | modulator |
-| Power, supply and reference | 1068 uW | | | at most 1200 uW | schematic | modulator |
-| Supply rejection at 1 MHz, input referred, worst of 16 samples | 56.6 dB | 57.3 dB | 54.9 dB | at least 45 dB | schematic | psrr |
-| Path sum gain error, worst of 16 samples | 0.55 dB | 0.44 dB | 1.40 dB | at most 0.5 dB | schematic | paths |
-| Path sum phase error, worst of 16 samples | 6.6 deg | 3.9 deg | 13.5 deg | at most 5 deg | schematic | paths |
-| Input-referred noise at 105 C, 10 kHz to 1 MHz (.noise estimate) | 69.3 uV | 81.7 uV | 58.2 uV | at most 40 uV | schematic | noise |
-| Phase margin, OTA1 differential / common mode | 97 / 114 deg | 93 / 126 deg | 106 / 107 deg | at least 45 deg | schematic | stability |
-| Phase margin, OTA2 differential / common mode | 91 / 155 deg | 88 / 162 deg | 101 / 153 deg | at least 45 deg | schematic | stability |
-| Phase margin, gm-C common mode | 75 deg | 79 deg | 73 deg | at least 45 deg | schematic | stability |
-| Zero-DAC step spread, x2 at -0.15 V against +0.15 V | 2.4 % | 0.3 % | 17 % | at most 5 % (own row) | schematic | gmc |
-| y pair compression at its -2 dBFS peak | 6.7 % | 8.4 % | 5.5 % | at most 5 % (own row) | schematic | gmc |
-| z pair compression at its -2 dBFS peak | 11.0 % | 14.4 % | 8.9 % | at most 5 % (own row) | schematic | gmc |
-| Peak x1 / z / x2 swing, DC at 0.3 of full scale | 0.18 / 0.16 / 0.26 V | 0.15 / 0.14 / 0.16 V | 0.22 / 0.19 / 0.36 V | | schematic | modulator |
+| SNDR, -6 dBFS at 300 kHz, 1 MHz band | 56.6 dB | 53.8 dB | 57.4 dB | at least 54 dB | model | model |
+| STF at 10 MHz below 300 kHz | 25.2 dB | 26.6 dB | 17.3 dB | at least 10 dB | model | model |
+| Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | 0 | 0.007812 | 0.003906 | at most 0.02 | model and schematic | agreement |
+| Tone gain, -6 dBFS at 300.5 kHz | -0.49 dB | | | within 0.5 dB | schematic | tone |
+| Ones density error, DC at 0.3 of full scale, 256 cycles | 0.0055 | 0.0094 | 0.0016 | at most 0.02 | schematic | modulator |
+| Power, supply and reference | 1159 uW | | | at most 1200 uW | schematic | modulator |
+| Supply rejection at 1 MHz, input referred, worst of 16 samples | 73.8 dB | 72.3 dB | 75.3 dB | at least 45 dB | schematic | psrr |
+| Supply rejection of the drawn core alone, worst of 16 samples | 68.0 dB | | | at least 45 dB | extracted layout | core_psrr |
+| Path sum gain error, worst of 16 samples | 0.46 dB | 0.47 dB | 0.54 dB | at most 0.5 dB | schematic | paths |
+| Path sum phase error, worst of 16 samples | 4.77 deg | 4.61 deg | 5.75 deg | at most 5 deg | schematic | paths |
+| Input-referred noise at 105 C, 10 kHz to 1 MHz (.noise estimate) | 62.2 uV | 80.3 uV | 48.2 uV | at most 40 uV | schematic | noise |
+| Start-up from a dead supply | 1.44 us | 1.71 us | 1.35 us | at most 2 us | schematic | startup |
+| Phase margin, OTA1 differential / common mode | 104 / 124 deg | 100 / 135 deg | 113 / 114 deg | at least 45 deg | schematic | stability |
+| Phase margin, OTA2 differential / common mode | 94 / 155 deg | 92 / 163 deg | 98 / 155 deg | at least 45 deg | schematic | stability |
+| Phase margin, gm-C common mode / leak replica | 52 / 65 deg | 52 / 60 deg | 53 / 70 deg | at least 45 deg (leak: own row) | schematic | stability |
+| OTA headroom, input pair / NMOS cascode / PMOS cascode / PMOS source / tail | 51.8 / 106.3 / 30.0 / 35.2 / 90.2 mV | 69.9 / 179.6 / 36.4 / 51.2 / 37.0 mV | 25.6 / 18.9 / 19.1 / 20.1 / 142.7 mV | at least 30 mV each (own rows) | schematic | stability |
+| gm-C headroom, input / tail / NMOS cascode / PMOS cascode / load | 35.0 / 108.2 / 56.8 / 30.3 / 35.4 mV | 47.2 / 34.0 / 145.5 / 72.2 / 30.4 mV | 29.8 / 186.9 / -76.5 / -6.3 / 37.8 mV | at least 30 mV each (own rows) | schematic | gmc |
+| gm-C output per volt of y-against-z common mode, below its gain | 135 dB | 135 dB | 137 dB | at least 40 dB (own row) | schematic | gmc |
+| Zero-DAC step spread, x2 at -0.15 V against +0.15 V | 0.9 % | 0.5 % | 10.7 % | at most 5 % (own row) | schematic | gmc |
+| y / z pair compression at their -2 dBFS peaks | 3.9 / 3.1 % | -1.7 / -0.4 % | 3.0 / 2.2 % | at most 5 % (own rows) | schematic | gmc |
 | Decimator words against the bench's FIR, Icarus and Verilator | 0 failures, 0 unknown outputs | | | 0 | RTL | logic |
 | Decimator setup / hold slack, slow / fast Liberty, 5 % derate | 3.26 / 0.10 ns | | | at least 0 | routed layout | flow |
 | Decimator route violations | 0 | | | 0 | routed layout | flow |
+| Drawn core: DRC errors, LVS, area | 0, match, 0.307 mm2 | | | 0, match | layout | core |
 
 The missed rows and the open items are listed with their reasons in `signoff/pending`.
 The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis, and it is the furthest from its limit: the gm-C alone gives about 50 uV at tt, and the other blocks add up to 39 uV at ss_cold (`runs/noise.rst`).
@@ -60,7 +64,10 @@ Power at tt from a 128-cycle transient (`make power`, schematic):
 |---|---|---|---|---|---|
 | 563 uW | 471 uW | 9 uW | 31 uW | 85 uW | 1160 uW |
 
-{CI_TIME}
+The last CI run on a clean clone (`bash .ci/run`, 8 cores) took about 36 minutes and about 170 minutes of CPU: 59 for the core's configuration, whose 16 core_psrr samples on the extracted core take 5 to 7 minutes each, and about 110 for the vouqa configuration, of which its spec phase took 16 minutes of wall time.
+A 2-core machine therefore needs about 90 minutes.
+The longest single run is the `tone` bench at tt, 640 cycles of the whole transistor modulator: 8 minutes on the loaded machine.
+The modulator bench now runs with gear integration at every corner, because the trapezoidal default stopped on a time step at ss_cold.
 
 ![Model spectrum](doc/spectrum.png)
 
