@@ -64,7 +64,7 @@ Power at tt from a 128-cycle transient (`make power`, schematic):
 |---|---|---|---|---|---|
 | 563 uW | 471 uW | 9 uW | 31 uW | 85 uW | 1160 uW |
 
-The last CI run on a clean clone (`bash .ci/run`, 8 cores) took about 36 minutes and about 170 minutes of CPU: 59 for the core's configuration, whose 16 core_psrr samples on the extracted core take 5 to 7 minutes each, and about 110 for the vouqa configuration, of which its spec phase took 16 minutes of wall time.
+The last CI run on a clean clone (`bash .ci/run`, 8 cores) ended in SIGNOFF PASS for the core and SIGNOFF FAIL for vouqa on one item, the model fault, which signoff cannot show caught while the clean SNDR misses at ss_cold and which is now listed in `signoff/pending`; the run was not repeated after that. It took about 36 minutes and about 170 minutes of CPU: 59 for the core's configuration, whose 16 core_psrr samples on the extracted core take 5 to 7 minutes each, and about 110 for the vouqa configuration, of which its spec phase took 16 minutes of wall time.
 A 2-core machine therefore needs about 90 minutes.
 The longest single run is the `tone` bench at tt, 640 cycles of the whole transistor modulator: 8 minutes on the loaded machine.
 The modulator bench now runs with gear integration at every corner, because the trapezoidal default stopped on a time step at ss_cold.
