@@ -354,15 +354,18 @@ def linearised(params, curves, path):
     return path
 
 
+# the interferer causes sweep: each variant's curves made linear
+CAUSE_VARIANTS = [("circuit", ()), ("linear_ota1", ("ota1_curve",)), ("linear_ota2", ("ota2_curve",)),
+                  ("linear_pairs", ("gma_curve", "gmb_curve"))]
+
+
 def sweep_causes(model, out):
     """In-band noise rise by each plan interferer, with the circuit's curves and with each block's made linear."""
     wanted = frequency(BIN_WANTED)
     interferers = [(frequency(int(round(4.8e6 * RECORD / SAMPLE_RATE)) | 1), 0.0),
                    (frequency(int(round(10e6 * RECORD / SAMPLE_RATE)) | 1), 6.0)]
-    variants = [("circuit", ()), ("linear_ota1", ("ota1_curve",)), ("linear_ota2", ("ota2_curve",)),
-                ("linear_pairs", ("gma_curve", "gmb_curve"))]
     rows = []
-    for index, (name, curves) in enumerate(variants):
+    for index, (name, curves) in enumerate(CAUSE_VARIANTS):
         params = linearised(model.params, curves, os.path.join(model.work, f"params_{name}.txt"))
         variant = Model(model.binary, params, model.work)
         bits, _ = variant.run(amplitude=dbfs_to_volts(-20), frequency=wanted)
@@ -373,7 +376,7 @@ def sweep_causes(model, out):
                                   amplitude2=dbfs_to_volts(level), frequency2=tone)
             row += [spectrum.band_noise_dbfs(bits, [wanted]) - floor, spectrum.tone_dbfs(bits, tone)]
         rows.append(row)
-    write_table(out, "variant(" + ",".join(name for name, _ in variants) + ") floor_dbfs "
+    write_table(out, "variant(" + ",".join(name for name, _ in CAUSE_VARIANTS) + ") floor_dbfs "
                 "rise_4p8m_db tone_4p8m_dbfs rise_10m_db tone_10m_dbfs", rows)
     return rows
 
@@ -409,7 +412,7 @@ def bench_sweeps(args):
         elif name == "overload":
             print(f"overload_sndr_loss_db = {rows[0][0] - rows[0][1]:.2f}")
         else:
-            for row, label in zip(rows, ("circuit", "linear_ota1", "linear_ota2", "linear_pairs")):
+            for row, (label, _) in zip(rows, CAUSE_VARIANTS):
                 print(f"rise_4p8m_{label}_db = {row[2]:.2f}")
                 print(f"rise_10m_{label}_db = {row[4]:.2f}")
 
