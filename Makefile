@@ -3,30 +3,35 @@ LONG := benches/long.toml
 CORNER ?= tt
 BENCHES := modulator tone paths psrr noise stability gmc model agreement logic flow
 
-.PHONY: main test unit layout plots sweeps interferer speed crossed power $(BENCHES)
+.PHONY: main test unit layout pex plots sweeps interferer speed crossed power $(BENCHES)
 
 # whole modulator converting a -6 dBFS tone at the typical corner
 main: tone
 
 # the project's tests, ending in the sign-off run of every configuration
-test: unit layout
+test: unit pex
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 unit:
 	python3 -m unittest discover -s tests -v
 
-# the core's layout, drawn from the table in layout/core.py into build/layout/, and its LVS reference
+# the core's layout, drawn from the table in layout/core.py into build/layout/
 layout:
 	mkdir -p build/layout
-	sed '/^Cw_/d' cells/vouqa_core.spice > build/layout/vouqa_core_lvs.spice
 	klayout -zz -r layout/core.py
 
+# the core extracted by signoff (Magic, wiring capacitance only), with its parallel fingers merged
+# into one instance each: the netlist that both configurations simulate (extracted key)
+pex: layout
+	signoff extract layout/extract.toml vouqa_core
+	python3 layout/merge_fingers.py build/extracted/vouqa_core.spice build/layout/vouqa_core_pex.spice
+
 # one bench at one corner: make paths CORNER=ss_cold
-$(BENCHES):
+$(BENCHES): pex
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # model sweeps (level, STF, interferer, overload, interferer causes) and the long transistor runs, recorded in runs/
-sweeps:
+sweeps: pex
 	signoff sim $(LONG) sweeps --corner $(CORNER)
 	mkdir -p runs/sweeps
 	for name in spectrum level stf interferer overload causes; do \
@@ -34,12 +39,12 @@ sweeps:
 
 # transistor modulator at tt: a -20 dBFS tone alone and beside each interferer (4.8 MHz at 0 dBFS,
 # 10 MHz at +6 dBFS, both), then the model on the same records
-interferer:
+interferer: pex
 	signoff sim $(LONG) interferer --corner tt
 
 # each block's shortest bench at the crossed corners, one corner at a time
 CROSSED := ss_hot_low ff_cold_low tt_rc_wcs tt_rc_bcs
-crossed:
+crossed: pex
 	for corner in $(CROSSED); do \
 	  for bench in modulator psrr stability gmc startup; do \
 	    signoff sim benches/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench.$$corner \
@@ -49,17 +54,16 @@ crossed:
 	cat build/crossed.*.log
 
 # supply and reference power split by block, at tt
-power:
+power: pex
 	signoff sim $(LONG) power --corner tt
 
-speed:
+speed: pex
 	signoff sim $(LONG) speed --corner tt
 
 # datasheet curves from the recorded runs
-plots:
+plots: pex
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
 	signoff sim $(CONFIG) tone --corner tt
 	signoff sim $(CONFIG) paths --corner tt --samples 0
 	python3 doc/plots.py build/signoff/vouqa.sim.tone/spec/tone/tt build/signoff/vouqa.sim.paths/spec/paths/tt runs/sweeps
-	$(MAKE) layout
 	klayout -zz -r layout/picture.py

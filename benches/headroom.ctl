@@ -1,20 +1,36 @@
 * Least Vds - Vdsat of each OTA device class at the present operating point, kept as the
 * worst over every call in const.headroom (input pair, NMOS cascode, PMOS cascode, PMOS source, tail)
+* Set before: headroom_input, headroom_ncascode, headroom_pcascode, headroom_psource and
+* headroom_tail, each a list of device paths such as n.xcore.xf3.nsg13_lv_pmos.
 .control
-set classes = ( 1 2 3 4 5 )
-set firsts = ( xm1 xm3 xm5 xm7 xm9 )
-set seconds = ( xm2 xm4 xm6 xm8 xm9 )
-set kinds = ( nmos nmos pmos pmos nmos )
-foreach class $classes
-  set kind = $kinds[$class]
-  foreach ota xota1 xota2
-    foreach device $firsts[$class] $seconds[$class]
-      let margin = abs(@n.{$ota}.{$device}.nsg13_lv_{$kind}[vds]) - abs(@n.{$ota}.{$device}.nsg13_lv_{$kind}[vdss])
-      let slot = $class - 1
-      if margin < const.headroom[slot]
-        let const.headroom[slot] = margin
-      end
-    end
+foreach device $headroom_input
+  let margin = abs(@{$device}[vds]) - abs(@{$device}[vdss])
+  if margin < const.headroom[0]
+    let const.headroom[0] = margin
+  end
+end
+foreach device $headroom_ncascode
+  let margin = abs(@{$device}[vds]) - abs(@{$device}[vdss])
+  if margin < const.headroom[1]
+    let const.headroom[1] = margin
+  end
+end
+foreach device $headroom_pcascode
+  let margin = abs(@{$device}[vds]) - abs(@{$device}[vdss])
+  if margin < const.headroom[2]
+    let const.headroom[2] = margin
+  end
+end
+foreach device $headroom_psource
+  let margin = abs(@{$device}[vds]) - abs(@{$device}[vdss])
+  if margin < const.headroom[3]
+    let const.headroom[3] = margin
+  end
+end
+foreach device $headroom_tail
+  let margin = abs(@{$device}[vds]) - abs(@{$device}[vdss])
+  if margin < const.headroom[4]
+    let const.headroom[4] = margin
   end
 end
 .endc

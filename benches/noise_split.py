@@ -7,7 +7,14 @@ import sys
 
 import numpy as np
 
-# first match wins; the path is the device's instance path without its type letter
+from netlist import NetlistError, block_name, core_devices, matches
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# first match wins; the path is the device's instance path without its type letter. The extracted
+# core's devices are numbered anew, so they are named after the schematic device they match
+# (flat_core_blocks); "layout" holds what no schematic device stands for: shorted dummy bars and
+# capacitors, and the extractor's ties of floating pieces
 BLOCKS = [
     ("input", r"xcore\.xrc\.x(rin|rfb[pn]|rg|cin|c1)"),
     ("rlp", r"xcore\.xrc\.x(rlp|clp)"),
@@ -17,6 +24,7 @@ BLOCKS = [
     ("gmc", r"xgmc\."),
     ("dac", r"xdac\."),
     ("latch", r"xlatch\."),
+    ("layout", r"xcore\.rfloat\d+$"),
 ]
 
 # the device noise must add up to ngspice's output spectrum within this
@@ -80,15 +88,37 @@ def device_totals(names):
     return totals
 
 
-def block_of(device):
+def block_of(device, flat_core=None):
     path = device.split(".", 1)[1] if re.match(r"^[a-z]\.", device) else device
     for block, pattern in BLOCKS:
         if re.match(pattern, path):
             return block
+    instance = re.match(r"xcore\.([^.]+)\.", path)
+    if flat_core and instance and instance.group(1) in flat_core:
+        return flat_core[instance.group(1)]
     raise MeasureError(f"noise source {device} belongs to no block")
 
 
-def split(spectra):
+def flat_core_blocks(cells):
+    """Block of each device of a flat (extracted) core in the netlist file cells, through the
+    schematic device it matches; None where the core there is the schematic."""
+    try:
+        ports, extracted = core_devices(cells)
+        if any(words[0].startswith(("xota1_", "xrc_")) for words in extracted):
+            return None
+        _, schematic = core_devices(os.path.join(ROOT, "cells", "vouqa_core.spice"))
+    except (OSError, NetlistError) as error:
+        raise MeasureError(f"cannot read the core's devices: {error}")
+    blocks = {}
+    for name, standing_for in matches(extracted, schematic, set(ports)).items():
+        found = {block_of("xcore." + block_name(device) + ".") for device in standing_for} or {"layout"}
+        if len(found) != 1:
+            raise MeasureError(f"extracted device {name} matches schematic devices of blocks {sorted(found)}")
+        blocks[name] = found.pop()
+    return blocks
+
+
+def split(spectra, flat_core=None):
     """Input-referred total and each block's share in Vrms; the shares' squares add up to the total's."""
     frequency = spectra["frequency"]
     total = band_rms(frequency, spectra["inoise_spectrum"])
@@ -98,7 +128,7 @@ def split(spectra):
 
     power = {block: np.zeros_like(frequency) for block, _ in BLOCKS}
     for device in device_totals(spectra):
-        power[block_of(device)] += spectra["onoise_" + device] ** 2
+        power[block_of(device, flat_core)] += spectra["onoise_" + device] ** 2
     summed = sum(power.values())
     if np.any(np.abs(summed / spectra["onoise_spectrum"] ** 2 - 1) > SUM_TOLERANCE):
         raise MeasureError("the devices' noise does not add up to the output spectrum")
@@ -111,9 +141,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spectra", help="ASCII raw file of the spectral plot, in $SIGNOFF_DIR unless absolute")
     args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.spectra)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, args.spectra)
+    cells = os.path.join(folder, "cells.spice")
     try:
-        total, shares = split(read_spectra(path))
+        flat_core = flat_core_blocks(cells) if os.path.isfile(cells) else None
+        total, shares = split(read_spectra(path), flat_core)
     except MeasureError as error:
         print(f"noise_split: {error}", file=sys.stderr)
         return 1

@@ -27,21 +27,11 @@ Rdn dac_cm dacn 50
 * R_g returns to a fixed level, so the resonator loop is open
 Vx2 x2ref 0 {x2_level}
 
-* the core rebuilt from its subcircuits, with its wire loads
-xbias vdd 0 vrefp vrefn ibias ibgmc vbp vbpc vbnc vbnc2 vbl vblr vouqa_bias
-xrc 0 inp inn dacp dacn x2ref x2ref x1p x1n s1p s1n yp yn zp zn s2p s2n vouqa_rc
-xota1 vdd 0 g1p g1n o1p o1n x1p x1n ibias vbp vbpc vbnc vouqa_ota1
-xota2 vdd 0 g2p g2n o2p o2n zp zn ibias vbp vbpc vbnc2 vblo vouqa_ota2
-Cw_x1p x1p 0 20f
-Cw_x1n x1n 0 20f
-Cw_s1p s1p 0 15f
-Cw_s1n s1n 0 15f
-Cw_yp yp 0 15f
-Cw_yn yn 0 15f
-Cw_zp zp 0 20f
-Cw_zn zn 0 20f
-Cw_s2p s2p 0 10f
-Cw_s2n s2n 0 10f
+* the core with its loops cut (benches/stability.py writes vouqa_core_open from the netlist that
+* signoff gives): g1 and g2 are the input pairs' gates, o1 and o2 the OTAs' output drains, vblr the
+* replica's feed gate and vblo OTA2's feed gates; x1, s1, s2 and vbl come out for the probes
+xcore vdd 0 inp inn dacp dacn x2ref x2ref yp yn zp zn vrefp vrefn ibias ibgmc
++ g1p g1n o1p o1n g2p g2n o2p o2n vblr vblo x1p x1n s1p s1n s2p s2n vbl vouqa_core_open
 
 * differential loops opened at the OTA inputs
 vota1_dmp s1p g1p dc 0 ac 0
@@ -86,8 +76,6 @@ igmc_cmn 0 outn dc 0 ac 0
 Rdz dzp dzn 1
 xlatch vdd 0 outp outn 0 q qb bit vouqa_latch
 
-.include cells/vouqa_core.spice
-.include cells/vouqa_gmc.spice
 
 * centre x1 and x2 before the loops are opened
 .control

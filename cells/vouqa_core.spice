@@ -23,7 +23,6 @@ XM9 TAIL VBN VSS VSS sg13_lv_nmos w=256u l=2u ng=32   ; 32 fingers of the 1.25 u
 XM10 TAIL CMSP VSS VSS sg13_lv_nmos w=16u l=6.2u ng=16   ; triode, senses OUTP, 86 uA at tt
 XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=16u l=6.2u ng=16   ; triode, senses OUTN, matches XM10
 
-Cw_tail TAIL VSS 10f   ; estimated wire load
 .ends vouqa_ota1
 
 .subckt vouqa_ota2 VDD VSS INP INN OUTP OUTN CMSP CMSN VBN VBP VBPC VBNC VBL
@@ -54,7 +53,6 @@ XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=8u l=6.2u ng=8   ; triode, senses OUTN, ma
 XM12 OUTN VBL VDD VDD sg13_lv_pmos w=96u l=4u ng=8   ; 8 x XML7, 40 uA at tt, long for output resistance
 XM13 OUTP VBL VDD VDD sg13_lv_pmos w=96u l=4u ng=8   ; matches XM12
 
-Cw_tail TAIL VSS 10f   ; estimated wire load
 .ends vouqa_ota2
 
 .subckt vouqa_bias VDD VSS VREFP VREFN IBIAS IBGMC VBP VBPC VBNC VBNC2 VBL VBLR
@@ -211,8 +209,6 @@ XMS1 VBPS VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=6   ; XMR7 / 5, about 2.7 uA at
 XMS2 VBPS IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=1   ; one finger of the diode
 XMS3 VSS VBPS VBP VDD sg13_lv_pmos w=10u l=0.5u ng=2   ; about 0.1 mA while VBPS is low
 
-Cw_vbp VBP VSS 20f   ; estimated wire load
-Cw_vbn IBIAS VSS 20f   ; estimated wire load
 .ends vouqa_bias
 
 .subckt vouqa_rc VSS INP INN DACP DACN X2P X2N X1P X1N S1P S1N YP YN ZP ZN S2P S2N
@@ -450,15 +446,4 @@ xota1 VDD VSS S1P S1N X1P X1N X1P X1N IBIAS VBP VBPC VBNC vouqa_ota1
 xota2 VDD VSS S2P S2N ZP ZN ZP ZN IBIAS VBP VBPC VBNC2 VBL vouqa_ota2
 xrc VSS INP INN DACP DACN X2P X2N X1P X1N S1P S1N YP YN ZP ZN S2P S2N vouqa_rc
 
-* estimated wire loads
-Cw_x1p X1P VSS 20f   ; estimated wire load
-Cw_x1n X1N VSS 20f   ; estimated wire load
-Cw_s1p S1P VSS 15f   ; estimated wire load
-Cw_s1n S1N VSS 15f   ; estimated wire load
-Cw_yp YP VSS 15f   ; estimated wire load
-Cw_yn YN VSS 15f   ; estimated wire load
-Cw_zp ZP VSS 20f   ; estimated wire load
-Cw_zn ZN VSS 20f   ; estimated wire load
-Cw_s2p S2P VSS 10f   ; estimated wire load
-Cw_s2n S2N VSS 10f   ; estimated wire load
 .ends vouqa_core

@@ -90,6 +90,23 @@ def environment():
 
 # running the decks
 
+def network(told):
+    """The RC network of both paths, for the rc deck, the ota deck's reference copy and the dac deck's load.
+
+    Where the core is simulated from its extracted layout, the netlist holds it flat, without
+    vouqa_rc, so the network comes from the core's schematic: the model's R and C values are
+    then the drawn units, and the extracted wiring capacitance stays with the OTAs in the ota
+    deck, which takes the reference network's currents off the core's."""
+    netlist = Path(told["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    if re.search(r"^\.subckt\s+vouqa_rc\b", netlist, re.M | re.I):
+        return "* vouqa_rc is in cells.spice\n"
+    schematic = (ROOT / "cells" / "vouqa_core.spice").read_text()
+    found = re.search(r"^\.subckt\s+vouqa_rc\b.*?^\.ends\b[^\n]*\n", schematic, re.M | re.S | re.I)
+    if not found:
+        fail("cells/vouqa_core.spice holds no vouqa_rc subcircuit")
+    return "* vouqa_rc from the core's schematic (cells/vouqa_core.spice)\n" + found.group(0)
+
+
 def start(deck, folder, told, levels, gear=False):
     if folder.exists():
         shutil.rmtree(folder)
@@ -97,6 +114,7 @@ def start(deck, folder, told, levels, gear=False):
     shutil.copy(BLOCKS / f"{deck}.sp", folder / f"{deck}.sp")
     (folder / "header.spice").symlink_to(Path(told["SIGNOFF_HEADER"]).resolve())
     (folder / "cells.spice").symlink_to(Path(told["SIGNOFF_NETLIST"]).resolve())
+    (folder / "network.spice").write_text(network(told))
     options = ".option method=gear reltol=1e-4\n" if gear else ""
     (folder / "levels.inc").write_text(options + "".join(f".param {name}={value!r}\n" for name, value in levels.items()))
     output = open(folder / "ngspice.out", "w")

@@ -22,6 +22,16 @@ def sources(drains):
     return "\n".join(lines)
 
 
+def lists():
+    """headroom.ctl's class lists: both toy OTAs' devices of each class, as device paths."""
+    names = ["input", "ncascode", "pcascode", "psource", "tail"]
+    lines = [".control"]
+    for name, devices in zip(names, CLASSES):
+        paths = [f"n.{ota}.{device}.nsg13_lv_{KINDS[device]}" for ota in ("xota1", "xota2") for device in devices]
+        lines.append(f"set headroom_{name} = ( {' '.join(paths)} )")
+    return "\n".join(lines + [".endc"])
+
+
 def run(first, second):
     """Run headroom.ctl after two operating points; return each device's margin at each and the kept worst."""
     margins = "\n".join(
@@ -32,7 +42,7 @@ def run(first, second):
     results = "\n".join(f"let h = const.headroom[{index}]\necho \"headroom_{index} = $&h\"" for index in range(5))
     with open(os.path.join(ROOT, "tests", "cases", "headroom_toy.sp")) as handle:
         deck = handle.read()
-    deck = deck.replace("{sources}", sources(first)).replace("{margins}", margins)
+    deck = deck.replace("{sources}", sources(first)).replace("{lists}", lists()).replace("{margins}", margins)
     deck = deck.replace("{second}", alters).replace("{results}", results)
     deck = deck.replace(".include benches/", ".include " + os.path.join(ROOT, "benches") + "/")
     deck = deck.replace("Vdd vdd 0 1.2", f".lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\nVdd vdd 0 1.2")

@@ -2,6 +2,7 @@ Vouqa model block run: DAC pulse charge and the zero-DAC step into the gm-C
 
 .include header.spice
 .include cells.spice
+.include network.spice
 .include levels.inc
 .include model/blocks/bench.inc
 

@@ -2,6 +2,7 @@ Vouqa model block run: OTA1 and OTA2 in the core, and the loop's operating point
 
 .include header.spice
 .include cells.spice
+.include network.spice
 .include model/blocks/bench.inc
 
 * core, gm-C and latch as in the loop, DAC idle

@@ -2,6 +2,7 @@ Vouqa model block run: RC network admittances
 
 .include header.spice
 .include cells.spice
+.include network.spice
 .include levels.inc
 .include model/blocks/bench.inc
 

@@ -18,6 +18,7 @@ Vdd vdd 0 1.2
 xota1 vdd a1 a2 a3 a4 a5 a6 a7 a8 a9 toy_ota
 xota2 vdd b1 b2 b3 b4 b5 b6 b7 b8 b9 toy_ota
 {sources}
+{lists}
 
 .control
 setplot const

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Loop stability and OTA headroom of the core as signoff gives it (extracted layout or schematic).
+
+The loops inside the core (each OTA's differential and common-mode loops, and the leak-replica
+loop) are opened by cutting nets of the core's own netlist: the core is flattened if it is the
+schematic, and each cut moves the terminals of one set of transistors to a new port of a copy of
+the core, vouqa_core_open. benches/stability.sp then puts Tian's probes across each cut.
+
+  g1p g1n, g2p g2n   gates on S1 and S2 (the OTA input pairs): differential loops opened at the inputs
+  o1p o1n, o2p o2n   drains on X1 and Z (the OTAs' output devices): common-mode loops opened at the
+                     outputs, so that the sense gates and C1, C_c and R_leak stay inside the loop
+  vblo               gates on VBL whose drains are on Z (OTA2's feed devices)
+  vblr               every other gate on VBL (the leak replica's feed device)
+
+The headroom classes are found from the same netlist by how each transistor is connected, and
+written as lists of device paths for benches/headroom.ctl.
+
+Run by signoff as a command bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in
+$SIGNOFF_DIR, prints the deck's figures, and exits non-zero when a step fails.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from netlist import MOS, NetlistError, flat, subcircuits
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "stability.sp"
+PROBED = ["x1p", "x1n", "s1p", "s1n", "s2p", "s2n", "vbl"]
+FAILED_RUN = re.compile(
+    r"^\s*(error|fatal)\b|\berror:|timestep too small|simulation\(s\) aborted|no such (vector|variable|plot)"
+    r"|could not find|cannot open|unable to open|undefined parameter|unknown subckt|too (few|many) parameters",
+    re.IGNORECASE)
+FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$")
+
+
+def fail(message):
+    print(f"error: {message}")
+    sys.exit(1)
+
+
+def opened(devices):
+    """Cut the loops: returns the devices with moved terminals and the count moved by each cut."""
+    moved = {cut: 0 for cut in ["g1", "g2", "o1", "o2", "vblo", "vblr"]}
+    result = []
+    for words in devices:
+        if len(words) < 6 or words[5].lower() not in MOS:
+            result.append(words)
+            continue
+        words = list(words)
+        drain, gate, source = words[1].lower(), words[2].lower(), words[3].lower()
+        cut = {"s1p": ("g1", "g1p"), "s1n": ("g1", "g1n"), "s2p": ("g2", "g2p"), "s2n": ("g2", "g2n")}
+        if gate in cut:
+            moved[cut[gate][0]] += 1
+            words[2] = cut[gate][1]
+        if gate == "vbl":
+            to = "vblo" if {drain, source} & {"zp", "zn"} else "vblr"
+            moved[to] += 1
+            words[2] = to
+        outputs = {"x1p": ("o1", "o1p"), "x1n": ("o1", "o1n"), "zp": ("o2", "o2p"), "zn": ("o2", "o2n")}
+        for position in (1, 3):
+            if words[position].lower() in outputs:
+                cut_name, net = outputs[words[position].lower()]
+                moved[cut_name] += 1
+                words[position] = net
+        result.append(words)
+    return result, moved
+
+
+def classes(devices):
+    """Device paths in xcore for each headroom class, by connection."""
+    mos = [(words[0].lower(), [w.lower() for w in words[1:5]], MOS[words[5].lower()])
+           for words in devices if len(words) > 5 and words[5].lower() in MOS]
+    outputs = {"o1p", "o1n", "o2p", "o2n"}
+    inputs = [d for d in mos if d[2] == "nmos" and d[1][1] in {"g1p", "g1n", "g2p", "g2n"}]
+    ncascodes = [d for d in mos if d[2] == "nmos" and {d[1][0], d[1][2]} & outputs]
+    pcascodes = [d for d in mos if d[2] == "pmos" and d[1][1] == "vbpc" and {d[1][0], d[1][2]} & outputs]
+    sources_nets = {net for d in pcascodes for net in (d[1][0], d[1][2])} - outputs
+    psources = [d for d in mos if d[2] == "pmos" and d[1][1] == "vbp" and {d[1][0], d[1][2]} & sources_nets]
+    tail_nets = {net for d in inputs for net in (d[1][0], d[1][2])} - {"g1p", "g1n", "g2p", "g2n"}
+    tail_nets -= {net for d in ncascodes for net in (d[1][0], d[1][2])}
+    tails = [d for d in mos if d[2] == "nmos" and d[1][1] == "ibias" and {d[1][0], d[1][2]} & tail_nets]
+    found = {"input": inputs, "ncascode": ncascodes, "pcascode": pcascodes, "psource": psources, "tail": tails}
+    for name, members in found.items():
+        if not members:
+            fail(f"no transistor of the {name} class found in the core")
+    return {name: [f"n.xcore.{d[0]}.nsg13_lv_{d[2]}" for d in members] for name, members in found.items()}
+
+
+def main():
+    told = {}
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]:
+        if not os.environ.get(name):
+            fail(f"{name} is not set; run this from a signoff command bench")
+        told[name] = os.environ[name]
+    if shutil.which("ngspice") is None:
+        fail("ngspice is not on the path")
+    library = subcircuits(Path(told["SIGNOFF_NETLIST"]).read_text(errors="replace"))
+    if "vouqa_core" not in library:
+        fail("the netlist holds no vouqa_core")
+    ports = library["vouqa_core"][0]
+    try:
+        devices, moved = opened(flat("vouqa_core", library))
+    except NetlistError as error:
+        fail(str(error))
+    for cut, count in moved.items():
+        if count == 0:
+            fail(f"the cut {cut} moved no transistor terminal: the core's nets are not as this bench expects")
+    print("cuts: " + ", ".join(f"{cut} {count}" for cut, count in moved.items()))
+    extra = ["g1p", "g1n", "o1p", "o1n", "g2p", "g2n", "o2p", "o2n", "vblr", "vblo"] + PROBED
+    nets = {w.lower() for words in devices for w in words[1:] if "=" not in w}
+    for net in extra:
+        if net not in nets:
+            fail(f"the core has no net {net}")
+
+    work = Path(told["SIGNOFF_DIR"])
+    core = [f"* vouqa_core with its loops cut, written by benches/stability.py",
+            ".subckt vouqa_core_open " + " ".join(ports + extra)]
+    core += [" ".join(words) for words in devices]
+    core.append(".ends vouqa_core_open")
+    lists = ["* headroom classes, written by benches/stability.py", ".control"]
+    lists += [f"set headroom_{name} = ( {' '.join(paths)} )" for name, paths in classes(devices).items()]
+    lists.append(".endc")
+    (work / "core_open.spice").write_text("\n".join(core) + "\n")
+    (work / "headroom_devices.inc").write_text("\n".join(lists) + "\n")
+    deck = DECK.read_text().splitlines()
+    includes = [f".include {Path(told['SIGNOFF_HEADER']).resolve()}", f".include {Path(told['SIGNOFF_NETLIST']).resolve()}",
+                ".include core_open.spice", ".include headroom_devices.inc"]
+    (work / "run.sp").write_text("\n".join(deck[:1] + includes + deck[1:]) + "\n")
+    status = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=work, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
+                            env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
+    log_path = work / "run.log"
+    if not log_path.is_file():
+        fail(f"ngspice wrote no log (exit status {status})")
+    log = log_path.read_text(errors="replace").splitlines()
+    problems = [line.strip() for line in log if FAILED_RUN.search(line)]
+    for line in log:
+        if FIGURE.match(line):
+            print(line.strip())
+    if status != 0 or problems:
+        fail(f"ngspice exit status {status}: {problems[0][:160] if problems else 'no message'} (see {log_path})")
+
+
+if __name__ == "__main__":
+    main()
