@@ -8,9 +8,15 @@ xenone ONE CLK QB VDD VSS sg13g2_nor2_1
 xenzero ZERO CLK Q VDD VSS sg13g2_nor2_1
 
 * Gate drivers
-* The buffer ahead of each driver lets the short open before a pulse switch closes.
-xdelayone ONEA ONE VDD VSS sg13g2_buf_1
-xdelayzero ZEROA ZERO VDD VSS sg13g2_buf_1
+* The AND gate ahead of each driver lets the short open before a pulse switch closes,
+* and holds back only the rising edge, by one buffer. With a plain buffer there, the
+* pulse current crossed half its height 0.53 T and 1.04 T after the rising clock edge
+* at tt, 0.15 ns longer than half a period, and each pulse carried 1.7 % more charge
+* than the full scale; the held-back edge takes that to 0.5 %.
+xlateone ONEL ONE VDD VSS sg13g2_buf_1
+xdelayone ONEA ONE ONEL VDD VSS sg13g2_and2_1
+xlatezero ZEROL ZERO VDD VSS sg13g2_buf_1
+xdelayzero ZEROA ZERO ZEROL VDD VSS sg13g2_and2_1
 xdrvoneb ONEB ONEA VDD VSS sg13g2_inv_4
 xdrvoned ONED ONEB VDD VSS sg13g2_inv_4
 xdrvzerob ZEROB ZEROA VDD VSS sg13g2_inv_4
