@@ -122,13 +122,13 @@ Results
 -------
 
 The README's table gives every figure with its corner, source and run.
-The model figures come from the ``model`` bench of the last CI run, at each corner with its own block runs, and the curves below from the model sweeps at tt (``make sweeps``, recorded in ``runs/sweeps``).
+The model figures come from the ``model`` bench of ``signoff run signoff/vouqa.toml`` on the extracted core, at each corner with its own block runs, and the curves below from the model sweeps at tt on the same netlists (``make sweeps``, recorded in ``runs/sweeps``).
 
-The model gives 56.6, 53.8 and 57.4 dB of SNDR at -6 dBFS at tt, ss_cold and ff_hot, against the 54 dB that the specification asks for.
-At ss_cold OTA1's weak-inversion input pair costs about 2.5 dB (56.3 dB with both OTA curves made linear), and the 1.8 MHz input pole about 0.6 dB.
+The model gives 57.0, 53.5 and 57.5 dB of SNDR at -6 dBFS at tt, ss_cold and ff_hot, against the 54 dB that the specification asks for.
+At ss_cold OTA1's weak-inversion input pair costs about 2.5 dB (56.3 dB with both OTA curves made linear, on the schematic), and the 1.8 MHz input pole about 0.6 dB.
 The gm-C's pairs are now linear to 5 % at their -2 dBFS peaks, and their curves cost well under 1 dB.
-The peak SNDR at tt is 56.6 dB at -6 dBFS (``runs/sweeps/tt_level.txt``).
-The signal transfer at 10 MHz is 25.2, 26.6 and 17.3 dB below that at 300 kHz at tt, ss_cold and ff_hot.
+The peak SNDR at tt is 57.0 dB at -6 dBFS (``runs/sweeps/tt_level.txt``).
+The signal transfer at 10 MHz is 28.0, 29.9 and 19.9 dB below that at 300 kHz at tt, ss_cold and ff_hot.
 
 .. image:: spectrum.png
 
@@ -142,8 +142,8 @@ Interferers
 -----------
 
 The plan wants an interferer of 0 dBFS at 5 MHz and one of +6 dBFS at 10 MHz to raise the in-band noise by under 1 dB.
-The model allows +0.75 dBFS at 5 MHz and +5.75 dBFS at 10 MHz at tt (``runs/sweeps/tt_interferer.txt``).
-On the transistor modulator at tt, over 4096 cycles beside a -20 dBFS tone, the 4.8 MHz interferer raises the in-band noise by 2.8 dB, the 10 MHz one by 3.1 dB and both together by 5.4 dB, and each reaches the bitstream at about -15.4 dBFS (``make interferer``, ``runs/interferer.rst``).
+The model allows +1.75 dBFS at 5 MHz and +3.75 dBFS at 10 MHz at tt on the extracted core (``runs/sweeps/tt_interferer.txt``); on the schematic it allowed +0.75 and +5.75 dBFS.
+On the transistor modulator at tt (schematic core, before it was drawn), over 4096 cycles beside a -20 dBFS tone, the 4.8 MHz interferer raises the in-band noise by 2.8 dB, the 10 MHz one by 3.1 dB and both together by 5.4 dB, and each reaches the bitstream at about -15.4 dBFS (``make interferer``, ``runs/interferer.rst``).
 The model's sweep of causes shows where the mixing happens: with OTA1's curve made linear the rise disappears, while linear gm pairs or a linear OTA2 change nothing.
 OTA1's input pair runs in weak inversion and compresses from about 30 mV, and at 5 to 10 MHz C1's admittance is close to OTA1's transconductance, so the interferer's current moves the summing node.
 The input pole therefore sits near 1.8 MHz, a third of where the first cut had it.
@@ -161,7 +161,7 @@ The core is drawn by ``layout/core.py`` with klayout.db and the kit's PCells (``
 The transistors sit in one band at the bottom, OTA1 and OTA2 side by side in the same orientation with common-centroid input pairs, and the bias beside them.
 The resistors of both paths are interleaved in one row of unit rppd bars with dummy bars at the ends, and every loop capacitor is a unit of one MIM array with a dummy ring, each P unit half a turn from its N unit.
 The core measures 439.6 x 697.5 um (0.307 mm2), of which the MIM array with its ring takes 0.176 mm2, against 0.2 mm2 in the plan.
-It is DRC clean, matches its schematic, and its supply rejection at 1 MHz on the extracted netlist is 70 to 80 dB over 16 samples at tt (``signoff/core.toml``).
+It is DRC clean, matches its schematic, and its supply rejection at 1 MHz on the extracted netlist is 70.3 to 81.3 dB over 16 samples at tt (``signoff run signoff/core.toml``), with 11.8 pF of wiring capacitance in all.
 
 .. image:: layout.png
 
@@ -186,4 +186,4 @@ Swing
    At 1.2 V the same five-device stack leaves only a few tens of millivolts per device, so the summing nodes sit at 0.5 V and the first integrator's gain k1 is 0.12, which keeps x1 near 0.6 Vpp and z near 0.42 Vpp at -3 dBFS.
    The output common mode follows VDD through VCMREF, and the stack still falls about 10 % short of that swing at ff_hot.
 
-Every transistor figure of the modulator comes from the schematic with estimated wire loads, the core's own supply rejection from its extracted layout, and the noise figure is a ``.noise`` estimate of the frozen circuit, because ngspice has no periodic noise analysis.
+Every transistor figure of the modulator holds the core as extracted from its layout (with its parallel fingers merged, ``make pex``) and the schematics of the gm-C, the latch and the DAC, which are not drawn, and the noise figure is a ``.noise`` estimate of the frozen circuit, because ngspice has no periodic noise analysis.

@@ -210,3 +210,12 @@ Out-of-band interferers mixed into the band by OTA1
    The model's sweep of causes puts the in-band noise rise of a 0 dBFS 4.8 MHz interferer at 6.1 dB with the circuit's curves and 0.7 dB with OTA1's curve made linear (8.6 and 0.1 dB for +6 dBFS at 10 MHz), while linear gm pairs change nothing.
    OTA1's input pair works in weak inversion and compresses from about 30 mV, and the interferer current through R_in reaches its summing node.
    C_in is now three times larger, so the input pole sits near 1.8 MHz instead of 5.9 MHz.
+
+Extracted core too slow for the sign-off benches
+   With signoff's extraction of the core, one psrr sample's offset nulls ran over 8 minutes against 8 s on the schematic.
+   Magic gives every gate finger its own device (1552 transistors against about 60), and leaves a short poly piece at one end of every resistor bar as a net held only by capacitors, which sent every operating point into gmin stepping.
+   ``make pex`` merges parallel fingers into one instance with m, and ``rshunt=1e12`` ties every node to ground through 1 TOhm; a psrr sample now takes 17 s (``runs/layout.rst``).
+
+Stability bench could not reach the extracted core's loops
+   The bench rebuilt the core from its subcircuits to put probes between them, and the flat extracted netlist has no subcircuits.
+   It is now a command bench that cuts the core's own netlist at the same places, whichever netlist signoff gives.

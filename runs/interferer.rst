@@ -70,3 +70,9 @@ With C_in three times larger (input pole near 1.8 MHz) the recorded sweep on the
 The transistor records above show 2.8 and 3.1 dB over their 4096 cycles.
 The larger C_in changes OTA1's summing-node admittance above a few MHz, which OTA2's dummy input legs (plain resistors to VSS) do not copy, so the path sum at ff_hot grew from 0.39 dB and 5.0 degrees to 0.54 dB and 5.7 degrees.
 The next change is to make OTA2's dummy input legs a copy of the input T-network at twice its impedance (two halves with a capacitor between their midpoints), or to degenerate OTA1's input pair.
+
+On the extracted core
+---------------------
+
+``make sweeps`` at tt once the vouqa configuration simulated the drawn core (fingers merged) gives a rise of 1.1 dB at 4.8 MHz and 0.3 dB at 10 MHz with the circuit's curves, -0.4 and -0.6 dB with OTA1's curve made linear, and allows +1.75 dBFS at 5 MHz and +3.75 dBFS at 10 MHz for a 1 dB rise (``runs/sweeps/tt_causes.txt``, ``runs/sweeps/tt_interferer.txt``).
+The transistor runs above (``make interferer``) were not repeated on the extracted core.

@@ -109,3 +109,43 @@ The planted fault
 
 ``tests/faults/layout_compensating_cap_output.patch`` gives the N half of C_c the wrong output (ZN instead of ZP) in the script's table.
 The fault's copy rebuilds the layout before sign-off, and LVS fails on it.
+
+The extracted core in the vouqa configuration
+---------------------------------------------
+
+Both configurations now include ``layout/drawn_core.toml``, which gives ``vouqa_core`` its layout and the ``extracted`` netlist ``build/layout/vouqa_core_pex.spice``, so every bench that holds the core simulates the drawn core.
+The core's schematic lost its estimated wire loads and is the LVS reference as it stands.
+
+Why the extracted core was slow, from one operating point and a 17-point DC sweep of the psrr bench's circuit at tt (ngspice by hand on the netlist that ``signoff sim`` wrote):
+
+================================================================== ==========
+netlist                                                            seconds
+================================================================== ==========
+schematic                                                          3.7
+signoff's extraction as it is                                      574
+the same with ``rshunt=1e12``                                      42
+the same with ``pivtol=1e-18`` instead                             77
+the same with KLU, with and without ``rshunt=1e12``                34 / 59
+signoff's extraction with no capacitor and no floating tie         81
+fingers merged, no ``rshunt``                                      82
+fingers merged and ``rshunt=1e12``                                 5.1
+================================================================== ==========
+
+Two things added up.
+Magic extracts every gate finger as a device of its own, 1552 transistors against about 60 in the schematic, and each PSP instance is evaluated on its own.
+And it leaves a short piece of poly at one end of every rppd bar (185 of them) as a net held only by wiring capacitors and a 1e15 Ohm tie, which at DC leaves the matrix near singular, so that every operating point and sweep point went through gmin stepping.
+
+``make pex`` takes signoff's extraction (``signoff extract layout/extract.toml vouqa_core``) and merges every group of fingers that share their four nets, model, w, l and diffusion areas and perimeters into one instance with m (``layout/merge_fingers.py``): 1552 fingers become 95 transistors.
+PSP multiplies a finger's currents, charges and junctions by m, and the kit's mismatch draws one threshold and mobility offset per instance with its sigma divided by sqrt(m), which is what the group's fingers give on average; only the width and length offsets, 4 nm and 2 nm, become common to a group.
+Resistor bars, MIM units, wiring capacitors and the ties are copied unchanged.
+``rshunt=1e12`` in the configurations' ``[spice]`` options gives each node 1e-12 S to ground, which is 1e7 times the impedance of any signal node in the core.
+
+signoff checks the merged netlist against the schematic and against the capacitance of its own extraction (``pex`` in both configurations).
+With it, a psrr sample takes 17 s at tt instead of over 8 minutes.
+``signoff run signoff/core.toml`` on the committed script and schematic: DRC clean, LVS match, pex 11.8 pF of wiring capacitance, core_psrr 70.3 to 81.3 dB over 16 samples at tt (74 s for the 16), the planted layout fault caught by LVS, SIGNOFF PASS in about 3 minutes.
+
+The benches that looked inside the core now read the flat netlist:
+
+- The stability bench is a command bench (``benches/stability.py``). It cuts the core's own netlist where the schematic bench had put its probes between the subcircuits: the input pairs' gates off S1 and S2, the OTAs' output drains off X1 and Z, and the feed gates off VBL (OTA2's to one port, the replica's to another), and ``benches/stability.sp`` puts Tian's probes across each cut. It finds the headroom classes by how each transistor is connected and hands them to ``benches/headroom.ctl`` as lists. On the schematic it flattens the core first, so ``signoff sim --schematic`` still runs it.
+- The noise bench's block shares name each extracted device after the schematic device it matches (``benches/netlist.py``: transistors by gate, bulk and the drain / source pair, resistors and MIM units by the named nets at the ends of their series chain). Shorted dummies and the floating ties go to an own share, ``noise_layout_uv``.
+- The model's block runs take the RC network of both paths from the core's schematic for the network's own run, the OTA run's reference copy and the DAC run's load, so the model's R and C values are the drawn units and the extracted wiring stays with the OTAs.

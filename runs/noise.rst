@@ -162,3 +162,19 @@ Inside the gm-C (attempt 2, tt) the loads give 32.0 uV, the tails 20.1, the inpu
 Scaling by 1.2 lowered the loads, tails, inputs and R_s by 8 to 9 %, which is the 1 / sqrt(1.2) that the rule predicts, while the regulation stayed at 13.4 uV because its currents did not change.
 The loads and tails are weak-inversion current sources, whose noise current per unit of current cannot fall without more Vdsat, and the loads keep only 30 to 37 mV of headroom and the tails 47 mV at ss_cold.
 Reaching 21 uV at tt this way takes about seven times the pairs' current, near 2.5 mA, against the 46 uW left under the power limit.
+
+On the extracted core
+---------------------
+
+``signoff run signoff/vouqa.toml`` with the drawn core (extracted, fingers merged), 105 C, uVrms input referred:
+
+======== ======= ======= ======= ======= ======= ======= ======= ======= ========
+corner   total   input   R_LP    OTA1    OTA2    gm-C    bias    DAC     layout
+======== ======= ======= ======= ======= ======= ======= ======= ======= ========
+tt       63.0    21.6    8.6     19.0    22.3    50.5    0.01    4.3     0.000
+ss_cold  81.3    22.8    11.4    21.1    30.0    67.7    0.02    5.9     0.000
+ff_hot   48.7    20.2    6.4     17.2    16.4    36.7    0.01    3.3     0.000
+======== ======= ======= ======= ======= ======= ======= ======= ======= ========
+
+Each extracted device is counted in the block of the schematic device it matches (``benches/netlist.py``); "layout" holds the shorted dummies and the extractor's ties of floating poly pieces.
+Against the schematic (62.2 / 80.3 / 48.2 uV) the extraction adds under 1 uV.

@@ -68,3 +68,35 @@ With gm limited to what 100 uA a side gives, the model could not get below about
 The reason is R_leak: in OTA2 it adds a conductance across the OTA that C1 does not have, and its share of the error goes as R_leak's conductance over gm, about 13 % of OTA2's own error, at every frequency where z matters.
 A dummy on S2 can match the error at low frequency (the 10-bar legs do nearly that, which is why they also set S2's level) and the output leg can trade the error between 1 and 10 MHz, but neither removes the part that scales with 1/gm.
 The remaining lever is more transconductance in both OTAs, which the power budget does not leave.
+
+On the extracted core
+---------------------
+
+With the drawn core in the vouqa configuration (``signoff run signoff/vouqa.toml``, extracted core with its fingers merged), the rows read, over 16 samples at each corner:
+
+======== ================== ==================
+corner   gain error (dB)    phase error (deg)
+======== ================== ==================
+tt       0.37 to 0.48       5.45 to 5.70
+ss_cold  0.36 to 0.48       5.25 to 5.53
+ff_hot   0.46 to 0.57       6.53 to 6.75
+======== ================== ==================
+
+The phase error is about 0.7 to 1 degree larger than on the schematic with its estimated wire loads, and now misses at every corner.
+Which wiring does it: the paths bench of sample 1 at tt run by hand on the same netlist with the wiring capacitors of one pair of nets taken out (0.370 dB / 5.57 deg with all of them):
+
+=================================== ==================
+wiring taken out                    gain / phase
+=================================== ==================
+all of the core's                   0.352 / 4.51
+on z                                0.387 / 4.17
+on S2                               0.373 / 4.52
+on y                                0.375 / 5.67
+on S1                               0.360 / 6.07
+on x1                               0.342 / 6.38
+=================================== ==================
+
+The sum rests on OTA2 copying OTA1's error at twice its impedance, so each of OTA2's nodes should carry half the capacitance of OTA1's.
+The extraction gives x1 787 fF and z 500 fF (0.64 of x1), S1 500 fF and S2 337 fF (0.68 of S1), each net's wiring and plate capacitance to every other net.
+So z and S2 carry about 110 fF and 90 fF more than the scaling allows; where along their tracks that capacitance sits was not split out.
+Bringing them to half of x1 and S1 (shorter z and S2 tracks, or the same extra on x1 and S1) is the layout's next step for these rows; it was not tried, because the rows' three attempts are spent.

@@ -18,51 +18,54 @@ Every block is hand-written SPICE on the kit's devices, and every figure below c
 
 ## Results
 
-Transistor figures are from the schematic with estimated wire loads, except the core's own configuration, which simulates the extracted core.
-Model figures are from the real-number model, whose every circuit value comes from block runs made in the same bench run at that corner.
-Every figure in the table was made by the CI run below (`make test` on a clean clone), on the committed cells and code.
+Transistor figures hold the drawn core as extracted from its layout (signoff's extraction, wiring capacitance only, with its parallel fingers merged by `make pex`) and the schematics of the gm-C, the latch and the DAC, which are not drawn.
+signoff's table calls such rows "on the schematic", because some of their blocks are schematics.
+Model figures are from the real-number model, whose every circuit value comes from block runs made in the same bench run at that corner, on the same netlists.
+Every figure in the table was made by `signoff run` of both configurations on the committed cells and code (the runs that the CI paragraph below times).
 A full run leaves the whole table in `build/signoff/vouqa/spec/table.md` and `build/signoff/core/spec/table.md`.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS at 300 kHz, 1 MHz band | 56.6 dB | 53.8 dB | 57.4 dB | at least 54 dB | model | model |
-| STF at 10 MHz below 300 kHz | 25.2 dB | 26.6 dB | 17.3 dB | at least 10 dB | model | model |
-| Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | 0 | 0.007812 | 0.003906 | at most 0.02 | model and schematic | agreement |
-| Tone gain, -6 dBFS at 300.5 kHz | -0.49 dB | | | within 0.5 dB | schematic | tone |
-| Ones density error, DC at 0.3 of full scale, 256 cycles | 0.0055 | 0.0094 | 0.0016 | at most 0.02 | schematic | modulator |
-| Power, supply and reference | 1159 uW | | | at most 1200 uW | schematic | modulator |
-| Supply rejection at 1 MHz, input referred, worst of 16 samples | 73.8 dB | 72.3 dB | 75.3 dB | at least 45 dB | schematic | psrr |
-| Supply rejection of the drawn core alone, worst of 16 samples | 68.0 dB | | | at least 45 dB | extracted layout | core_psrr |
-| Path sum gain error, worst of 16 samples | 0.46 dB | 0.47 dB | 0.54 dB | at most 0.5 dB | schematic | paths |
-| Path sum phase error, worst of 16 samples | 4.77 deg | 4.61 deg | 5.75 deg | at most 5 deg | schematic | paths |
-| Input-referred noise at 105 C, 10 kHz to 1 MHz (.noise estimate) | 62.2 uV | 80.3 uV | 48.2 uV | at most 40 uV | schematic | noise |
-| Start-up from a dead supply | 1.44 us | 1.71 us | 1.35 us | at most 2 us | schematic | startup |
-| Phase margin, OTA1 differential / common mode | 104 / 124 deg | 100 / 135 deg | 113 / 114 deg | at least 45 deg | schematic | stability |
-| Phase margin, OTA2 differential / common mode | 94 / 155 deg | 92 / 163 deg | 98 / 155 deg | at least 45 deg | schematic | stability |
-| Phase margin, gm-C common mode / leak replica | 52 / 65 deg | 52 / 60 deg | 53 / 70 deg | at least 45 deg (leak: own row) | schematic | stability |
-| OTA headroom, input pair / NMOS cascode / PMOS cascode / PMOS source / tail | 51.8 / 106.3 / 30.0 / 35.2 / 90.2 mV | 69.9 / 179.6 / 36.4 / 51.2 / 37.0 mV | 25.6 / 18.9 / 19.1 / 20.1 / 142.7 mV | at least 30 mV each (own rows) | schematic | stability |
-| gm-C headroom, input / tail / NMOS cascode / PMOS cascode / load | 35.0 / 108.2 / 56.8 / 30.3 / 35.4 mV | 47.2 / 34.0 / 145.5 / 72.2 / 30.4 mV | 29.8 / 186.9 / -76.5 / -6.3 / 37.8 mV | at least 30 mV each (own rows) | schematic | gmc |
-| gm-C output per volt of y-against-z common mode, below its gain | 135 dB | 135 dB | 137 dB | at least 40 dB (own row) | schematic | gmc |
-| Zero-DAC step spread, x2 at -0.15 V against +0.15 V | 0.9 % | 0.5 % | 10.7 % | at most 5 % (own row) | schematic | gmc |
-| y / z pair compression at their -2 dBFS peaks | 3.9 / 3.1 % | -1.7 / -0.4 % | 3.0 / 2.2 % | at most 5 % (own rows) | schematic | gmc |
+| SNDR, -6 dBFS at 300 kHz, 1 MHz band | 57.0 dB | 53.5 dB | 57.5 dB | at least 54 dB | model | model |
+| STF at 10 MHz below 300 kHz | 28.0 dB | 29.9 dB | 19.9 dB | at least 10 dB | model | model |
+| Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | 0 | 0.003906 | 0.003906 | at most 0.02 | model and extracted core | agreement |
+| Tone gain, -6 dBFS at 300.5 kHz | -0.35 dB | | | within 0.5 dB | extracted core | tone |
+| Ones density error, DC at 0.3 of full scale, 256 cycles | 0.0055 | 0.0055 | 0.0055 | at most 0.02 | extracted core | modulator |
+| Power, supply and reference | 1161 uW | | | at most 1200 uW | extracted core | modulator |
+| Supply rejection at 1 MHz, input referred, worst of 16 samples | 70.3 dB | 69.3 dB | 71.7 dB | at least 45 dB | extracted core | psrr |
+| Supply rejection of the drawn core alone, worst of 16 samples | 70.3 dB | | | at least 45 dB | extracted core | core_psrr |
+| Path sum gain error, worst of 16 samples | 0.48 dB | 0.48 dB | 0.57 dB | at most 0.5 dB | extracted core | paths |
+| Path sum phase error, worst of 16 samples | 5.70 deg | 5.53 deg | 6.75 deg | at most 5 deg | extracted core | paths |
+| Input-referred noise at 105 C, 10 kHz to 1 MHz (.noise estimate) | 63.0 uV | 81.3 uV | 48.7 uV | at most 40 uV | extracted core | noise |
+| Start-up from a dead supply | 1.46 us | 1.73 us | 1.37 us | at most 2 us | extracted core | startup |
+| Phase margin, OTA1 differential / common mode | 108 / 124 deg | 103 / 135 deg | 116 / 114 deg | at least 45 deg | extracted core | stability |
+| Phase margin, OTA2 differential / common mode | 98 / 154 deg | 96 / 161 deg | 102 / 155 deg | at least 45 deg | extracted core | stability |
+| Phase margin, gm-C common mode / leak replica | 52 / 62 deg | 52 / 56 deg | 53 / 67 deg | at least 45 deg (leak: own row) | extracted core | stability |
+| OTA headroom, input pair / NMOS cascode / PMOS cascode / PMOS source / tail | 51.9 / 106.3 / 30.0 / 35.2 / 90.2 mV | 69.9 / 179.6 / 36.4 / 51.2 / 37.0 mV | 25.5 / 19.0 / 19.0 / 20.1 / 142.7 mV | at least 30 mV each (own rows) | extracted core | stability |
+| gm-C headroom, input / tail / NMOS cascode / PMOS cascode / load | 35.0 / 108.3 / 56.7 / 30.3 / 35.4 mV | 47.2 / 34.0 / 145.5 / 72.2 / 30.4 mV | 29.8 / 187.0 / -76.5 / -6.3 / 37.8 mV | at least 30 mV each (own rows) | extracted core | gmc |
+| gm-C output per volt of y-against-z common mode, below its gain | 141 dB | 141 dB | 142 dB | at least 40 dB (own row) | extracted core | gmc |
+| Zero-DAC step spread, x2 at -0.15 V against +0.15 V | 0.9 % | 0.5 % | 10.6 % | at most 5 % (own row) | extracted core | gmc |
+| y / z pair compression at their -2 dBFS peaks | 3.9 / 3.1 % | -1.7 / -0.4 % | 3.0 / 2.2 % | at most 5 % (own rows) | extracted core | gmc |
 | Decimator words against the bench's FIR, Icarus and Verilator | 0 failures, 0 unknown outputs | | | 0 | RTL | logic |
 | Decimator setup / hold slack, slow / fast Liberty, 5 % derate | 3.26 / 0.10 ns | | | at least 0 | routed layout | flow |
 | Decimator route violations | 0 | | | 0 | routed layout | flow |
-| Drawn core: DRC errors, LVS, area | 0, match, 0.307 mm2 | | | 0, match | layout | core |
+| Drawn core: DRC errors, LVS, area, wiring capacitance | 0, match, 0.307 mm2, 11.8 pF | | | 0, match | layout | core |
 
 The missed rows and the open items are listed with their reasons in `signoff/pending`.
-The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis, and it is the furthest from its limit: the gm-C alone gives about 50 uV at tt, and the other blocks add up to 39 uV at ss_cold (`runs/noise.rst`).
+The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis, and it is the furthest from its limit: the gm-C alone gives 50.5 uV at tt, and the other blocks add up to 45 uV at ss_cold (`runs/noise.rst`).
 At ff_hot the OTA stack is 10 % short of the window that x1's -3 dBFS peak needs at k1 = 0.12 (`runs/stack_table.rst`), which is why the headroom rows miss there.
 The own rows keep cases of the design reviews (`doc/design_review.rst`).
 
 The drawn core (`signoff/core.toml`, kind analog) is DRC clean and matches its schematic, and its supply rejection on the extracted netlist is met.
-The vouqa configuration still simulates the core's schematic, because the extracted core made the offset nulls sixty times slower (`signoff/pending`, `runs/layout.rst`).
+Both configurations simulate the same extracted netlist (`layout/drawn_core.toml`).
+Magic gives every gate finger a device of its own, which made the sign-off benches about seven times as slow, so `make pex` merges parallel fingers into one instance each; how that was found, and how the stability and noise benches reach the flat core's loops and devices, is in `runs/layout.rst`.
+On the extracted core the path-sum phase misses at every corner: OTA2's nodes carry about 30 % more wiring than half of OTA1's (`runs/path_sum.rst`).
 
-Power at tt from a 128-cycle transient (`make power`, schematic):
+Power at tt from a 128-cycle transient (`make power`, extracted core):
 
 | Core | gm-C | Latch | DAC drivers | Reference | Total |
 |---|---|---|---|---|---|
-| 563 uW | 471 uW | 9 uW | 31 uW | 85 uW | 1160 uW |
+| 563 uW | 472 uW | 9 uW | 33 uW | 85 uW | 1162 uW |
 
 The last CI run on a clean clone (`bash .ci/run`, 8 cores) ended in SIGNOFF PASS for the core and SIGNOFF FAIL for vouqa on one item, the model fault, which signoff cannot show caught while the clean SNDR misses at ss_cold and which is now listed in `signoff/pending`; the run was not repeated after that. It took about 36 minutes and about 170 minutes of CPU: 59 for the core's configuration, whose 16 core_psrr samples on the extracted core take 5 to 7 minutes each, and about 110 for the vouqa configuration, of which its spec phase took 16 minutes of wall time.
 A 2-core machine therefore needs about 90 minutes.
@@ -119,7 +122,7 @@ One bench at one corner, while designing: `make paths CORNER=ss_cold` (benches: 
 The model sweeps of SNDR against level, STF against frequency, the allowed interferer and overload recovery: `make sweeps` (about 4 minutes of CPU), which copies its tables to `runs/sweeps/`.
 The transistor modulator with a -20 dBFS tone alone and beside a 0 dBFS 4.8 MHz interferer, a +6 dBFS 10 MHz one and both, against the model on the same records: `make interferer` (four runs of about 45 minutes of CPU at tt, recorded in `runs/interferer.rst`).
 The power split by block: `make power`. Each block's shortest bench at the crossed corners (slow at 105 C and 1.14 V, fast at -40 C and 1.14 V, typical with the passives at both extremes): `make crossed`.
-The core's layout (klayout.db and the kit's PCells): `make layout`, which `make test` runs first.
+The core's layout (klayout.db and the kit's PCells): `make layout`; its extraction with the fingers merged, the netlist that every bench holding the core simulates: `make pex`, which `make test` and every bench target run first.
 The model's cost per cycle against the transistor modulator's: `make speed`.
 The datasheet curves: `make plots`, which installs matplotlib if it is missing.
 
