@@ -29,12 +29,11 @@ from pathlib import Path
 from netlist import MOS, NetlistError, flat, subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from extract import FAILED_RUN  # noqa: E402  the ngspice log lines that void a run, as in the model's block runs
+
 DECK = ROOT / "benches" / "stability.sp"
 PROBED = ["x1p", "x1n", "s1p", "s1n", "s2p", "s2n", "vbl"]
-FAILED_RUN = re.compile(
-    r"^\s*(error|fatal)\b|\berror:|timestep too small|simulation\(s\) aborted|no such (vector|variable|plot)"
-    r"|could not find|cannot open|unable to open|undefined parameter|unknown subckt|too (few|many) parameters",
-    re.IGNORECASE)
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$")
 
 
