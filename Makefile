@@ -21,10 +21,11 @@ layout:
 	klayout -zz -r layout/core.py
 
 # the core extracted by signoff (Magic, wiring capacitance only), with its parallel fingers merged
-# into one instance each: the netlist that both configurations simulate (extracted key)
+# into one instance each and its couplings under 0.5 fF grounded: the netlist that both configurations
+# simulate (extracted key)
 pex: layout
 	signoff extract layout/extract.toml vouqa_core
-	python3 layout/merge_fingers.py build/extracted/vouqa_core.spice build/layout/vouqa_core_pex.spice
+	python3 layout/reduce_pex.py build/extracted/vouqa_core.spice build/layout/vouqa_core_pex.spice
 
 # one bench at one corner: make paths CORNER=ss_cold
 $(BENCHES): pex

@@ -216,6 +216,10 @@ Extracted core too slow for the sign-off benches
    Magic gives every gate finger its own device (1552 transistors against about 60), and leaves a short poly piece at one end of every resistor bar as a net held only by capacitors, which sent every operating point into gmin stepping.
    ``make pex`` merges parallel fingers into one instance with m, and ``rshunt=1e12`` ties every node to ground through 1 TOhm; a psrr sample now takes 17 s (``runs/layout.rst``).
 
+CI over its CPU budget on the extracted core
+   The first clean-clone run with the extracted core in the vouqa configuration took 207 minutes of CPU, over the 200 that keep a 2-core machine within 100 minutes; the transients pay for 4431 wiring capacitors at every step.
+   ``make pex`` now grounds the 3535 couplings under 0.5 fF at both of their nets, which took a stretch of the modulator bench from 198 to 132 s and moved the path sum by 0.01 degree.
+
 Stability bench could not reach the extracted core's loops
    The bench rebuilt the core from its subcircuits to put probes between them, and the flat extracted netlist has no subcircuits.
    It is now a command bench that cuts the core's own netlist at the same places, whichever netlist signoff gives.

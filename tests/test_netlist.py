@@ -7,7 +7,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
-import merge_fingers  # noqa: E402
+import reduce_pex  # noqa: E402
 import netlist  # noqa: E402
 import noise_split  # noqa: E402
 import stability  # noqa: E402
@@ -92,7 +92,7 @@ class Fingers(unittest.TestCase):
             "Cw0 A B 1f",
             ".ends c",
         ]
-        text, fingers, devices = merge_fingers.merged(lines)
+        text, fingers, devices = reduce_pex.merged(lines)
         self.assertEqual((fingers, devices), (4, 3))
         merged = [line for line in text if line.startswith("XF")]
         self.assertIn("m=2", merged[0])
@@ -100,14 +100,28 @@ class Fingers(unittest.TestCase):
         self.assertIn("X5 A B VSS rppd l=9.4u w=2u b=0", text)
         self.assertIn("Cw0 A B 1f", text)
 
+    def test_small_couplings_go_to_ground_at_both_nets(self):
+        lines = [".subckt c A B VSS", "Cw0 A B 3e-16", "Cw1 A B 2e-15", "Cw2 A VSS 4e-16", "Cw3 B C 1e-16",
+                 ".ends c"]
+        text, count = reduce_pex.grounded(lines)
+        self.assertEqual(count, 2)
+        self.assertIn("Cw1 A B 2e-15", text)
+        self.assertIn("Cw2 A VSS 4e-16", text)
+        lumped = {line.split()[1]: float(line.split()[3]) for line in text if line.startswith("Cg")}
+        self.assertEqual(set(lumped), {"A", "B", "C"})
+        self.assertAlmostEqual(lumped["A"], 3e-16)
+        self.assertAlmostEqual(lumped["B"], 4e-16)
+        self.assertAlmostEqual(lumped["C"], 1e-16)
+        self.assertEqual(text[-1], ".ends c")
+
     def test_a_finger_with_m_is_refused(self):
         with tempfile.TemporaryDirectory() as folder:
             source = os.path.join(folder, "in.spice")
             with open(source, "w") as handle:
                 handle.write(".subckt c A B\nX1 A g B B sg13_lv_nmos w=1u l=1u ad=1p as=1p pd=1u ps=1u m=2\n.ends c\n")
-            sys.argv = ["merge_fingers.py", source, os.path.join(folder, "out.spice")]
+            sys.argv = ["reduce_pex.py", source, os.path.join(folder, "out.spice")]
             with self.assertRaises(SystemExit) as stop:
-                merge_fingers.main()
+                reduce_pex.main()
             self.assertIn("already has m", str(stop.exception))
 
 

@@ -18,7 +18,7 @@ Every block is hand-written SPICE on the kit's devices, and every figure below c
 
 ## Results
 
-Transistor figures hold the drawn core as extracted from its layout (signoff's extraction, wiring capacitance only, with its parallel fingers merged by `make pex`) and the schematics of the gm-C, the latch and the DAC, which are not drawn.
+Transistor figures hold the drawn core as extracted from its layout (signoff's extraction, wiring capacitance only, with its parallel fingers merged and its couplings under 0.5 fF grounded by `make pex`) and the schematics of the gm-C, the latch and the DAC, which are not drawn.
 signoff's table calls such rows "on the schematic", because some of their blocks are schematics.
 Model figures are from the real-number model, whose every circuit value comes from block runs made in the same bench run at that corner, on the same netlists.
 Every figure in the table was made by `signoff run` of both configurations on the committed cells and code (the runs that the CI paragraph below times).
@@ -58,7 +58,7 @@ The own rows keep cases of the design reviews (`doc/design_review.rst`).
 
 The drawn core (`signoff/core.toml`, kind analog) is DRC clean and matches its schematic, and its supply rejection on the extracted netlist is met.
 Both configurations simulate the same extracted netlist (`layout/drawn_core.toml`).
-Magic gives every gate finger a device of its own, which made the sign-off benches about seven times as slow, so `make pex` merges parallel fingers into one instance each; how that was found, and how the stability and noise benches reach the flat core's loops and devices, is in `runs/layout.rst`.
+Magic gives every gate finger a device of its own, which made the sign-off benches about seven times as slow, so `make pex` merges parallel fingers into one instance each and grounds the couplings under 0.5 fF; how that was found, and how the stability and noise benches reach the flat core's loops and devices, is in `runs/layout.rst`.
 On the extracted core the path-sum phase misses at every corner: OTA2's nodes carry about 30 % more wiring than half of OTA1's (`runs/path_sum.rst`).
 
 Power at tt from a 128-cycle transient (`make power`, extracted core):
