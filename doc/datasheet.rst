@@ -122,13 +122,13 @@ Results
 -------
 
 The README's table gives every figure with its corner, source and run.
-The model figures come from the ``model`` bench of ``signoff run signoff/vouqa.toml`` on the extracted core, at each corner with its own block runs, and the curves below from the model sweeps at tt on the same netlists (``make sweeps``, recorded in ``runs/sweeps``).
+The model figures come from the ``model`` bench of ``signoff run signoff/vouqa.toml`` on the extracted core, at each corner with its own block runs, and the curves below from the model sweeps and ``make plots`` at tt on the extracted core, before its couplings under 0.5 fF were grounded (``make sweeps``, recorded in ``runs/sweeps``).
 
-The model gives 57.0, 53.5 and 57.5 dB of SNDR at -6 dBFS at tt, ss_cold and ff_hot, against the 54 dB that the specification asks for.
+The model gives 56.0, 53.4 and 57.5 dB of SNDR at -6 dBFS at tt, ss_cold and ff_hot, against the 54 dB that the specification asks for.
 At ss_cold OTA1's weak-inversion input pair costs about 2.5 dB (56.3 dB with both OTA curves made linear, on the schematic), and the 1.8 MHz input pole about 0.6 dB.
 The gm-C's pairs are now linear to 5 % at their -2 dBFS peaks, and their curves cost well under 1 dB.
-The peak SNDR at tt is 57.0 dB at -6 dBFS (``runs/sweeps/tt_level.txt``).
-The signal transfer at 10 MHz is 28.0, 29.9 and 19.9 dB below that at 300 kHz at tt, ss_cold and ff_hot.
+The sweep at tt peaks at 57.0 dB at -6 dBFS (``runs/sweeps/tt_level.txt``), made before the couplings under 0.5 fF were grounded; the CI run after that change gives 56.0 dB at tt.
+The signal transfer at 10 MHz is 27.9, 28.7 and 19.6 dB below that at 300 kHz at tt, ss_cold and ff_hot.
 
 .. image:: spectrum.png
 

@@ -141,6 +141,7 @@ Resistor bars, MIM units, the ties and every wiring capacitor of 0.5 fF or more 
 The 3535 couplings between two signal nets under 0.5 fF (289 fF of the 11.8 pF) each become the same capacitance from both of their nets to VSS, so every net keeps its total.
 That was added after the first clean-clone CI run on the extracted core took 207 minutes of CPU (49.6 minutes on 8 cores), over the 200 that a 2-core machine allows in 100 minutes: a 1.2 us stretch of the modulator bench at tt took 198 s with every coupling, 132 s with these grounded and 117 s with every coupling grounded.
 On the paths bench at tt over 16 samples it moved the gain error by under 0.001 dB and the phase error by 0.01 degree (0.365 to 0.477 dB and 5.46 to 5.71 deg, against 0.365 to 0.478 dB and 5.45 to 5.70 deg), and core_psrr's worst sample from 70.30 to 70.31 dB.
+The clean-clone CI run after it took 31 minutes and 139 minutes of CPU.
 ``rshunt=1e12`` in the configurations' ``[spice]`` options gives each node 1e-12 S to ground, which is 1e7 times the impedance of any signal node in the core.
 
 signoff checks the reduced netlist against the schematic and against the capacitance of its own extraction (the ``pex`` check of ``signoff/core.toml``).

@@ -21,21 +21,21 @@ Every block is hand-written SPICE on the kit's devices, and every figure below c
 Transistor figures hold the drawn core as extracted from its layout (signoff's extraction, wiring capacitance only, with its parallel fingers merged and its couplings under 0.5 fF grounded by `make pex`) and the schematics of the gm-C, the latch and the DAC, which are not drawn.
 signoff's table calls such rows "on the schematic", because some of their blocks are schematics.
 Model figures are from the real-number model, whose every circuit value comes from block runs made in the same bench run at that corner, on the same netlists.
-Every figure in the table was made by `signoff run` of both configurations on the committed cells and code (the runs that the CI paragraph below times).
+Every figure in the table was made by the clean-clone CI run below, on the committed cells and code.
 A full run leaves the whole table in `build/signoff/vouqa/spec/table.md` and `build/signoff/core/spec/table.md`.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS at 300 kHz, 1 MHz band | 57.0 dB | 53.5 dB | 57.5 dB | at least 54 dB | model | model |
-| STF at 10 MHz below 300 kHz | 28.0 dB | 29.9 dB | 19.9 dB | at least 10 dB | model | model |
-| Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | 0 | 0.003906 | 0.003906 | at most 0.02 | model and extracted core | agreement |
+| SNDR, -6 dBFS at 300 kHz, 1 MHz band | 56.0 dB | 53.4 dB | 57.5 dB | at least 54 dB | model | model |
+| STF at 10 MHz below 300 kHz | 27.9 dB | 28.7 dB | 19.6 dB | at least 10 dB | model | model |
+| Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | 0.003906 | 0.003906 | 0.003906 | at most 0.02 | model and extracted core | agreement |
 | Tone gain, -6 dBFS at 300.5 kHz | -0.35 dB | | | within 0.5 dB | extracted core | tone |
 | Ones density error, DC at 0.3 of full scale, 256 cycles | 0.0055 | 0.0055 | 0.0055 | at most 0.02 | extracted core | modulator |
 | Power, supply and reference | 1161 uW | | | at most 1200 uW | extracted core | modulator |
 | Supply rejection at 1 MHz, input referred, worst of 16 samples | 70.3 dB | 69.3 dB | 71.7 dB | at least 45 dB | extracted core | psrr |
 | Supply rejection of the drawn core alone, worst of 16 samples | 70.3 dB | | | at least 45 dB | extracted core | core_psrr |
 | Path sum gain error, worst of 16 samples | 0.48 dB | 0.48 dB | 0.57 dB | at most 0.5 dB | extracted core | paths |
-| Path sum phase error, worst of 16 samples | 5.70 deg | 5.53 deg | 6.75 deg | at most 5 deg | extracted core | paths |
+| Path sum phase error, worst of 16 samples | 5.71 deg | 5.54 deg | 6.75 deg | at most 5 deg | extracted core | paths |
 | Input-referred noise at 105 C, 10 kHz to 1 MHz (.noise estimate) | 63.0 uV | 81.3 uV | 48.7 uV | at most 40 uV | extracted core | noise |
 | Start-up from a dead supply | 1.46 us | 1.73 us | 1.37 us | at most 2 us | extracted core | startup |
 | Phase margin, OTA1 differential / common mode | 108 / 124 deg | 103 / 135 deg | 116 / 114 deg | at least 45 deg | extracted core | stability |
@@ -43,7 +43,7 @@ A full run leaves the whole table in `build/signoff/vouqa/spec/table.md` and `bu
 | Phase margin, gm-C common mode / leak replica | 52 / 62 deg | 52 / 56 deg | 53 / 67 deg | at least 45 deg (leak: own row) | extracted core | stability |
 | OTA headroom, input pair / NMOS cascode / PMOS cascode / PMOS source / tail | 51.9 / 106.3 / 30.0 / 35.2 / 90.2 mV | 69.9 / 179.6 / 36.4 / 51.2 / 37.0 mV | 25.5 / 19.0 / 19.0 / 20.1 / 142.7 mV | at least 30 mV each (own rows) | extracted core | stability |
 | gm-C headroom, input / tail / NMOS cascode / PMOS cascode / load | 35.0 / 108.3 / 56.7 / 30.3 / 35.4 mV | 47.2 / 34.0 / 145.5 / 72.2 / 30.4 mV | 29.8 / 187.0 / -76.5 / -6.3 / 37.8 mV | at least 30 mV each (own rows) | extracted core | gmc |
-| gm-C output per volt of y-against-z common mode, below its gain | 141 dB | 141 dB | 142 dB | at least 40 dB (own row) | extracted core | gmc |
+| gm-C output per volt of y-against-z common mode, below its gain | 140 dB | 141 dB | 141 dB | at least 40 dB (own row) | extracted core | gmc |
 | Zero-DAC step spread, x2 at -0.15 V against +0.15 V | 0.9 % | 0.5 % | 10.6 % | at most 5 % (own row) | extracted core | gmc |
 | y / z pair compression at their -2 dBFS peaks | 3.9 / 3.1 % | -1.7 / -0.4 % | 3.0 / 2.2 % | at most 5 % (own rows) | extracted core | gmc |
 | Decimator words against the bench's FIR, Icarus and Verilator | 0 failures, 0 unknown outputs | | | 0 | RTL | logic |
@@ -61,15 +61,16 @@ Both configurations simulate the same extracted netlist (`layout/drawn_core.toml
 Magic gives every gate finger a device of its own, which made the sign-off benches about seven times as slow, so `make pex` merges parallel fingers into one instance each and grounds the couplings under 0.5 fF; how that was found, and how the stability and noise benches reach the flat core's loops and devices, is in `runs/layout.rst`.
 On the extracted core the path-sum phase misses at every corner: OTA2's nodes carry about 30 % more wiring than half of OTA1's (`runs/path_sum.rst`).
 
-Power at tt from a 128-cycle transient (`make power`, extracted core):
+Power at tt from a 128-cycle transient (`make power`, extracted core, before its couplings under 0.5 fF were grounded):
 
 | Core | gm-C | Latch | DAC drivers | Reference | Total |
 |---|---|---|---|---|---|
 | 563 uW | 472 uW | 9 uW | 33 uW | 85 uW | 1162 uW |
 
-The last CI run on a clean clone (`bash .ci/run`, 8 cores) ended in SIGNOFF PASS for the core and SIGNOFF FAIL for vouqa on one item, the model fault, which signoff cannot show caught while the clean SNDR misses at ss_cold and which is now listed in `signoff/pending`; the run was not repeated after that. It took about 36 minutes and about 170 minutes of CPU: 59 for the core's configuration, whose 16 core_psrr samples on the extracted core take 5 to 7 minutes each, and about 110 for the vouqa configuration, of which its spec phase took 16 minutes of wall time.
-A 2-core machine therefore needs about 90 minutes.
-The longest single run is the `tone` bench at tt, 640 cycles of the whole transistor modulator: 8 minutes on the loaded machine.
+The last CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, on commit 9f3cfd1; the later commits change only this README, the datasheet's text and the reasons in `signoff/pending`) ended in SIGNOFF PASS for the core and SIGNOFF OPEN for vouqa, whose only failures are the rows and the model fault listed in `signoff/pending`.
+It took 31 minutes of wall time and 139 minutes of CPU (8228 s user, 98 s system), so a 2-core machine needs about 70 minutes: the core's configuration about 2 minutes, vouqa's spec phase 20 minutes of wall time and its faults 10 (the R_fb fault draws, extracts and runs the tone bench again).
+The longest single runs are the `tone` bench at tt, 640 cycles of the whole transistor modulator, at 11 minutes on the loaded machine, and the three `agreement` runs at 9 to 10 minutes each.
+Before the couplings under 0.5 fF were grounded (`runs/layout.rst`), the same run took 50 minutes and 207 minutes of CPU.
 The modulator bench now runs with gear integration at every corner, because the trapezoidal default stopped on a time step at ss_cold.
 
 ![Model spectrum](doc/spectrum.png)
