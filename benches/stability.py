@@ -26,7 +26,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from netlist import MOS, NetlistError, flat, subcircuits
+from netlist import MOS, NetlistError, core_devices
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -34,6 +34,9 @@ from extract import FAILED_RUN  # noqa: E402  the ngspice log lines that void a 
 
 DECK = ROOT / "benches" / "stability.sp"
 PROBED = ["x1p", "x1n", "s1p", "s1n", "s2p", "s2n", "vbl"]
+# the cuts: gate net -> (cut, new net) for the input pairs, drain or source net -> (cut, new net) for the outputs
+INPUT_CUTS = {"s1p": ("g1", "g1p"), "s1n": ("g1", "g1n"), "s2p": ("g2", "g2p"), "s2n": ("g2", "g2n")}
+OUTPUT_CUTS = {"x1p": ("o1", "o1p"), "x1n": ("o1", "o1n"), "zp": ("o2", "o2p"), "zn": ("o2", "o2n")}
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$")
 
 
@@ -52,18 +55,16 @@ def opened(devices):
             continue
         words = list(words)
         drain, gate, source = words[1].lower(), words[2].lower(), words[3].lower()
-        cut = {"s1p": ("g1", "g1p"), "s1n": ("g1", "g1n"), "s2p": ("g2", "g2p"), "s2n": ("g2", "g2n")}
-        if gate in cut:
-            moved[cut[gate][0]] += 1
-            words[2] = cut[gate][1]
+        if gate in INPUT_CUTS:
+            moved[INPUT_CUTS[gate][0]] += 1
+            words[2] = INPUT_CUTS[gate][1]
         if gate == "vbl":
             to = "vblo" if {drain, source} & {"zp", "zn"} else "vblr"
             moved[to] += 1
             words[2] = to
-        outputs = {"x1p": ("o1", "o1p"), "x1n": ("o1", "o1n"), "zp": ("o2", "o2p"), "zn": ("o2", "o2n")}
         for position in (1, 3):
-            if words[position].lower() in outputs:
-                cut_name, net = outputs[words[position].lower()]
+            if words[position].lower() in OUTPUT_CUTS:
+                cut_name, net = OUTPUT_CUTS[words[position].lower()]
                 moved[cut_name] += 1
                 words[position] = net
         result.append(words)
@@ -98,14 +99,11 @@ def main():
         told[name] = os.environ[name]
     if shutil.which("ngspice") is None:
         fail("ngspice is not on the path")
-    library = subcircuits(Path(told["SIGNOFF_NETLIST"]).read_text(errors="replace"))
-    if "vouqa_core" not in library:
-        fail("the netlist holds no vouqa_core")
-    ports = library["vouqa_core"][0]
     try:
-        devices, moved = opened(flat("vouqa_core", library))
-    except NetlistError as error:
+        ports, devices = core_devices(told["SIGNOFF_NETLIST"])
+    except (OSError, NetlistError) as error:
         fail(str(error))
+    devices, moved = opened(devices)
     for cut, count in moved.items():
         if count == 0:
             fail(f"the cut {cut} moved no transistor terminal: the core's nets are not as this bench expects")

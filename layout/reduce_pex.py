@@ -9,8 +9,8 @@ with m = the group's count. PSP multiplies currents, charges and junctions by m,
 the kit's mismatch draws one threshold and mobility offset per instance with its
 sigma divided by sqrt(m), which is what the group's fingers give on average.
 
-Of the 4431 wiring capacitors, 3600 couple two nets by under 0.5 fF (289 fF of the
-11.8 pF in all), and each of them is a matrix entry that a transient pays for at every
+Of the 4431 wiring capacitors, 3535 couple two nets other than VSS by under 0.5 fF (260 fF
+of the 11.8 pF in all), and each of them is a matrix entry that a transient pays for at every
 step. Each such coupling is replaced by the same capacitance from each of its nets to
 VSS, so every net keeps its total; only their share of the coupling between nets goes.
 Resistor bars, MIM units, the larger couplings and the extractor's ties of floating

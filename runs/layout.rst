@@ -138,7 +138,7 @@ And it leaves a short piece of poly at one end of every rppd bar (185 of them) a
 ``make pex`` takes signoff's extraction (``signoff extract layout/extract.toml vouqa_core``) and merges every group of fingers that share their four nets, model, w, l and diffusion areas and perimeters into one instance with m (``layout/reduce_pex.py``): 1552 fingers become 95 transistors.
 PSP multiplies a finger's currents, charges and junctions by m, and the kit's mismatch draws one threshold and mobility offset per instance with its sigma divided by sqrt(m), which is what the group's fingers give on average; only the width and length offsets, 4 nm and 2 nm, become common to a group.
 Resistor bars, MIM units, the ties and every wiring capacitor of 0.5 fF or more are copied unchanged.
-The 3535 couplings between two signal nets under 0.5 fF (289 fF of the 11.8 pF) each become the same capacitance from both of their nets to VSS, so every net keeps its total.
+The 3535 couplings between two signal nets under 0.5 fF (260 fF of the 11.8 pF) each become the same capacitance from both of their nets to VSS, so every net keeps its total.
 That was added after the first clean-clone CI run on the extracted core took 207 minutes of CPU (49.6 minutes on 8 cores), over the 200 that a 2-core machine allows in 100 minutes: a 1.2 us stretch of the modulator bench at tt took 198 s with every coupling, 132 s with these grounded and 117 s with every coupling grounded.
 On the paths bench at tt over 16 samples it moved the gain error by under 0.001 dB and the phase error by 0.01 degree (0.365 to 0.477 dB and 5.46 to 5.71 deg, against 0.365 to 0.478 dB and 5.45 to 5.70 deg), and core_psrr's worst sample from 70.30 to 70.31 dB.
 The clean-clone CI run after it took 31 minutes and 139 minutes of CPU.

@@ -63,9 +63,8 @@ class Cuts(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        with open(os.path.join(ROOT, "cells", "vouqa_core.spice")) as handle:
-            library = netlist.subcircuits(handle.read())
-        cls.devices, cls.moved = stability.opened(netlist.flat("vouqa_core", library))
+        _, devices = netlist.core_devices(os.path.join(ROOT, "cells", "vouqa_core.spice"))
+        cls.devices, cls.moved = stability.opened(devices)
 
     def test_each_cut_moves_the_terminals_of_its_transistors(self):
         # input pairs' gates; cascode drains of OTA1 and OTA2 and OTA2's feed drains; the feed gates
