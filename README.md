@@ -67,9 +67,9 @@ Power at tt from a 128-cycle transient (`make power`, extracted core, before its
 |---|---|---|---|---|---|
 | 563 uW | 472 uW | 9 uW | 33 uW | 85 uW | 1162 uW |
 
-The last CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, on commit 9f3cfd1; the later commits change only this README, the datasheet's text and the reasons in `signoff/pending`) ended in SIGNOFF PASS for the core and SIGNOFF OPEN for vouqa, whose only failures are the rows and the model fault listed in `signoff/pending`.
-It took 31 minutes of wall time and 139 minutes of CPU (8228 s user, 98 s system), so a 2-core machine needs about 70 minutes: the core's configuration about 2 minutes, vouqa's spec phase 20 minutes of wall time and its faults 10 (the R_fb fault draws, extracts and runs the tone bench again).
-The longest single runs are the `tone` bench at tt, 640 cycles of the whole transistor modulator, at 11 minutes on the loaded machine, and the three `agreement` runs at 9 to 10 minutes each.
+The last CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, on commit f66d430; the commit after it changes only this paragraph) ended in SIGNOFF PASS for the core and SIGNOFF OPEN for vouqa, whose only failures are the rows and the model fault listed in `signoff/pending`; its figures are those of the table, which came from the run before it on 9f3cfd1 and were the same.
+It took 26 minutes of wall time and 110 minutes of CPU (6513 s user, 81 s system), so a 2-core machine needs about 55 minutes: the core's configuration about 2 minutes, vouqa's spec phase 15 minutes of wall time and its faults 9 (the R_fb fault draws, extracts and runs the tone bench again).
+The longest single run is the `tone` bench at tt, 640 cycles of the whole transistor modulator, at 8 minutes on the loaded machine; the three `agreement` runs take about 7 minutes each.
 Before the couplings under 0.5 fF were grounded (`runs/layout.rst`), the same run took 50 minutes and 207 minutes of CPU.
 The modulator bench now runs with gear integration at every corner, because the trapezoidal default stopped on a time step at ss_cold.
 
