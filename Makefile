@@ -3,7 +3,7 @@ LONG := benches/long.toml
 CORNER ?= tt
 BENCHES := modulator tone paths psrr noise stability gmc model agreement logic flow
 
-.PHONY: main test unit layout pex plots sweeps interferer speed crossed power $(BENCHES)
+.PHONY: main test unit layout pex plots sweeps interferer speed crossed power supply_tone $(BENCHES)
 
 # whole modulator converting a -6 dBFS tone at the typical corner
 main: tone
@@ -53,6 +53,11 @@ crossed: pex
 	  done; wait; \
 	done
 	cat build/crossed.*.log
+
+# whole modulator at tt with 50 mV at 1 MHz on VDD beside a -6 dBFS input: the supply tone and its
+# products with the input in the bitstream, input referred (4096 counted cycles)
+supply_tone: pex
+	signoff sim $(LONG) supply_tone --corner tt
 
 # supply and reference power split by block, at tt
 power: pex

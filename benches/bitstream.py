@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bitstream figures of the modulator benches: ones density and tone gain."""
+"""Bitstream figures of the modulator benches: ones density, tone gain and supply products."""
 import argparse
 import os
 import sys
@@ -82,15 +82,47 @@ def tone_gain_db(bits, inputs, periods, full_scale):
     return 20 * np.log10(output / source)
 
 
+def bin_amplitudes(values, bins):
+    """Peak amplitude of each coherent bin of a record, by a single DFT term."""
+    values = np.asarray(values, dtype=float)
+    count = len(values)
+    if count < 16:
+        raise MeasureError("record too short for a spectrum")
+    amplitudes = []
+    for index in bins:
+        if not 0 < index < count // 2:
+            raise MeasureError(f"bin {index} is outside the record's {count // 2} bins")
+        phase = np.exp(-2j * np.pi * index * np.arange(count) / count)
+        amplitudes.append(2 * abs(np.dot(values - values.mean(), phase)) / count)
+    return amplitudes
+
+
+def supply_products(bits, signal_bin, supply_bin, ripple, full_scale):
+    """Input-referred supply tone and its products with the signal, with their rejection of the ripple."""
+    if ripple <= 0:
+        raise MeasureError("the supply carries no ripple")
+    stream = (2 * np.asarray(bits) - 1) * full_scale
+    signal, supply, low, high = bin_amplitudes(
+        stream, [signal_bin, supply_bin, supply_bin - signal_bin, supply_bin + signal_bin])
+    figures = {"signal_dbfs": 20 * np.log10(signal / full_scale)}
+    for name, level in [("supply", supply), ("product_low", low), ("product_high", high)]:
+        figures[f"{name}_uv"] = 1e6 * level
+        figures[f"{name}_rejection_db"] = 20 * np.log10(ripple / max(level, 1e-12))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["density", "tone"])
+    parser.add_argument("mode", choices=["density", "tone", "supply"])
     parser.add_argument("--waves", default=None, help="wrdata file (default: $SIGNOFF_DIR/waves.txt)")
     parser.add_argument("--skip", type=int, required=True, help="settling cycles")
     parser.add_argument("--count", type=int, required=True, help="counted cycles")
     parser.add_argument("--input", type=float, default=0.3, help="DC input as a share of full scale")
     parser.add_argument("--periods", type=int, default=2, help="tone periods in the record")
     parser.add_argument("--full-scale", type=float, default=0.4, help="differential peak, V")
+    parser.add_argument("--signal-bin", type=int, default=19, help="input tone's bin (supply mode)")
+    parser.add_argument("--supply-bin", type=int, default=64, help="supply tone's bin (supply mode)")
+    parser.add_argument("--ripple", type=float, default=0.05, help="supply tone's peak, V (supply mode)")
     args = parser.parse_args(argv)
     path = args.waves or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")
 
@@ -101,6 +133,10 @@ def main(argv=None):
             density = bits.mean()
             print(f"ones_density = {density:.6f}")
             print(f"density_error = {abs(density - (1 + args.input) / 2):.6f}")
+        elif args.mode == "supply":
+            figures = supply_products(bits, args.signal_bin, args.supply_bin, args.ripple, args.full_scale)
+            for name, value in figures.items():
+                print(f"{name} = {value:.4f}")
         else:
             time = column(waves, "time")
             inputs = np.interp(read_at, time, column(waves, "v(inp)") - column(waves, "v(inn)"))

@@ -108,6 +108,36 @@ class Tone(unittest.TestCase):
             bitstream.tone_gain_db([1, 0] * 213, np.zeros(426), 2, 0.4)
 
 
+class Supply(unittest.TestCase):
+    def test_known_tones(self):
+        count = 4096
+        index = np.arange(count)
+        stream = 0.5 * np.sin(2 * np.pi * 19 * index / count) + 1e-3 * np.cos(2 * np.pi * 45 * index / count)
+        stream += 2e-4 * np.sin(2 * np.pi * 64 * index / count + 1.0)
+        bits = (stream + 1) / 2
+        figures = bitstream.supply_products(bits, 19, 64, 0.05, 0.4)
+        self.assertAlmostEqual(figures["signal_dbfs"], -6.02, delta=0.01)
+        self.assertAlmostEqual(figures["supply_uv"], 80.0, delta=0.01)
+        self.assertAlmostEqual(figures["product_low_uv"], 400.0, delta=0.01)
+        self.assertAlmostEqual(figures["product_high_uv"], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["supply_rejection_db"], 20 * np.log10(0.05 / 80e-6), delta=0.01)
+
+    def test_bins_are_not_swapped(self):
+        count = 1024
+        stream = 0.3 * np.sin(2 * np.pi * 7 * np.arange(count) / count)
+        low, high = bitstream.bin_amplitudes(stream, [7, 9])
+        self.assertAlmostEqual(low, 0.3, places=6)
+        self.assertAlmostEqual(high, 0.0, places=6)
+
+    def test_bin_past_the_record_fails(self):
+        with self.assertRaises(bitstream.MeasureError):
+            bitstream.bin_amplitudes(np.zeros(64), [40])
+
+    def test_missing_ripple_fails(self):
+        with self.assertRaises(bitstream.MeasureError):
+            bitstream.supply_products([1, 0] * 64, 3, 10, 0.0, 0.4)
+
+
 class Files(unittest.TestCase):
     def run_main(self, path, *extra):
         return subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "bitstream.py"),
