@@ -135,14 +135,17 @@ def transistor_density(work, skip, count):
     """The whole modulator on transistors, from the modulator bench's deck, at this corner.
 
     Where the trapezoidal default stops on a time step, the run is repeated with gear and a tighter
-    reltol, which cost three to four times the CPU time on an earlier gm-C at ss_cold.
+    reltol, which cost three to four times the CPU time on an earlier gm-C at ss_cold. A deck that
+    sets gear itself runs once, and is reported as gear.
     """
     folder = os.path.join(work, "transistors")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(ROOT, "benches", "modulator.sp")) as handle:
         body = handle.read().replace("wrdata waves.txt", f"wrdata {folder}/waves.txt").splitlines()[1:]
+    own_gear = any(line.lower().startswith(".option") and "method=gear" in line.lower() for line in body)
+    attempts = [("gear", "")] if own_gear else [("trapezoidal", ""), ("gear", ".option method=gear reltol=1e-4\n")]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for method, option in (("trapezoidal", ""), ("gear", ".option method=gear reltol=1e-4\n")):
+    for method, option in attempts:
         deck = os.path.join(folder, f"modulator_{method}.sp")
         with open(deck, "w") as handle:
             handle.write("Vouqa modulator on transistors beside the model\n")
