@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it.
 This table keeps each finding, the fix the plan took, and the test or run that covers it now.
 "Open" means that the covering test exists and the design does not meet it yet.
-"Not built" means that the covering test waits for a part that is not built yet (the layout, the start-up bench), and the item stands in ``signoff/pending``.
+Every part that a finding asked for is built; what is still missed stands in ``signoff/pending``.
 Figures are from the schematic at tt unless a corner is named.
 The transistor benches cover findings 3, 4, 5, 7 and 10 at typical and at both extreme corners.
 
@@ -24,7 +24,7 @@ Findings on the plan
      - A loop zero in series with C2 reached the input too, so the loop's own STF rose 5.3 dB at 10 MHz and the rejection fell to 9.7 dB (7.9 dB at ff_hot).
      - serious
      - The zero comes from a second small RZ DAC, and a T-network pole near 6 MHz sits at the input (C_in between the midpoints of the split R_in).
-     - ``stf_rejection`` row (``model`` bench): 12.9 dB at tt and 16.1 dB at ss_cold, but 8.9 dB at ff_hot, so open there. The model sweep of the STF (``make sweeps``) gives -12.6 dB at 9.1 MHz at tt (``runs/model.rst``).
+     - ``stf_rejection`` row (``model`` bench): met at every corner since the second cut, 27.9 / 28.7 / 19.6 dB at tt / ss_cold / ff_hot on its extracted core (clean-clone CI run of the second cut). The first cut gave 8.9 dB at ff_hot. The model sweep of the STF (``make sweeps``) is in ``runs/model.rst``.
    * - 2
      - OTA2's plateau during each pulse reached x2 through the zero resistor and was sampled, which cost about 20 dB of SNDR in a loop macromodel.
      - serious
@@ -89,7 +89,7 @@ Findings on the plan
      - MIM area counted as bare plate.
      - minor
      - Area with the unit pitch, core under 0.2 mm2.
-     - The core's layout and its area figure: not built.
+     - The core's layout prints its area: 0.307 mm2 on the second cut, over the plan's 0.2 mm2, listed as ``core_area`` in ``signoff/pending``. The MIM array with its dummy ring takes most of it.
    * - 15
      - A small C2 forced a gm-C transconductance too small for the noise budget.
      - minor
@@ -142,7 +142,7 @@ Two changes made during the first cut alter the plan's architecture, so their fa
      - The gm-C's cascodes are regulated by a local loop (auxiliary NMOS and PMOS follower), which also has an operating point with the cascode sources at ground and 1.9 mA of supply current. A block with such a loop needs a start-up run.
      - serious
      - The auxiliary device's Vgs is kept above the follower's Vsg, which removed the wrong state from the operating points found so far.
-     - A start-up run of the gm-C from a dead supply at every corner: not built.
+     - ``startup`` row at every corner (finding 24).
    * - L2
      - The OTA output common mode is now a fixed drop below VDD (finding 5), so it rises with VDD and moves the gm-C's input common mode from 0.69 V at ss_cold to 0.87 V at ff_hot.
      - serious
