@@ -3,7 +3,7 @@ LONG := benches/long.toml
 CORNER ?= tt
 BENCHES := modulator tone paths psrr noise stability gmc model agreement logic flow
 
-.PHONY: main test unit layout pex plots sweeps interferer speed crossed power supply_tone $(BENCHES)
+.PHONY: main test unit layout pex plots sweeps interferer speed crossed power supply_tone noise_power $(BENCHES)
 
 # whole modulator converting a -6 dBFS tone at the typical corner
 main: tone
@@ -58,6 +58,11 @@ crossed: pex
 # products with the input in the bitstream, input referred (4096 counted cycles)
 supply_tone: pex
 	signoff sim $(LONG) supply_tone --corner tt
+
+# noise at ss_cold and 105 C against power at tt, IBIAS from 0.6 to 2.5 times with the devices as drawn
+noise_power: pex
+	signoff sim $(LONG) noise_bias --corner ss_cold --at temp=105 --out build/noise_bias
+	signoff sim $(LONG) power_bias --corner tt --out build/power_bias
 
 # supply and reference power split by block, at tt
 power: pex

@@ -11,7 +11,7 @@ Rrp vrp_src vrefp 5
 Vrn vrn_src 0 {vrefn_level}
 Rrn vrn_src vrefn 5
 * the bias current is drawn from the bench supply, so it counts in the power
-Ibias vdd ibias 10u
+Ibias vdd ibias {bias_current}
 
 * input source impedance
 Rip inp_src inp 50

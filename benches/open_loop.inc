@@ -9,7 +9,7 @@ Vrp vrp_src 0 {vrefp_level}
 Rrp vrp_src vrefp 5 noisy=0
 Vrn vrn_src 0 {vrefn_level}
 Rrn vrn_src vrefn 5 noisy=0
-Ibias vdd ibias 10u
+Ibias vdd ibias {bias_current}
 
 * differential input around the input common mode; Vd carries the offset found below
 Vcm cm 0 {input_cm}
