@@ -61,8 +61,10 @@ supply_tone: pex
 
 # noise at ss_cold and 105 C against power at tt, IBIAS from 0.6 to 2.5 times with the devices as drawn
 noise_power: pex
-	signoff sim $(LONG) noise_bias --corner ss_cold --at temp=105 --out build/noise_bias
-	signoff sim $(LONG) power_bias --corner tt --out build/power_bias
+	status=0; \
+	signoff sim $(LONG) noise_bias --corner ss_cold --at temp=105 --out build/noise_bias || status=1; \
+	signoff sim $(LONG) power_bias --corner tt --out build/power_bias || status=1; \
+	exit $$status
 
 # supply and reference power split by block, at tt
 power: pex
