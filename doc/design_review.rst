@@ -214,3 +214,90 @@ Figures in this table are from the second cut on the schematic, from the benches
      - serious
      - The model's sweep of causes shows that OTA1's input pair mixes the interferers into the band: with its curve made linear the rise falls from 6.1 to 0.7 dB at 4.8 MHz and from 8.6 to 0.1 dB at 10 MHz, while the pairs' curves change nothing. The input pole moves from 5.9 to about 2 MHz (C_in three times larger), so a third of the interferer reaches the summing node.
      - ``make interferer`` on transistors at tt, first and second cut (``runs/interferer.rst``): in-band noise rise of 1.3 dB (4.8 MHz, 0 dBFS) and 4.5 dB (10 MHz, +6 dBFS) on the first cut, over a floor 5 dB higher, and 2.8, 3.1 and 5.4 dB (both) on the second cut, so open. Model sweep ``causes`` (``make sweeps``).
+
+Review of the landed second cut
+-------------------------------
+
+The landed second cut was reviewed from its netlists, benches, runs and documents, with short runs on copies of the schematic core: a DC stand-in for a DAC pulse (the pulse current forced at x1, offset nulled, then operating point, ``.ac`` and ``.noise``), the core with its DAC on a fixed decision pattern for 24 cycles, and single devices at ss and 105 C.
+The plan was then revised for the third cut and reviewed once more by reading and hand calculation (findings 35 to 39).
+The third cut's figures in this table are from the benches named, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Each RZ pulse drove 80 uA a side into the summing node at tt (73 at ss_cold, 88 at ff_hot), while OTA1's branches carried 106, 87 and 117 uA, so the input pair was fully steered on every pulse. In closed loop on the extracted core the summing nodes sat 42 to 50 mV apart on average during each pulse at tt. This cost the 2.5 dB of SNDR at ss_cold and made OTA1 the interferer mixer. OTA2 was asked for 40 uA plus up to 14 uA through R_leak on 53 uA.
+     - serious
+     - Both paths at twice the impedance, which halves the pulse, and each OTA's branch current at least 1.8 times its peak output current.
+     - Own rows ``ota1_branch_ratio`` and ``ota2_branch_ratio`` (``stability`` bench) at every corner; ``sndr`` at ss_cold; the interferer record on the extracted core (``runs/interferer.rst``).
+   * - 27
+     - The headroom rows read a balanced OTA. With the pulse current forced and x1 at +-0.30 V the input pair kept 8.1 mV at tt and -17.7 mV at ff_hot.
+     - serious
+     - Headroom read between pulses and in the pulse state at both swing extremes; the worse counts.
+     - ``ota_*_headroom`` rows (``stability`` bench) in both states.
+   * - 28
+     - Supply rejection was read between pulses only. With the pulse current forced it fell from 151, 130 and 156 dB to 26, 17 and 30 dB, with a sign that follows the bit, so supply ripple mixes with the signal.
+     - serious
+     - The bench reads both states. The row takes the mean transfer, and the part that changes sign with the bit has a row of its own.
+     - ``psrr`` and ``psrr_mixing`` rows, 16 samples at every corner; ``make supply_tone`` (``runs/supply_tone.rst``).
+   * - 29
+     - The noise bench froze the DAC between pulses, the quietest state. At tt the core alone read 29.9 uV between pulses and 95.0 uV in the pulse state.
+     - serious
+     - ``.noise`` in both states, the duty-weighted mean of their powers, each block's share in each state.
+     - ``noise`` row at every corner; the known-answer test of the weighting (``tests/test_noise.py``).
+   * - 30
+     - OTA1's in-band loop gain T was only 1.6 to 2, so the first integrator gave 0.54 to 0.83 of its nominal gain at 100 kHz and every term after x1 reached the input about twice as strongly as budgeted.
+     - serious
+     - T at least 3 at every corner from the doubled impedance and OTA1's current.
+     - Own row ``ota1_loop_gain`` (``stability`` bench) at every corner.
+   * - 31
+     - The gm-C's noise was 3.9 times the floor of its source resistors at ss and 105 C, because each PMOS load had 7.9 times the signal Gm and each tail 4.8 times. It also took 472 of 1161 uW.
+     - serious
+     - Degenerated loads in place of the PMOS cascodes, DC gain kept at 40 dB or more, and less current.
+     - ``noise`` shares at every corner; own row ``gmc_dc_gain`` (``gmc`` bench).
+   * - 32
+     - Within 1.2 mW the noise row is out of reach: about 64 uV at ss and 105 C between pulses with every change of the plan, and 40 uV needs about 2.5 mW.
+     - serious
+     - None within the power row, which stands. The best figure within 1.2 mW is taken, and noise against bias current is recorded.
+     - ``noise`` row, pending with its best figure; ``make noise_power`` (``runs/noise.rst``) and its curve in the datasheet.
+   * - 33
+     - Documents that the runs did not support: the overload cost, the causes sweep, z's level at ff_hot, the model record, stale rows of this table, and ``transistor_gear = 0`` printed for a run that used the modulator deck's own gear option.
+     - minor
+     - The documents follow the last run; the agreement bench reports the deck's own gear option as gear.
+     - Read again with the third cut's runs.
+   * - 34
+     - The core's own supply-rejection row ran at tt only.
+     - minor
+     - The row names all three corners.
+     - ``core_psrr`` at every corner (``signoff/core.toml``).
+   * - 35
+     - The power table did not close: the bias line was 40 uA where the netlist draws about 59 uA, and R_leak's DC feed was left out. With OTA1 at 400 uA the total came to 1302 uW.
+     - serious
+     - Both paths at twice the impedance, a bias line from the netlist, the gm-C given what is left, and the measured split after each change.
+     - ``power`` row; the split by block in the README (``make power``).
+   * - 36
+     - T of 3.5 cannot come from 400 uA at the second cut's impedance, because T grows at most in step with current and the larger devices add to C_x1.
+     - serious
+     - T at least 3 from the doubled impedance, and C_LP halved with R_LP doubled where needed.
+     - Own row ``ota1_loop_gain``.
+   * - 37
+     - The branch-current rule counted only C1's current at -6 dBFS. At -3 dBFS C1 carries 108, 99 and 119 uA at tt, ss_cold and ff_hot, and the OTA also charges C_x1 and feeds R_LP.
+     - serious
+     - The peak output current from a short pulse transient at -3 dBFS, forced in the pulse-state benches.
+     - Own rows ``ota1_branch_ratio`` and ``ota2_branch_ratio``.
+   * - 38
+     - Dropping the gm-C's PMOS cascodes frees about 170 mV at ff_hot, but its NMOS cascode needs 106.5 mV of it, which leaves about 63 mV for the loads' source resistors, and their noise falls by about 1.4 only.
+     - serious
+     - 63 mV of degeneration with L = 4 um loads.
+     - ``noise`` shares; ``gmc_dc_gain`` and the gm-C headroom rows.
+   * - 39
+     - In the pulse state a steered pair turns a fraction I_out/I_branch of any common-mode current into differential current, so supply rejection stays short even at half the pulse current. 1 uF on VCMREF recovered only 7 to 8 dB.
+     - serious
+     - The common-mode current that VDD drives into x1 cut where it enters.
+     - ``psrr`` and ``psrr_mixing`` rows; ``make supply_tone``.
