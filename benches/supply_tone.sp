@@ -8,8 +8,6 @@ Vin inn_src 0 sin({input_cm} -0.1 {tone_freq})
 
 .include benches/closed_loop.inc
 
-.option method=gear
-
 .control
 set wr_singlescale
 set wr_vecnames
