@@ -3,55 +3,55 @@
 .subckt vouqa_ota1 VDD VSS INP INN OUTP OUTN CMSP CMSN VBN VBP VBPC VBNC
 
 * input pair
-XM1 DN INP TAIL VSS sg13_lv_nmos w=192u l=1u ng=48   ; weak inversion, gm/Id 21 at tt, long for 1/f
-XM2 DP INN TAIL VSS sg13_lv_nmos w=192u l=1u ng=48   ; matches XM1
+XM1 DN INP TAIL VSS sg13_lv_nmos w=256u l=1u ng=64   ; weak inversion, gm/Id near 20 at tt, long for 1/f
+XM2 DP INN TAIL VSS sg13_lv_nmos w=256u l=1u ng=64   ; matches XM1
 
 * NMOS cascodes
-XM3 OUTN VBNC DN VSS sg13_lv_nmos w=240u l=0.5u ng=48   ; wide for the weak-inversion floor of Vdsat (115 mV at tt)
-XM4 OUTP VBNC DP VSS sg13_lv_nmos w=240u l=0.5u ng=48   ; matches XM3
+XM3 OUTN VBNC DN VSS sg13_lv_nmos w=320u l=0.5u ng=64   ; wide for the weak-inversion floor of Vdsat
+XM4 OUTP VBNC DP VSS sg13_lv_nmos w=320u l=0.5u ng=64   ; matches XM3
 
 * PMOS cascodes
-XM5 OUTN VBPC PN VDD sg13_lv_pmos w=480u l=0.3u ng=96   ; Vdsat 117 mV at tt, short for less output capacitance
-XM6 OUTP VBPC PP VDD sg13_lv_pmos w=480u l=0.3u ng=96   ; matches XM5
+XM5 OUTN VBPC PN VDD sg13_lv_pmos w=640u l=0.3u ng=128   ; short for less output capacitance
+XM6 OUTP VBPC PP VDD sg13_lv_pmos w=640u l=0.3u ng=128   ; matches XM5
 
 * PMOS current sources, long for flicker noise
-XM7 PN VBP VDD VDD sg13_lv_pmos w=1920u l=2u ng=240   ; 8 um fingers as in the replica, Vdsat 114 mV at tt
-XM8 PP VBP VDD VDD sg13_lv_pmos w=1920u l=2u ng=240   ; matches XM7
+XM7 PN VBP VDD VDD sg13_lv_pmos w=2560u l=2u ng=320   ; 8 um fingers as in the replica
+XM8 PP VBP VDD VDD sg13_lv_pmos w=2560u l=2u ng=320   ; matches XM7
 
-* tail: a fifth fixed from VBN, the rest in triode under the output common mode
-XM9 TAIL VBN VSS VSS sg13_lv_nmos w=256u l=2u ng=32   ; 32 fingers of the 1.25 uA diode, 40 uA
-XM10 TAIL CMSP VSS VSS sg13_lv_nmos w=16u l=6.2u ng=16   ; triode, senses OUTP, 86 uA at tt
-XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=16u l=6.2u ng=16   ; triode, senses OUTN, matches XM10
+* tail: about a fifth fixed from VBN, the rest in triode under the output common mode
+XM9 TAIL VBN VSS VSS sg13_lv_nmos w=384u l=2u ng=48   ; 48 fingers of the 1.25 uA diode, 60 uA
+XM10 TAIL CMSP VSS VSS sg13_lv_nmos w=20.64u l=6.2u ng=24   ; triode, senses OUTP, 0.86 um fingers
+XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=20.64u l=6.2u ng=24   ; triode, senses OUTN, matches XM10
 
 .ends vouqa_ota1
 
 .subckt vouqa_ota2 VDD VSS INP INN OUTP OUTN CMSP CMSN VBN VBP VBPC VBNC VBL
 
 * input pair
-XM1 DN INP TAIL VSS sg13_lv_nmos w=96u l=1u ng=24   ; half of OTA1 XM1, same fingers
-XM2 DP INN TAIL VSS sg13_lv_nmos w=96u l=1u ng=24   ; matches XM1
+XM1 DN INP TAIL VSS sg13_lv_nmos w=128u l=1u ng=32   ; half of OTA1 XM1, same fingers
+XM2 DP INN TAIL VSS sg13_lv_nmos w=128u l=1u ng=32   ; matches XM1
 
 * NMOS cascodes
-XM3 OUTN VBNC DN VSS sg13_lv_nmos w=120u l=0.5u ng=24   ; half of OTA1 XM3
-XM4 OUTP VBNC DP VSS sg13_lv_nmos w=120u l=0.5u ng=24   ; matches XM3
+XM3 OUTN VBNC DN VSS sg13_lv_nmos w=160u l=0.5u ng=32   ; half of OTA1 XM3
+XM4 OUTP VBNC DP VSS sg13_lv_nmos w=160u l=0.5u ng=32   ; matches XM3
 
 * PMOS cascodes
-XM5 OUTN VBPC PN VDD sg13_lv_pmos w=240u l=0.3u ng=48   ; half of OTA1 XM5
-XM6 OUTP VBPC PP VDD sg13_lv_pmos w=240u l=0.3u ng=48   ; matches XM5
+XM5 OUTN VBPC PN VDD sg13_lv_pmos w=320u l=0.3u ng=64   ; half of OTA1 XM5
+XM6 OUTP VBPC PP VDD sg13_lv_pmos w=320u l=0.3u ng=64   ; matches XM5
 
 * PMOS current sources, long for flicker noise
-XM7 PN VBP VDD VDD sg13_lv_pmos w=960u l=2u ng=120   ; half of OTA1 XM7
-XM8 PP VBP VDD VDD sg13_lv_pmos w=960u l=2u ng=120   ; matches XM7
+XM7 PN VBP VDD VDD sg13_lv_pmos w=1280u l=2u ng=160   ; half of OTA1 XM7
+XM8 PP VBP VDD VDD sg13_lv_pmos w=1280u l=2u ng=160   ; matches XM7
 
-* tail: a fifth fixed from VBN, the rest in triode under the output common mode
-XM9 TAIL VBN VSS VSS sg13_lv_nmos w=128u l=2u ng=16   ; 16 fingers, 20 uA
-XM10 TAIL CMSP VSS VSS sg13_lv_nmos w=8u l=6.2u ng=8   ; triode, senses OUTP, half of OTA1 XM10
-XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=8u l=6.2u ng=8   ; triode, senses OUTN, matches XM10
+* tail: about a fifth fixed from VBN, the rest in triode under the output common mode
+XM9 TAIL VBN VSS VSS sg13_lv_nmos w=192u l=2u ng=24   ; 24 fingers, 30 uA
+XM10 TAIL CMSP VSS VSS sg13_lv_nmos w=10.32u l=6.2u ng=12   ; triode, senses OUTP, half of OTA1 XM10
+XM11 TAIL CMSN VSS VSS sg13_lv_nmos w=10.32u l=6.2u ng=12   ; triode, senses OUTN, matches XM10
 
 * R_leak's DC current, fed from a replica of the leak path in the bias so that
 * the input and cascode branches carry exactly half of OTA1's current
-XM12 OUTN VBL VDD VDD sg13_lv_pmos w=96u l=4u ng=8   ; 8 x XML7, 40 uA at tt, long for output resistance
-XM13 OUTP VBL VDD VDD sg13_lv_pmos w=96u l=4u ng=8   ; matches XM12
+XM12 OUTN VBL VDD VDD sg13_lv_pmos w=48u l=4u ng=4   ; 4 x XML7, 20 uA at tt, long for output resistance
+XM13 OUTP VBL VDD VDD sg13_lv_pmos w=48u l=4u ng=4   ; matches XM12
 
 .ends vouqa_ota2
 
@@ -134,20 +134,21 @@ XRPC1 PCD RPC_1 VSS rppd w=1u l=40u   ; with XRPC2, 140 mV at tt
 XRPC2 RPC_1 VBPC VSS rppd w=1u l=40u
 XMB3 VBPC IBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=4   ; 4 fingers of the diode, 6.7 uA at tt
 
+
 * replica half-circuit at 1/8 of an OTA1 half, whose cascode diode sets VBP. At 1/16
 * VBP settled after power-up with a time constant near 0.5 us.
-XMR1 RD VCMIN RT VSS sg13_lv_nmos w=24u l=1u ng=6   ; XM1 / 8
-XMR3 VBP VBNC RD VSS sg13_lv_nmos w=30u l=0.5u ng=6   ; XM3 / 8
-XMR5 VBP VBPC RPS VDD sg13_lv_pmos w=60u l=0.3u ng=12   ; XM5 / 8
-XMR7 RPS VBP VDD VDD sg13_lv_pmos w=240u l=2u ng=30   ; XM7 / 8
-XMR9 RT IBIAS VSS VSS sg13_lv_nmos w=16u l=2u ng=2   ; XM9 / 16
-XMR10 RT VCMREF VSS VSS sg13_lv_nmos w=2u l=6.2u ng=2   ; XM10 / 8, gate at the target
+XMR1 RD VCMIN RT VSS sg13_lv_nmos w=32u l=1u ng=8   ; XM1 / 8
+XMR3 VBP VBNC RD VSS sg13_lv_nmos w=40u l=0.5u ng=8   ; XM3 / 8
+XMR5 VBP VBPC RPS VDD sg13_lv_pmos w=80u l=0.3u ng=16   ; XM5 / 8
+XMR7 RPS VBP VDD VDD sg13_lv_pmos w=320u l=2u ng=40   ; XM7 / 8
+XMR9 RT IBIAS VSS VSS sg13_lv_nmos w=24u l=2u ng=3   ; XM9 / 16
+XMR10 RT VCMREF VSS VSS sg13_lv_nmos w=2.58u l=6.2u ng=3   ; XM10 / 8, gate at the target
 
-* leak replica: XML7 feeds an image of R_leak and the dummy legs at 8 times their
+* leak replica: XML7 feeds an image of R_leak and the dummy legs at 4 times their
 * impedance, and the amplifier holds its top at VCMREF, so VBL gives OTA2's feed
 * devices R_leak's DC current at every corner. XML7's gate comes out as VBLR, which
 * the core ties to VBL, so that a testbench can open the leak loop between the two.
-XML7 ZR VBLR VDD VDD sg13_lv_pmos w=12u l=4u ng=1   ; XM12 / 8
+XML7 ZR VBLR VDD VDD sg13_lv_pmos w=12u l=4u ng=1   ; XM12 / 4
 
 * image of R_leak, the dummy leg and R_fbc, whose DAC level is the mean of the references
 XRLK1 ZR LRK_1 VSS rppd w=2u l=96.5u
@@ -194,39 +195,42 @@ XMB10 BGR BGR VSS VSS sg13_lv_nmos w=8u l=2u ng=1   ; one finger of XMB0
 XMB5 VBG VBG VDD VDD sg13_lv_pmos w=24u l=4u ng=16   ; long for rds match
 XMB6 IBGMC VBG VDD VDD sg13_lv_pmos w=24u l=4u ng=16   ; matches XMB5
 
-* VBP is bypassed to VDD because its noise reaches x1 and z as common mode
-XCVBP1 VDD VBP cap_cmim w=38u l=38u
-XCVBP2 VDD VBP cap_cmim w=38u l=38u
-XCVBP3 VDD VBP cap_cmim w=38u l=38u
-XCVBP4 VDD VBP cap_cmim w=38u l=38u
-XCVBP5 VDD VBP cap_cmim w=38u l=38u
+* VBP is bypassed to VDD because its noise reaches x1 and z as common mode. The bottom
+* plates sit on VDD, so that their substrate capacitance does not hold VBP back from the supply.
+XCVBP1 VBP VDD cap_cmim w=38u l=38u
+XCVBP2 VBP VDD cap_cmim w=38u l=38u
+XCVBP3 VBP VDD cap_cmim w=38u l=38u
+XCVBP4 VBP VDD cap_cmim w=38u l=38u
+XCVBP5 VBP VDD cap_cmim w=38u l=38u
 
 * VBP start-up
-* The bypass and the OTA source gates hold about 70 pF on VBP, and the bypass lifts it
+* The bypass and the OTA source gates hold about 90 pF on VBP, and the bypass lifts it
 * with the supply ramp. XMS3 pulls it down until XMS1, six fingers of the replica's
 * source, outruns one finger's sink, and then stays off, so the replica alone sets VBP.
-XMS1 VBPS VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=6   ; XMR7 / 5, about 2.7 uA at the final VBP
+XMS1 VBPS VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=6   ; six fingers of XMR7, about 2.6 uA at the final VBP
 XMS2 VBPS IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=1   ; one finger of the diode
 XMS3 VSS VBPS VBP VDD sg13_lv_pmos w=10u l=0.5u ng=2   ; about 0.1 mA while VBPS is low
 
 .ends vouqa_bias
 
 .subckt vouqa_rc VSS INP INN DACP DACN X2P X2N X1P X1N S1P S1N YP YN ZP ZN S2P S2N
-* unit bar w=2u l=9.4u (1.25k), unit capacitor w=38u l=38u (2.17 pF)
+* unit bar w=2u l=19.07u (2.5k), unit capacitor w=38u l=38u (2.17 pF)
+* R_in = R_fb = 10k a side keeps each DAC pulse near 40 uA a side at tt, well inside
+* OTA1's branch current, with k1 = 0.12 from six units of C1.
 
-* input resistors, P side (4 bars, 5k)
-XRINP1 INP RINP_1 VSS rppd w=2u l=9.4u
-XRINP2 RINP_1 MIP VSS rppd w=2u l=9.4u
-XRINBP1 MIP RINBP_1 VSS rppd w=2u l=9.4u
-XRINBP2 RINBP_1 S1P VSS rppd w=2u l=9.4u
+* input resistors, P side (4 bars, 10k)
+XRINP1 INP RINP_1 VSS rppd w=2u l=19.07u
+XRINP2 RINP_1 MIP VSS rppd w=2u l=19.07u
+XRINBP1 MIP RINBP_1 VSS rppd w=2u l=19.07u
+XRINBP2 RINBP_1 S1P VSS rppd w=2u l=19.07u
 
-* input resistors, N side (4 bars, 5k)
-XRINN1 INN RINN_1 VSS rppd w=2u l=9.4u
-XRINN2 RINN_1 MIN VSS rppd w=2u l=9.4u
-XRINBN1 MIN RINBN_1 VSS rppd w=2u l=9.4u
-XRINBN2 RINBN_1 S1N VSS rppd w=2u l=9.4u
+* input resistors, N side (4 bars, 10k)
+XRINN1 INN RINN_1 VSS rppd w=2u l=19.07u
+XRINN2 RINN_1 MIN VSS rppd w=2u l=19.07u
+XRINBN1 MIN RINBN_1 VSS rppd w=2u l=19.07u
+XRINBN2 RINBN_1 S1N VSS rppd w=2u l=19.07u
 
-* C_in between the midpoints (16 units, 34.7 pF, input pole near 1.8 MHz)
+* C_in between the midpoints (8 units, 17.4 pF, input pole near 1.8 MHz)
 * Half the units are turned over so that both midpoints carry the same bottom-plate load.
 * The pole sits this low because OTA1's input pair mixes out-of-band interferers into the band.
 XCIN1 MIP MIN cap_cmim w=38u l=38u
@@ -237,28 +241,20 @@ XCIN5 MIP MIN cap_cmim w=38u l=38u
 XCIN6 MIN MIP cap_cmim w=38u l=38u
 XCIN7 MIP MIN cap_cmim w=38u l=38u
 XCIN8 MIN MIP cap_cmim w=38u l=38u
-XCIN9 MIP MIN cap_cmim w=38u l=38u
-XCIN10 MIN MIP cap_cmim w=38u l=38u
-XCIN11 MIP MIN cap_cmim w=38u l=38u
-XCIN12 MIN MIP cap_cmim w=38u l=38u
-XCIN13 MIP MIN cap_cmim w=38u l=38u
-XCIN14 MIN MIP cap_cmim w=38u l=38u
-XCIN15 MIP MIN cap_cmim w=38u l=38u
-XCIN16 MIN MIP cap_cmim w=38u l=38u
 
-* DAC resistor into S1N (4 bars, 5k)
-XRFBP1 DACP FBP_1 VSS rppd w=2u l=9.4u
-XRFBP2 FBP_1 FBP_2 VSS rppd w=2u l=9.4u
-XRFBP3 FBP_2 FBP_3 VSS rppd w=2u l=9.4u
-XRFBP4 FBP_3 S1N VSS rppd w=2u l=9.4u
+* DAC resistor into S1N (4 bars, 10k)
+XRFBP1 DACP FBP_1 VSS rppd w=2u l=19.07u
+XRFBP2 FBP_1 FBP_2 VSS rppd w=2u l=19.07u
+XRFBP3 FBP_2 FBP_3 VSS rppd w=2u l=19.07u
+XRFBP4 FBP_3 S1N VSS rppd w=2u l=19.07u
 
-* DAC resistor into S1P (4 bars, 5k)
-XRFBN1 DACN FBN_1 VSS rppd w=2u l=9.4u
-XRFBN2 FBN_1 FBN_2 VSS rppd w=2u l=9.4u
-XRFBN3 FBN_2 FBN_3 VSS rppd w=2u l=9.4u
-XRFBN4 FBN_3 S1P VSS rppd w=2u l=9.4u
+* DAC resistor into S1P (4 bars, 10k)
+XRFBN1 DACN FBN_1 VSS rppd w=2u l=19.07u
+XRFBN2 FBN_1 FBN_2 VSS rppd w=2u l=19.07u
+XRFBN3 FBN_2 FBN_3 VSS rppd w=2u l=19.07u
+XRFBN4 FBN_3 S1P VSS rppd w=2u l=19.07u
 
-* resonator resistor X2P into S1N (389k, not from the unit)
+* resonator resistor X2P into S1N (778k, not from the unit)
 XRGP1 X2P RGP_1 VSS rppd w=0.5u l=95.5u
 XRGP2 RGP_1 RGP_2 VSS rppd w=0.5u l=95.5u
 XRGP3 RGP_2 RGP_3 VSS rppd w=0.5u l=95.5u
@@ -266,9 +262,17 @@ XRGP4 RGP_3 RGP_4 VSS rppd w=0.5u l=95.5u
 XRGP5 RGP_4 RGP_5 VSS rppd w=0.5u l=95.5u
 XRGP6 RGP_5 RGP_6 VSS rppd w=0.5u l=95.5u
 XRGP7 RGP_6 RGP_7 VSS rppd w=0.5u l=95.5u
-XRGP8 RGP_7 S1N VSS rppd w=0.5u l=95.5u
+XRGP8 RGP_7 RGP_8 VSS rppd w=0.5u l=95.5u
+XRGP9 RGP_8 RGP_9 VSS rppd w=0.5u l=95.5u
+XRGP10 RGP_9 RGP_10 VSS rppd w=0.5u l=95.5u
+XRGP11 RGP_10 RGP_11 VSS rppd w=0.5u l=95.5u
+XRGP12 RGP_11 RGP_12 VSS rppd w=0.5u l=95.5u
+XRGP13 RGP_12 RGP_13 VSS rppd w=0.5u l=95.5u
+XRGP14 RGP_13 RGP_14 VSS rppd w=0.5u l=95.5u
+XRGP15 RGP_14 RGP_15 VSS rppd w=0.5u l=95.5u
+XRGP16 RGP_15 S1N VSS rppd w=0.5u l=95.5u
 
-* resonator resistor X2N into S1P (389k, not from the unit)
+* resonator resistor X2N into S1P (778k, not from the unit)
 XRGN1 X2N RGN_1 VSS rppd w=0.5u l=95.5u
 XRGN2 RGN_1 RGN_2 VSS rppd w=0.5u l=95.5u
 XRGN3 RGN_2 RGN_3 VSS rppd w=0.5u l=95.5u
@@ -276,166 +280,144 @@ XRGN4 RGN_3 RGN_4 VSS rppd w=0.5u l=95.5u
 XRGN5 RGN_4 RGN_5 VSS rppd w=0.5u l=95.5u
 XRGN6 RGN_5 RGN_6 VSS rppd w=0.5u l=95.5u
 XRGN7 RGN_6 RGN_7 VSS rppd w=0.5u l=95.5u
-XRGN8 RGN_7 S1P VSS rppd w=0.5u l=95.5u
+XRGN8 RGN_7 RGN_8 VSS rppd w=0.5u l=95.5u
+XRGN9 RGN_8 RGN_9 VSS rppd w=0.5u l=95.5u
+XRGN10 RGN_9 RGN_10 VSS rppd w=0.5u l=95.5u
+XRGN11 RGN_10 RGN_11 VSS rppd w=0.5u l=95.5u
+XRGN12 RGN_11 RGN_12 VSS rppd w=0.5u l=95.5u
+XRGN13 RGN_12 RGN_13 VSS rppd w=0.5u l=95.5u
+XRGN14 RGN_13 RGN_14 VSS rppd w=0.5u l=95.5u
+XRGN15 RGN_14 RGN_15 VSS rppd w=0.5u l=95.5u
+XRGN16 RGN_15 S1P VSS rppd w=0.5u l=95.5u
 
-* C1 from S1P to X1N (12 units)
+* C1 from S1P to X1N (6 units)
 XC1P1 S1P X1N cap_cmim w=38u l=38u
 XC1P2 S1P X1N cap_cmim w=38u l=38u
 XC1P3 S1P X1N cap_cmim w=38u l=38u
 XC1P4 S1P X1N cap_cmim w=38u l=38u
 XC1P5 S1P X1N cap_cmim w=38u l=38u
 XC1P6 S1P X1N cap_cmim w=38u l=38u
-XC1P7 S1P X1N cap_cmim w=38u l=38u
-XC1P8 S1P X1N cap_cmim w=38u l=38u
-XC1P9 S1P X1N cap_cmim w=38u l=38u
-XC1P10 S1P X1N cap_cmim w=38u l=38u
-XC1P11 S1P X1N cap_cmim w=38u l=38u
-XC1P12 S1P X1N cap_cmim w=38u l=38u
 
-* C1 from S1N to X1P (12 units)
+* C1 from S1N to X1P (6 units)
 XC1N1 S1N X1P cap_cmim w=38u l=38u
 XC1N2 S1N X1P cap_cmim w=38u l=38u
 XC1N3 S1N X1P cap_cmim w=38u l=38u
 XC1N4 S1N X1P cap_cmim w=38u l=38u
 XC1N5 S1N X1P cap_cmim w=38u l=38u
 XC1N6 S1N X1P cap_cmim w=38u l=38u
-XC1N7 S1N X1P cap_cmim w=38u l=38u
-XC1N8 S1N X1P cap_cmim w=38u l=38u
-XC1N9 S1N X1P cap_cmim w=38u l=38u
-XC1N10 S1N X1P cap_cmim w=38u l=38u
-XC1N11 S1N X1P cap_cmim w=38u l=38u
-XC1N12 S1N X1P cap_cmim w=38u l=38u
 
-* R_LP and C_LP, P side (3 bars, 10 units)
-XRLPP1 X1P LPP_1 VSS rppd w=2u l=9.4u
-XRLPP2 LPP_1 LPP_2 VSS rppd w=2u l=9.4u
-XRLPP3 LPP_2 YP VSS rppd w=2u l=9.4u
+* fp = 1.95 MHz from 7.5k over five units rather than 3.75k over ten, because x1 sees C_LP
+* in the band and OTA1's loop gain falls with every picofarad there
+* R_LP and C_LP, P side (3 bars, 5 units)
+XRLPP1 X1P LPP_1 VSS rppd w=2u l=19.07u
+XRLPP2 LPP_1 LPP_2 VSS rppd w=2u l=19.07u
+XRLPP3 LPP_2 YP VSS rppd w=2u l=19.07u
 XCLPP1 YP VSS cap_cmim w=38u l=38u
 XCLPP2 YP VSS cap_cmim w=38u l=38u
 XCLPP3 YP VSS cap_cmim w=38u l=38u
 XCLPP4 YP VSS cap_cmim w=38u l=38u
 XCLPP5 YP VSS cap_cmim w=38u l=38u
-XCLPP6 YP VSS cap_cmim w=38u l=38u
-XCLPP7 YP VSS cap_cmim w=38u l=38u
-XCLPP8 YP VSS cap_cmim w=38u l=38u
-XCLPP9 YP VSS cap_cmim w=38u l=38u
-XCLPP10 YP VSS cap_cmim w=38u l=38u
 
-* R_LP and C_LP, N side (3 bars, 10 units)
-XRLPN1 X1N LPN_1 VSS rppd w=2u l=9.4u
-XRLPN2 LPN_1 LPN_2 VSS rppd w=2u l=9.4u
-XRLPN3 LPN_2 YN VSS rppd w=2u l=9.4u
+* R_LP and C_LP, N side (3 bars, 5 units)
+XRLPN1 X1N LPN_1 VSS rppd w=2u l=19.07u
+XRLPN2 LPN_1 LPN_2 VSS rppd w=2u l=19.07u
+XRLPN3 LPN_2 YN VSS rppd w=2u l=19.07u
 XCLPN1 YN VSS cap_cmim w=38u l=38u
 XCLPN2 YN VSS cap_cmim w=38u l=38u
 XCLPN3 YN VSS cap_cmim w=38u l=38u
 XCLPN4 YN VSS cap_cmim w=38u l=38u
 XCLPN5 YN VSS cap_cmim w=38u l=38u
-XCLPN6 YN VSS cap_cmim w=38u l=38u
-XCLPN7 YN VSS cap_cmim w=38u l=38u
-XCLPN8 YN VSS cap_cmim w=38u l=38u
-XCLPN9 YN VSS cap_cmim w=38u l=38u
-XCLPN10 YN VSS cap_cmim w=38u l=38u
 
 * compensating DAC resistor into S2N (8 bars)
-XRFBCP1 DACP FBCP_1 VSS rppd w=2u l=9.4u
-XRFBCP2 FBCP_1 FBCP_2 VSS rppd w=2u l=9.4u
-XRFBCP3 FBCP_2 FBCP_3 VSS rppd w=2u l=9.4u
-XRFBCP4 FBCP_3 FBCP_4 VSS rppd w=2u l=9.4u
-XRFBCP5 FBCP_4 FBCP_5 VSS rppd w=2u l=9.4u
-XRFBCP6 FBCP_5 FBCP_6 VSS rppd w=2u l=9.4u
-XRFBCP7 FBCP_6 FBCP_7 VSS rppd w=2u l=9.4u
-XRFBCP8 FBCP_7 S2N VSS rppd w=2u l=9.4u
+XRFBCP1 DACP FBCP_1 VSS rppd w=2u l=19.07u
+XRFBCP2 FBCP_1 FBCP_2 VSS rppd w=2u l=19.07u
+XRFBCP3 FBCP_2 FBCP_3 VSS rppd w=2u l=19.07u
+XRFBCP4 FBCP_3 FBCP_4 VSS rppd w=2u l=19.07u
+XRFBCP5 FBCP_4 FBCP_5 VSS rppd w=2u l=19.07u
+XRFBCP6 FBCP_5 FBCP_6 VSS rppd w=2u l=19.07u
+XRFBCP7 FBCP_6 FBCP_7 VSS rppd w=2u l=19.07u
+XRFBCP8 FBCP_7 S2N VSS rppd w=2u l=19.07u
 
 * compensating DAC resistor into S2P (8 bars)
-XRFBCN1 DACN FBCN_1 VSS rppd w=2u l=9.4u
-XRFBCN2 FBCN_1 FBCN_2 VSS rppd w=2u l=9.4u
-XRFBCN3 FBCN_2 FBCN_3 VSS rppd w=2u l=9.4u
-XRFBCN4 FBCN_3 FBCN_4 VSS rppd w=2u l=9.4u
-XRFBCN5 FBCN_4 FBCN_5 VSS rppd w=2u l=9.4u
-XRFBCN6 FBCN_5 FBCN_6 VSS rppd w=2u l=9.4u
-XRFBCN7 FBCN_6 FBCN_7 VSS rppd w=2u l=9.4u
-XRFBCN8 FBCN_7 S2P VSS rppd w=2u l=9.4u
+XRFBCN1 DACN FBCN_1 VSS rppd w=2u l=19.07u
+XRFBCN2 FBCN_1 FBCN_2 VSS rppd w=2u l=19.07u
+XRFBCN3 FBCN_2 FBCN_3 VSS rppd w=2u l=19.07u
+XRFBCN4 FBCN_3 FBCN_4 VSS rppd w=2u l=19.07u
+XRFBCN5 FBCN_4 FBCN_5 VSS rppd w=2u l=19.07u
+XRFBCN6 FBCN_5 FBCN_6 VSS rppd w=2u l=19.07u
+XRFBCN7 FBCN_6 FBCN_7 VSS rppd w=2u l=19.07u
+XRFBCN8 FBCN_7 S2P VSS rppd w=2u l=19.07u
 
-* C_c and R_leak from S2P to ZN (6 units, 5 bars)
+* C_c and R_leak from S2P to ZN (3 units, 5 bars)
 XCCP1 S2P ZN cap_cmim w=38u l=38u
 XCCP2 S2P ZN cap_cmim w=38u l=38u
 XCCP3 S2P ZN cap_cmim w=38u l=38u
-XCCP4 S2P ZN cap_cmim w=38u l=38u
-XCCP5 S2P ZN cap_cmim w=38u l=38u
-XCCP6 S2P ZN cap_cmim w=38u l=38u
-XRLKP1 S2P LKP_1 VSS rppd w=2u l=9.4u
-XRLKP2 LKP_1 LKP_2 VSS rppd w=2u l=9.4u
-XRLKP3 LKP_2 LKP_3 VSS rppd w=2u l=9.4u
-XRLKP4 LKP_3 LKP_4 VSS rppd w=2u l=9.4u
-XRLKP5 LKP_4 ZN VSS rppd w=2u l=9.4u
+XRLKP1 S2P LKP_1 VSS rppd w=2u l=19.07u
+XRLKP2 LKP_1 LKP_2 VSS rppd w=2u l=19.07u
+XRLKP3 LKP_2 LKP_3 VSS rppd w=2u l=19.07u
+XRLKP4 LKP_3 LKP_4 VSS rppd w=2u l=19.07u
+XRLKP5 LKP_4 ZN VSS rppd w=2u l=19.07u
 
-* C_c and R_leak from S2N to ZP (6 units, 5 bars)
+* C_c and R_leak from S2N to ZP (3 units, 5 bars)
 XCCN1 S2N ZP cap_cmim w=38u l=38u
 XCCN2 S2N ZP cap_cmim w=38u l=38u
 XCCN3 S2N ZP cap_cmim w=38u l=38u
-XCCN4 S2N ZP cap_cmim w=38u l=38u
-XCCN5 S2N ZP cap_cmim w=38u l=38u
-XCCN6 S2N ZP cap_cmim w=38u l=38u
-XRLKN1 S2N LKN_1 VSS rppd w=2u l=9.4u
-XRLKN2 LKN_1 LKN_2 VSS rppd w=2u l=9.4u
-XRLKN3 LKN_2 LKN_3 VSS rppd w=2u l=9.4u
-XRLKN4 LKN_3 LKN_4 VSS rppd w=2u l=9.4u
-XRLKN5 LKN_4 ZP VSS rppd w=2u l=9.4u
+XRLKN1 S2N LKN_1 VSS rppd w=2u l=19.07u
+XRLKN2 LKN_1 LKN_2 VSS rppd w=2u l=19.07u
+XRLKN3 LKN_2 LKN_3 VSS rppd w=2u l=19.07u
+XRLKN4 LKN_3 LKN_4 VSS rppd w=2u l=19.07u
+XRLKN5 LKN_4 ZP VSS rppd w=2u l=19.07u
 
 * OTA2 dummy input legs (10 bars a side) to VSS: with z at 0.25 V above S2 they
 * take R_leak's DC current, so S2 sits at S1's level
-XRDIP1 S2P DIP_1 VSS rppd w=2u l=9.4u
-XRDIP2 DIP_1 DIP_2 VSS rppd w=2u l=9.4u
-XRDIP3 DIP_2 DIP_3 VSS rppd w=2u l=9.4u
-XRDIP4 DIP_3 DIP_4 VSS rppd w=2u l=9.4u
-XRDIP5 DIP_4 DIP_5 VSS rppd w=2u l=9.4u
-XRDIP6 DIP_5 DIP_6 VSS rppd w=2u l=9.4u
-XRDIP7 DIP_6 DIP_7 VSS rppd w=2u l=9.4u
-XRDIP8 DIP_7 DIP_8 VSS rppd w=2u l=9.4u
-XRDIP9 DIP_8 DIP_9 VSS rppd w=2u l=9.4u
-XRDIP10 DIP_9 VSS VSS rppd w=2u l=9.4u
-XRDIN1 S2N DIN_1 VSS rppd w=2u l=9.4u
-XRDIN2 DIN_1 DIN_2 VSS rppd w=2u l=9.4u
-XRDIN3 DIN_2 DIN_3 VSS rppd w=2u l=9.4u
-XRDIN4 DIN_3 DIN_4 VSS rppd w=2u l=9.4u
-XRDIN5 DIN_4 DIN_5 VSS rppd w=2u l=9.4u
-XRDIN6 DIN_5 DIN_6 VSS rppd w=2u l=9.4u
-XRDIN7 DIN_6 DIN_7 VSS rppd w=2u l=9.4u
-XRDIN8 DIN_7 DIN_8 VSS rppd w=2u l=9.4u
-XRDIN9 DIN_8 DIN_9 VSS rppd w=2u l=9.4u
-XRDIN10 DIN_9 VSS VSS rppd w=2u l=9.4u
+XRDIP1 S2P DIP_1 VSS rppd w=2u l=19.07u
+XRDIP2 DIP_1 DIP_2 VSS rppd w=2u l=19.07u
+XRDIP3 DIP_2 DIP_3 VSS rppd w=2u l=19.07u
+XRDIP4 DIP_3 DIP_4 VSS rppd w=2u l=19.07u
+XRDIP5 DIP_4 DIP_5 VSS rppd w=2u l=19.07u
+XRDIP6 DIP_5 DIP_6 VSS rppd w=2u l=19.07u
+XRDIP7 DIP_6 DIP_7 VSS rppd w=2u l=19.07u
+XRDIP8 DIP_7 DIP_8 VSS rppd w=2u l=19.07u
+XRDIP9 DIP_8 DIP_9 VSS rppd w=2u l=19.07u
+XRDIP10 DIP_9 VSS VSS rppd w=2u l=19.07u
+XRDIN1 S2N DIN_1 VSS rppd w=2u l=19.07u
+XRDIN2 DIN_1 DIN_2 VSS rppd w=2u l=19.07u
+XRDIN3 DIN_2 DIN_3 VSS rppd w=2u l=19.07u
+XRDIN4 DIN_3 DIN_4 VSS rppd w=2u l=19.07u
+XRDIN5 DIN_4 DIN_5 VSS rppd w=2u l=19.07u
+XRDIN6 DIN_5 DIN_6 VSS rppd w=2u l=19.07u
+XRDIN7 DIN_6 DIN_7 VSS rppd w=2u l=19.07u
+XRDIN8 DIN_7 DIN_8 VSS rppd w=2u l=19.07u
+XRDIN9 DIN_8 DIN_9 VSS rppd w=2u l=19.07u
+XRDIN10 DIN_9 VSS VSS rppd w=2u l=19.07u
 
-* OTA2 dummy output leg, P side (10 bars, 4 units), sized for the path sum
-XRDOP1 ZP DOP_1 VSS rppd w=2u l=9.4u
-XRDOP2 DOP_1 DOP_2 VSS rppd w=2u l=9.4u
-XRDOP3 DOP_2 DOP_3 VSS rppd w=2u l=9.4u
-XRDOP4 DOP_3 DOP_4 VSS rppd w=2u l=9.4u
-XRDOP5 DOP_4 DOP_5 VSS rppd w=2u l=9.4u
-XRDOP6 DOP_5 DOP_6 VSS rppd w=2u l=9.4u
-XRDOP7 DOP_6 DOP_7 VSS rppd w=2u l=9.4u
-XRDOP8 DOP_7 DOP_8 VSS rppd w=2u l=9.4u
-XRDOP9 DOP_8 DOP_9 VSS rppd w=2u l=9.4u
-XRDOP10 DOP_9 DOPY VSS rppd w=2u l=9.4u
+* OTA2 dummy output leg, P side (10 bars, 2 units), sized for the path sum
+XRDOP1 ZP DOP_1 VSS rppd w=2u l=19.07u
+XRDOP2 DOP_1 DOP_2 VSS rppd w=2u l=19.07u
+XRDOP3 DOP_2 DOP_3 VSS rppd w=2u l=19.07u
+XRDOP4 DOP_3 DOP_4 VSS rppd w=2u l=19.07u
+XRDOP5 DOP_4 DOP_5 VSS rppd w=2u l=19.07u
+XRDOP6 DOP_5 DOP_6 VSS rppd w=2u l=19.07u
+XRDOP7 DOP_6 DOP_7 VSS rppd w=2u l=19.07u
+XRDOP8 DOP_7 DOP_8 VSS rppd w=2u l=19.07u
+XRDOP9 DOP_8 DOP_9 VSS rppd w=2u l=19.07u
+XRDOP10 DOP_9 DOPY VSS rppd w=2u l=19.07u
 XCDOP1 DOPY VSS cap_cmim w=38u l=38u
 XCDOP2 DOPY VSS cap_cmim w=38u l=38u
-XCDOP3 DOPY VSS cap_cmim w=38u l=38u
-XCDOP4 DOPY VSS cap_cmim w=38u l=38u
 
-* OTA2 dummy output leg, N side (10 bars, 4 units), sized for the path sum
-XRDON1 ZN DON_1 VSS rppd w=2u l=9.4u
-XRDON2 DON_1 DON_2 VSS rppd w=2u l=9.4u
-XRDON3 DON_2 DON_3 VSS rppd w=2u l=9.4u
-XRDON4 DON_3 DON_4 VSS rppd w=2u l=9.4u
-XRDON5 DON_4 DON_5 VSS rppd w=2u l=9.4u
-XRDON6 DON_5 DON_6 VSS rppd w=2u l=9.4u
-XRDON7 DON_6 DON_7 VSS rppd w=2u l=9.4u
-XRDON8 DON_7 DON_8 VSS rppd w=2u l=9.4u
-XRDON9 DON_8 DON_9 VSS rppd w=2u l=9.4u
-XRDON10 DON_9 DONY VSS rppd w=2u l=9.4u
+* OTA2 dummy output leg, N side (10 bars, 2 units), sized for the path sum
+XRDON1 ZN DON_1 VSS rppd w=2u l=19.07u
+XRDON2 DON_1 DON_2 VSS rppd w=2u l=19.07u
+XRDON3 DON_2 DON_3 VSS rppd w=2u l=19.07u
+XRDON4 DON_3 DON_4 VSS rppd w=2u l=19.07u
+XRDON5 DON_4 DON_5 VSS rppd w=2u l=19.07u
+XRDON6 DON_5 DON_6 VSS rppd w=2u l=19.07u
+XRDON7 DON_6 DON_7 VSS rppd w=2u l=19.07u
+XRDON8 DON_7 DON_8 VSS rppd w=2u l=19.07u
+XRDON9 DON_8 DON_9 VSS rppd w=2u l=19.07u
+XRDON10 DON_9 DONY VSS rppd w=2u l=19.07u
 XCDON1 DONY VSS cap_cmim w=38u l=38u
 XCDON2 DONY VSS cap_cmim w=38u l=38u
-XCDON3 DONY VSS cap_cmim w=38u l=38u
-XCDON4 DONY VSS cap_cmim w=38u l=38u
 
 .ends vouqa_rc
 

@@ -14,12 +14,12 @@ def chain(count, taps):
 # MOS (w, l, fingers); a pair's two devices are alike
 OTA = {
     "ota1": {
-        "input": (192, 1, 48), "ncasc": (240, 0.5, 48), "pcasc": (480, 0.3, 96),
-        "psource": (1920, 2, 240), "tail": (256, 2, 32), "triode": (16, 6.2, 16), "feed": None,
+        "input": (256, 1, 64), "ncasc": (320, 0.5, 64), "pcasc": (640, 0.3, 128),
+        "psource": (2560, 2, 320), "tail": (384, 2, 48), "triode": (20.64, 6.2, 24), "feed": None,
     },
     "ota2": {
-        "input": (96, 1, 24), "ncasc": (120, 0.5, 24), "pcasc": (240, 0.3, 48),
-        "psource": (960, 2, 120), "tail": (128, 2, 16), "triode": (8, 6.2, 8), "feed": (96, 4, 8),
+        "input": (128, 1, 32), "ncasc": (160, 0.5, 32), "pcasc": (320, 0.3, 64),
+        "psource": (1280, 2, 160), "tail": (192, 2, 24), "triode": (10.32, 6.2, 12), "feed": (48, 4, 4),
     },
 }
 
@@ -28,12 +28,12 @@ BIAS = {
     "XMB0": ("n", "IBIAS", "IBIAS", "VSS", 64, 2, 8),
     "XMB2": ("p", "PCD", "PCD", "VDD", 12, 0.3, 3),
     "XMB3": ("n", "VBPC", "IBIAS", "VSS", 32, 2, 4),
-    "XMR1": ("n", "RD", "VCMIN", "RT", 24, 1, 6),
-    "XMR3": ("n", "VBP", "VBNC", "RD", 30, 0.5, 6),
-    "XMR5": ("p", "VBP", "VBPC", "RPS", 60, 0.3, 12),
-    "XMR7": ("p", "RPS", "VBP", "VDD", 240, 2, 30),
-    "XMR9": ("n", "RT", "IBIAS", "VSS", 16, 2, 2),
-    "XMR10": ("n", "RT", "VCMREF", "VSS", 2, 6.2, 2),
+    "XMR1": ("n", "RD", "VCMIN", "RT", 32, 1, 8),
+    "XMR3": ("n", "VBP", "VBNC", "RD", 40, 0.5, 8),
+    "XMR5": ("p", "VBP", "VBPC", "RPS", 80, 0.3, 16),
+    "XMR7": ("p", "RPS", "VBP", "VDD", 320, 2, 40),
+    "XMR9": ("n", "RT", "IBIAS", "VSS", 24, 2, 3),
+    "XMR10": ("n", "RT", "VCMREF", "VSS", 2.58, 6.2, 3),
     "XML7": ("p", "ZR", "VBL", "VDD", 12, 4, 1),
     "XMLA1": ("n", "LA", "ZR", "LT", 8, 1, 2),
     "XMLA2": ("n", "VBL", "VCMREF", "LT", 8, 1, 2),
@@ -53,7 +53,7 @@ BIAS = {
 }
 
 # resistors of both paths from one unit bar: P and N nets, stages in series, bars in parallel a stage
-UNIT_BAR = (2, 9.4)
+UNIT_BAR = (2, 19.07)
 RESISTORS = [
     ("in1", ("INP", "MIP"), ("INN", "MIN"), 2, 1),
     ("in2", ("MIP", "S1P"), ("MIN", "S1N"), 2, 1),
@@ -67,8 +67,8 @@ RESISTORS = [
 
 # long bars, not from the unit: (w, l) and the nets along each folded chain
 RESONATOR = [
-    ((0.5, 95.5), chain(8, {0: "X2P", 8: "S1N"})),
-    ((0.5, 95.5), chain(8, {0: "X2N", 8: "S1P"})),
+    ((0.5, 95.5), chain(16, {0: "X2P", 16: "S1N"})),
+    ((0.5, 95.5), chain(16, {0: "X2N", 16: "S1P"})),
 ]
 LADDERS = [
     ((1, 38.9), chain(16, {0: "VREFP", 8: "VCMIN", 16: "VREFN"})),
@@ -87,16 +87,16 @@ LADDERS = [
 # pairs and side in um; then the bias capacitors, also two a half turn apart, at the array's edge
 UNIT_CAP = 38
 CAPS = [
-    ("c1", ("S1P", "X1N"), ("S1N", "X1P"), 12, UNIT_CAP),
-    ("lp", ("YP", "VSS"), ("YN", "VSS"), 10, UNIT_CAP),
-    ("cc", ("S2P", "ZN"), ("S2N", "ZP"), 6, UNIT_CAP),
-    ("dummyout", ("DOPY", "VSS"), ("DONY", "VSS"), 4, UNIT_CAP),
-    ("in", ("MIP", "MIN"), ("MIN", "MIP"), 8, UNIT_CAP),
-    ("vbp", ("VDD", "VBP"), ("VDD", "VBP"), 2, UNIT_CAP),
+    ("c1", ("S1P", "X1N"), ("S1N", "X1P"), 6, UNIT_CAP),
+    ("lp", ("YP", "VSS"), ("YN", "VSS"), 5, UNIT_CAP),
+    ("cc", ("S2P", "ZN"), ("S2N", "ZP"), 3, UNIT_CAP),
+    ("dummyout", ("DOPY", "VSS"), ("DONY", "VSS"), 2, UNIT_CAP),
+    ("in", ("MIP", "MIN"), ("MIN", "MIP"), 4, UNIT_CAP),
+    ("vbp", ("VBP", "VDD"), ("VBP", "VDD"), 2, UNIT_CAP),
 ]
-SINGLE_CAPS = [("VDD", "VBP", UNIT_CAP), ("VDD", "VBL", UNIT_CAP), ("VBNC", "VSS", UNIT_CAP),
+SINGLE_CAPS = [("VBP", "VDD", UNIT_CAP), ("VDD", "VBL", UNIT_CAP), ("VBNC", "VSS", UNIT_CAP),
                ("VBNC2", "VSS", UNIT_CAP), ("VCMIN", "VSS", UNIT_CAP), ("VCMREF", "VSS", UNIT_CAP)]
-ARRAY_COLUMNS = 9
+ARRAY_COLUMNS = 10
 
 # floorplan
 PIECE_LENGTH = 36.0
@@ -104,7 +104,7 @@ OTA_GAP = 3.0
 CHANNEL = 10.0
 OVERHANG = 25.0
 STACK_GAP = 1.5
-BIAS_WIDTH = 60.0
+BIAS_WIDTH = 70.0
 BIAS_GAP = 4.0
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "klayout")
@@ -799,9 +799,9 @@ def build(path):
         elif len(items) == 1 and items[0][0] != items[0][1]:
             joins[net].append(items[0])
         else:
-            # a lone pin at a fixed place gets a short track, so that its join can drop anywhere along it
-            y, x1, x2 = router.connect(net, items, (bottom, height), start=middle,
-                                       extend=3.0 if len(items) == 1 else 0.0)
+            # every track runs 3 um past its last drop, so that the join between blocks has room to
+            # drop beside the other nets' drops (a lone pin's track would otherwise be a point)
+            y, x1, x2 = router.connect(net, items, (bottom, height), start=middle, extend=3.0)
             joins[net].append((x1, x2, y, "Metal4"))
             tracks[net] = (y, x1, x2)
 
