@@ -616,6 +616,7 @@ class CapArray:
 
 
 SPINES = {"VSS": 1.0, "VDD": 2.4}
+CENTRED = {"S2P", "S2N", "ZP", "ZN"}
 PORTS = ["VDD", "VSS", "INP", "INN", "DACP", "DACN", "X2P", "X2N", "YP", "YN", "ZP", "ZN",
          "VREFP", "VREFN", "IBIAS", "IBGMC"]
 
@@ -645,12 +646,19 @@ def bar_order():
     mirror = {"p": "n", "n": "p"}
     keys = (left + middle + [(name, mirror[side]) for name, side in reversed(middle)]
             + [(name, mirror[side]) for name, side in reversed(left)])
-    taken = {key: 0 for key in bars}
-    sequence = [("VSS", "VSS")] * 2
-    for key in keys:
-        sequence.append(bars[key][taken[key]])
-        taken[key] += 1
-    return sequence + [("VSS", "VSS")] * 2
+    # OTA2's nodes take the bars nearest the centre, where their drops are short: z and S2 must
+    # carry half the wiring of x1 and S1 for the path sum
+    slots = {key: [index for index, other in enumerate(keys) if other == key] for key in bars}
+    sequence = [None] * len(keys)
+    for key, stages in bars.items():
+        centred = sorted(slots[key], key=lambda index: abs(index - (len(keys) - 1) / 2))
+        near = [stage for stage in stages if set(stage) & CENTRED]
+        rest = [stage for stage in stages if not set(stage) & CENTRED]
+        for index, stage in zip(centred[:len(near)], near):
+            sequence[index] = stage
+        for index, stage in zip(sorted(centred[len(near):]), rest):
+            sequence[index] = stage
+    return [("VSS", "VSS")] * 2 + sequence + [("VSS", "VSS")] * 2
 
 
 def cap_slots():
