@@ -128,10 +128,10 @@ XCCMREF VCMREF VSS cap_cmim w=38u l=38u   ; keeps VCMREF quiet above the OTA loo
 * PMOS cascode bias. XMB2 is wide and sits about 140 mV above VBPC through XRPC1 and
 * XRPC2, so VBPC rises by 17 mV at ff_hot and falls by 20 mV at ss_cold against a plain
 * diode. That moves room from the PMOS sources to the PMOS cascodes where the
-* swing needs it, and leaves the sources 35 mV at tt.
+* swing needs it, and leaves the sources about 33 mV at tt.
 XMB2 PCD PCD VDD VDD sg13_lv_pmos w=12u l=0.3u ng=3   ; gm/Id 20 at tt, 4 um fingers
-XRPC1 PCD RPC_1 VSS rppd w=1u l=40u   ; with XRPC2, 140 mV at tt
-XRPC2 RPC_1 VBPC VSS rppd w=1u l=40u
+XRPC1 PCD RPC_1 VSS rppd w=1u l=39.2u   ; with XRPC2, 137 mV at tt
+XRPC2 RPC_1 VBPC VSS rppd w=1u l=39.2u
 XMB3 VBPC IBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=4   ; 4 fingers of the diode, 6.7 uA at tt
 
 

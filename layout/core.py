@@ -76,7 +76,7 @@ LADDERS = [
     ((1, 155.5), chain(2, {0: "VDD", 2: "VCMREF"})),
     ((1, 155.5), chain(6, {0: "VREFP", 6: "VCMREF"})),
     ((1, 155.5), chain(3, {0: "VCMREF", 3: "VSS"})),
-    ((1, 40), chain(2, {0: "PCD", 2: "VBPC"})),
+    ((1, 39.2), chain(2, {0: "PCD", 2: "VBPC"})),
     ((2, 96.5), chain(4, {0: "ZR", 4: "SR"})),
     ((2, 96.5), chain(8, {0: "SR", 8: "VSS"})),
     ((2, 247.4), chain(5, {0: "SR", 5: "VREFP"})),

@@ -17,12 +17,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 from netlist import MOS, NetlistError, core_devices  # noqa: E402
-from stability import FAILED_RUN, PROBED, opened  # noqa: E402
+from stability import FAILED_RUN, PROBED, classes, opened  # noqa: E402
 
 DECK = ROOT / "benches" / "core_design" / "core.sp"
 NULL = ROOT / "benches" / "null.ctl"
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$")
 STATES = [("rest", 0), ("plus", 1), ("minus", -1)]
+# headroom corners: sign of the swing extreme and of the forced peak output current
+EXTREMES = [(1, 1), (1, -1), (-1, 1), (-1, -1)]
 
 
 def fail(message):
@@ -70,7 +72,12 @@ def deck_text(found):
     states = []
     for name, sign in STATES:
         states.append(inner.replace("@STATE@", name).replace("@SIGN@", str(sign)).replace("@NULL@", null))
-    return lines[0], body.replace(state_template, "\n".join(states))
+    body = body.replace(state_template, "\n".join(states))
+    extreme_template = body[body.index("@EXTREME_BEGIN@"):body.index("@EXTREME_END@") + len("@EXTREME_END@")]
+    inner = extreme_template[len("@EXTREME_BEGIN@"):-len("@EXTREME_END@")]
+    extremes = [inner.replace("@Z_TARGET@", f"{0.21 * swing:g}").replace("@X1_TARGET@", f"{0.30 * swing:g}")
+                .replace("@FORCED@", str(forced)).replace("@NULL@", null) for swing, forced in EXTREMES]
+    return lines[0], body.replace(extreme_template, "\n".join(extremes))
 
 
 def main():
@@ -98,9 +105,13 @@ def main():
     core += [" ".join(words) for words in devices]
     core.append(".ends vouqa_core_open")
     (work / "core_open.spice").write_text("\n".join(core) + "\n")
+    lists = ["* headroom classes, written by benches/core_design/core.py", ".control"]
+    lists += [f"set headroom_{name} = ( {' '.join(paths)} )" for name, paths in classes(devices).items()]
+    lists.append(".endc")
+    (work / "headroom_devices.inc").write_text("\n".join(lists) + "\n")
     title, body = deck_text(found)
     includes = [f".include {Path(told['SIGNOFF_HEADER']).resolve()}", f".include {Path(told['SIGNOFF_NETLIST']).resolve()}",
-                ".include core_open.spice"]
+                ".include core_open.spice", ".include headroom_devices.inc"]
     (work / "run.sp").write_text("\n".join([title] + includes + [body]) + "\n")
     status = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=work, stdin=subprocess.DEVNULL,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,

@@ -56,8 +56,11 @@ vo2n o2n zn 0
 vleakp vbl vblr 0
 vleakn vbl vblo 0
 
-* the pulse-state stand-in: OTA1's peak output current forced from x1p to x1n
+* the pulse-state stand-in: each OTA's peak output current forced across its outputs; a current
+* into OTA2's summing nodes moves z for the headroom reads
 Ix1 x1p x1n dc 0
+Iz2 zp zn dc 0
+Iz s2n s2p dc 0
 
 * gm-C stand-ins: its pairs' gate capacitance on y and z, and its bias diode on IBGMC
 Cyp yp 0 300f
@@ -168,6 +171,7 @@ echo "z_max_v = $&z_max"
 echo "z_min_v = $&z_min"
 wrdata pulse_waves.txt ota1_out ota2_out x1 z v(dacp) v(dacn)
 set ota1_peak = "$&ota1_peak_ua"
+set ota2_peak = "$&ota2_peak_ua"
 .endc
 
 * supply rejection at 1 MHz between pulses and with the peak output current forced in both signs,
@@ -216,5 +220,45 @@ let psrr_mean_db = -db(mean_transfer)
 let psrr_mixing_db = -db(mixing_transfer)
 echo "psrr_mean_db = $&psrr_mean_db"
 echo "psrr_mixing_db = $&psrr_mixing_db"
+.endc
+* headroom with x1 and z at their -3 dBFS peaks (0.30 and 0.21 V differential) and each OTA's
+* peak output current forced in both signs: the least Vds - Vdsat of each device class
+* The z knob's span stays near the 8 uA that R_leak needs, because a wider search found a
+* second crossing with OTA2 fully steered.
+.control
+setplot const
+let headroom = vector(5) * 0 + 1
+.endc
+@EXTREME_BEGIN@
+.control
+let forced1 = @FORCED@ * $ota1_peak * 1e-6
+let forced2 = @FORCED@ * $ota2_peak * 1e-6
+alter ix1 dc = $&forced1
+alter iz2 dc = $&forced2
+set nullindex = ( 1 2 )
+set nullsources = ( iz vd )
+set nullspans = ( 30e-6 0.4 )
+set nullplus = ( zp x1p )
+set nullminus = ( zn x1n )
+set nulltargets = ( @Z_TARGET@ @X1_TARGET@ )
+.endc
+@NULL@
+.include benches/headroom.ctl
+@EXTREME_END@
+.control
+if $nulled = 0
+  echo "error: swing extremes not reached with the peak currents forced, no headroom figures"
+  quit
+end
+let pulse_input_headroom_mv = 1000 * const.headroom[0]
+let pulse_ncascode_headroom_mv = 1000 * const.headroom[1]
+let pulse_pcascode_headroom_mv = 1000 * const.headroom[2]
+let pulse_psource_headroom_mv = 1000 * const.headroom[3]
+let pulse_tail_headroom_mv = 1000 * const.headroom[4]
+echo "pulse_input_headroom_mv = $&pulse_input_headroom_mv"
+echo "pulse_ncascode_headroom_mv = $&pulse_ncascode_headroom_mv"
+echo "pulse_pcascode_headroom_mv = $&pulse_pcascode_headroom_mv"
+echo "pulse_psource_headroom_mv = $&pulse_psource_headroom_mv"
+echo "pulse_tail_headroom_mv = $&pulse_tail_headroom_mv"
 .endc
 .end
