@@ -125,6 +125,25 @@ XRCC2 RCC_1 RCC_2 VSS rppd w=1u l=155.5u
 XRCC3 RCC_2 VSS VSS rppd w=1u l=155.5u
 XCCMREF VCMREF VSS cap_cmim w=38u l=38u   ; keeps VCMREF quiet above the OTA loops
 
+* VCMREF follows VDD for room at the corners, but at a supply tone it must not, because in the
+* pulse state the steered pair turns the common-mode current that follows into a differential one.
+* The replica and the leak amplifier take their target through a low-pass near 250 kHz.
+XRCF1 VCMREF RCF_1 VSS rppd w=0.5u l=95.5u
+XRCF2 RCF_1 RCF_2 VSS rppd w=0.5u l=95.5u
+XRCF3 RCF_2 VCMF VSS rppd w=0.5u l=95.5u
+XCCMF1 VCMF VSS cap_cmim w=38u l=38u
+XCCMF2 VCMF VSS cap_cmim w=38u l=38u
+
+* low-pass bypass at power-up
+* The supply ramp lifts POR through XCPOR1 to XCPOR3 against XMS5's 0.3 uA, so XMS4 shorts
+* the low-pass through the ramp and for a few microseconds after it. XMS4 is long because a
+* long channel has the low threshold that it needs to pass 0.7 V at ss_cold.
+XMS4 VCMF POR VCMREF VSS sg13_lv_nmos w=20u l=2u ng=4
+XMS5 POR IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1   ; a quarter finger of the diode
+XCPOR1 VDD POR cap_cmim w=38u l=38u
+XCPOR2 VDD POR cap_cmim w=38u l=38u
+XCPOR3 VDD POR cap_cmim w=38u l=38u
+
 * PMOS cascode bias. XMB2 is wide and sits about 140 mV above VBPC through XRPC1 and
 * XRPC2, so VBPC rises by 17 mV at ff_hot and falls by 20 mV at ss_cold against a plain
 * diode. That moves room from the PMOS sources to the PMOS cascodes where the
@@ -134,6 +153,16 @@ XRPC1 PCD RPC_1 VSS rppd w=1u l=39.2u   ; with XRPC2, 137 mV at tt
 XRPC2 RPC_1 VBPC VSS rppd w=1u l=39.2u
 XMB3 VBPC IBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=4   ; 4 fingers of the diode, 6.7 uA at tt
 
+* VBPC bypassed to PCD, which follows VDD: behind XRPC1 and XRPC2 alone it lagged VDD by
+* 14 % at 1 MHz and moved the OTA current with the supply. A bypass to VDD itself would
+* have to be discharged by XMB3 after power-up, which took 0.7 us more at ss_cold.
+XCVBPC1 VBPC PCD cap_cmim w=38u l=38u
+XCVBPC2 VBPC PCD cap_cmim w=38u l=38u
+XCVBPC3 VBPC PCD cap_cmim w=38u l=38u
+XCVBPC4 VBPC PCD cap_cmim w=38u l=38u
+XCVBPC5 VBPC PCD cap_cmim w=38u l=38u
+XCVBPC6 VBPC PCD cap_cmim w=38u l=38u
+
 
 * replica half-circuit at 1/8 of an OTA1 half, whose cascode diode sets VBP. At 1/16
 * VBP settled after power-up with a time constant near 0.5 us.
@@ -142,7 +171,7 @@ XMR3 VBP VBNC RD VSS sg13_lv_nmos w=40u l=0.5u ng=8   ; XM3 / 8
 XMR5 VBP VBPC RPS VDD sg13_lv_pmos w=80u l=0.3u ng=16   ; XM5 / 8
 XMR7 RPS VBP VDD VDD sg13_lv_pmos w=320u l=2u ng=40   ; XM7 / 8
 XMR9 RT IBIAS VSS VSS sg13_lv_nmos w=24u l=2u ng=3   ; XM9 / 16
-XMR10 RT VCMREF VSS VSS sg13_lv_nmos w=2.58u l=6.2u ng=3   ; XM10 / 8, gate at the target
+XMR10 RT VCMF VSS VSS sg13_lv_nmos w=2.58u l=6.2u ng=3   ; XM10 / 8, gate at the target
 
 * leak replica: XML7 feeds an image of R_leak and the dummy legs at 4 times their
 * impedance, and the amplifier holds its top at VCMREF, so VBL gives OTA2's feed
@@ -176,7 +205,7 @@ XRLFN5 RLFN_4 VREFN VSS rppd w=2u l=247.4u
 
 * leak amplifier
 XMLA1 LA ZR LT VSS sg13_lv_nmos w=8u l=1u ng=2   ; gm/Id 23, 3 uA
-XMLA2 VBL VCMREF LT VSS sg13_lv_nmos w=8u l=1u ng=2   ; matches XMLA1
+XMLA2 VBL VCMF LT VSS sg13_lv_nmos w=8u l=1u ng=2   ; matches XMLA1
 XMLA3 LA LA VDD VDD sg13_lv_pmos w=4u l=1u ng=1   ; mirror load
 XMLA4 VBL LA VDD VDD sg13_lv_pmos w=4u l=1u ng=1   ; matches XMLA3
 XMLA5 LT IBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=4   ; 4 fingers of the diode, 6 uA

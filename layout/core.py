@@ -33,10 +33,10 @@ BIAS = {
     "XMR5": ("p", "VBP", "VBPC", "RPS", 80, 0.3, 16),
     "XMR7": ("p", "RPS", "VBP", "VDD", 320, 2, 40),
     "XMR9": ("n", "RT", "IBIAS", "VSS", 24, 2, 3),
-    "XMR10": ("n", "RT", "VCMREF", "VSS", 2.58, 6.2, 3),
+    "XMR10": ("n", "RT", "VCMF", "VSS", 2.58, 6.2, 3),
     "XML7": ("p", "ZR", "VBL", "VDD", 12, 4, 1),
     "XMLA1": ("n", "LA", "ZR", "LT", 8, 1, 2),
-    "XMLA2": ("n", "VBL", "VCMREF", "LT", 8, 1, 2),
+    "XMLA2": ("n", "VBL", "VCMF", "LT", 8, 1, 2),
     "XMLA3": ("p", "LA", "LA", "VDD", 4, 1, 1),
     "XMLA4": ("p", "VBL", "LA", "VDD", 4, 1, 1),
     "XMLA5": ("n", "LT", "IBIAS", "VSS", 32, 2, 4),
@@ -50,6 +50,8 @@ BIAS = {
     "XMS1": ("p", "VBPS", "VBP", "VDD", 48, 2, 6),
     "XMS2": ("n", "VBPS", "IBIAS", "VSS", 8, 2, 1),
     "XMS3": ("p", "VSS", "VBPS", "VBP", 10, 0.5, 2),
+    "XMS4": ("n", "VCMF", "POR", "VCMREF", 20, 2, 4),
+    "XMS5": ("n", "POR", "IBIAS", "VSS", 2, 2, 1),
 }
 
 # resistors of both paths from one unit bar: P and N nets, stages in series, bars in parallel a stage
@@ -76,6 +78,7 @@ LADDERS = [
     ((1, 155.5), chain(2, {0: "VDD", 2: "VCMREF"})),
     ((1, 155.5), chain(6, {0: "VREFP", 6: "VCMREF"})),
     ((1, 155.5), chain(3, {0: "VCMREF", 3: "VSS"})),
+    ((0.5, 95.5), chain(3, {0: "VCMREF", 3: "VCMF"})),
     ((1, 39.2), chain(2, {0: "PCD", 2: "VBPC"})),
     ((2, 96.5), chain(4, {0: "ZR", 4: "SR"})),
     ((2, 96.5), chain(8, {0: "SR", 8: "VSS"})),
@@ -93,9 +96,12 @@ CAPS = [
     ("dummyout", ("DOPY", "VSS"), ("DONY", "VSS"), 2, UNIT_CAP),
     ("in", ("MIP", "MIN"), ("MIN", "MIP"), 4, UNIT_CAP),
     ("vbp", ("VBP", "VDD"), ("VBP", "VDD"), 2, UNIT_CAP),
+    ("vbpc", ("VBPC", "PCD"), ("VBPC", "PCD"), 3, UNIT_CAP),
+    ("vcmf", ("VCMF", "VSS"), ("VCMF", "VSS"), 1, UNIT_CAP),
 ]
 SINGLE_CAPS = [("VBP", "VDD", UNIT_CAP), ("VDD", "VBL", UNIT_CAP), ("VBNC", "VSS", UNIT_CAP),
-               ("VBNC2", "VSS", UNIT_CAP), ("VCMIN", "VSS", UNIT_CAP), ("VCMREF", "VSS", UNIT_CAP)]
+               ("VBNC2", "VSS", UNIT_CAP), ("VCMIN", "VSS", UNIT_CAP), ("VCMREF", "VSS", UNIT_CAP),
+               ("VDD", "POR", UNIT_CAP), ("VDD", "POR", UNIT_CAP), ("VDD", "POR", UNIT_CAP)]
 ARRAY_COLUMNS = 10
 
 # floorplan

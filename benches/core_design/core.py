@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Design figures of the core as signoff gives it (schematic or extracted): each OTA's branch and
-peak output current, the loop gain of each integrator at 100 kHz, the supply current by block and
-the first integrator's supply rejection in the pulse state.
+"""Core design figures as signoff gives the core, schematic or extracted; a command bench.
 
-The core's loops are cut as in the stability bench, so that Tian's probes fit, and the OTA devices
-are found by connection, which holds for the extracted core too. Run by signoff as a command bench.
-"""
+The loops are cut as in the stability bench so that Tian's probes fit, and the OTA devices are
+found by connection, so the same deck reads the extracted core."""
 
 import os
 import re
