@@ -85,10 +85,11 @@ echo "z_compression_pct = $&z_compression_pct"
 .endc
 
 * least Vds - Vdsat of each device class with x2 at both ends of its swing
-* (input pairs, tails, NMOS cascodes, PMOS cascodes, loads)
+* (input pairs, tails, NMOS cascodes, loads with their CMFB parts); the loads' Vds is taken
+* from their degenerated sources, so the source resistors' drop is already out of it
 .control
 setplot const
-let headroom = vector(5) * 0 + 1
+let headroom = vector(4) * 0 + 1
 set nulltargets = ( 0 0.3 )
 .endc
 .include benches/null.ctl
@@ -105,13 +106,9 @@ foreach device xmcp xmcn
   let margin = @n.xgmc.x1.{$device}.nsg13_lv_nmos[vds] - @n.xgmc.x1.{$device}.nsg13_lv_nmos[vdss]
   let const.headroom[2] = min(const.headroom[2], margin)
 end
-foreach device xmpcp xmpcn
+foreach device xmlp xmln xmlcp xmlcn
   let margin = abs(@n.xgmc.x1.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xgmc.x1.{$device}.nsg13_lv_pmos[vdss])
   let const.headroom[3] = min(const.headroom[3], margin)
-end
-foreach device xmlp xmln
-  let margin = abs(@n.xgmc.x1.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xgmc.x1.{$device}.nsg13_lv_pmos[vdss])
-  let const.headroom[4] = min(const.headroom[4], margin)
 end
 .endc
 .control
@@ -131,13 +128,9 @@ foreach device xmcp xmcn
   let margin = @n.xgmc.x1.{$device}.nsg13_lv_nmos[vds] - @n.xgmc.x1.{$device}.nsg13_lv_nmos[vdss]
   let const.headroom[2] = min(const.headroom[2], margin)
 end
-foreach device xmpcp xmpcn
+foreach device xmlp xmln xmlcp xmlcn
   let margin = abs(@n.xgmc.x1.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xgmc.x1.{$device}.nsg13_lv_pmos[vdss])
   let const.headroom[3] = min(const.headroom[3], margin)
-end
-foreach device xmlp xmln
-  let margin = abs(@n.xgmc.x1.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xgmc.x1.{$device}.nsg13_lv_pmos[vdss])
-  let const.headroom[4] = min(const.headroom[4], margin)
 end
 .endc
 .control
@@ -148,12 +141,10 @@ end
 let gmc_input_headroom_mv = 1000 * const.headroom[0]
 let gmc_tail_headroom_mv = 1000 * const.headroom[1]
 let gmc_ncascode_headroom_mv = 1000 * const.headroom[2]
-let gmc_pcascode_headroom_mv = 1000 * const.headroom[3]
-let gmc_load_headroom_mv = 1000 * const.headroom[4]
+let gmc_load_headroom_mv = 1000 * const.headroom[3]
 echo "gmc_input_headroom_mv = $&gmc_input_headroom_mv"
 echo "gmc_tail_headroom_mv = $&gmc_tail_headroom_mv"
 echo "gmc_ncascode_headroom_mv = $&gmc_ncascode_headroom_mv"
-echo "gmc_pcascode_headroom_mv = $&gmc_pcascode_headroom_mv"
 echo "gmc_load_headroom_mv = $&gmc_load_headroom_mv"
 set nulltargets = ( 0 0 )
 .endc

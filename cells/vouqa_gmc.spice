@@ -9,49 +9,60 @@ X1 VDD VSS YP YN ZP ZN DZP DZN OUTP OUTN IBGMC OUTP OUTN vouqa_gmc_core
 *
 * Loop scaling: Gm/C_g = 1.6e7/k1 per second and R_d C_g = 35.6 ns, both kept from the
 * first cut (Gm 0.5 mS, C_g 3.125 pF, R_d 11.4 k at k1 = 0.1). Here k1 = 0.12, so Gm is
-* 0.31 mS against an effective C_g of 2.29 pF, and R_d is 15.5 k. The pairs are linear to
+* 0.195 mS against an effective C_g of 1.46 pF, and R_d is 24.3 k. The pairs are linear to
 * 5 % at 0.31 V (y) and 0.28 V (z); for another k1, R_s scales with it and C_g, R_d follow.
 * For more current at the same linear range, R_s, R_d and 1/C_g scale down with it.
+* Most of C_g is device capacitance (loads, cascodes), so the MIM part must be trimmed
+* again whenever the loads or cascodes change size.
 *
 * Mirrors and their references use the same finger width, because the kit's threshold
 * moves with finger width (a 40 um single finger sat 0.11 V above 10 um fingers).
+* Every PMOS on VBP is a set of 10u x 4u fingers at 0.75 uA each with its own source
+* resistor that drops the loads' 25 mV, so the replica sets all of them.
 .subckt vouqa_gmc_core VDD VSS YP YN ZP ZN DZP DZN OUTP OUTN IBGMC SENSEP SENSEN
 
 * bias
-XMB0 IBGMC IBGMC VSS VSS sg13_lv_nmos w=32u l=2u ng=8          $ 10 uA diode, 4u x 2u fingers
-XMB1 NR IBGMC VSS VSS sg13_lv_nmos w=48u l=2u ng=12          $ 15 uA tail replica
+XMB0 IBGMC IBGMC VSS VSS sg13_lv_nmos w=64u l=2u ng=16          $ 10 uA diode, 4u x 2u fingers
+XMB1 NR IBGMC VSS VSS sg13_lv_nmos w=96u l=2u ng=24          $ 15 uA tail replica
 XMRYP VBP YP NR VSS sg13_lv_nmos w=0.9u l=0.13u ng=1          $ input replica, a quarter on each input
 XMRYN VBP YN NR VSS sg13_lv_nmos w=0.9u l=0.13u ng=1          $ input replica
 XMRZP VBP ZP NR VSS sg13_lv_nmos w=0.9u l=0.13u ng=1          $ input replica
 XMRZN VBP ZN NR VSS sg13_lv_nmos w=0.9u l=0.13u ng=1          $ input replica
-XMBP PB1 VBP VDD VDD sg13_lv_pmos w=90u l=2u ng=9          $ load replica, 10u fingers as the loads
-XMBPC VBP VCP PB1 VDD sg13_lv_pmos w=120u l=0.5u ng=6          $ cascode replica, puts PB1 at the LP level
-XMB2 VCP IBGMC VSS VSS sg13_lv_nmos w=8u l=2u ng=2          $ 2.5 uA into cascode bias
-XMBCP VCP VCP VDD VDD sg13_lv_pmos w=1u l=0.86u ng=1          $ weak diode, VCP ~0.48 V at tt
+XRBP VDD PB1 VSS rppd w=1u l=6.43u          $ 1.67 k
+XMBP VBP VBP PB1 VDD sg13_lv_pmos w=200u l=4u ng=20          $ load replica, 15 uA
+
+* VBP start-up
+* The gates on VBP hold about 60 pF, which the supply ramp lifts with VDD, and the 15 uA
+* replica alone brings VBP down too slowly. XMS3 pulls it down until XMS1 outruns XMS2,
+* and then stays off, so the replica alone sets VBP.
+XRS1 VDD PS1 VSS rppd w=1u l=21.36u          $ 5.6 k
+XMS1 VBPS VBP PS1 VDD sg13_lv_pmos w=60u l=4u ng=6          $ 4.5 uA at the final VBP
+XMS2 VBPS IBGMC VSS VSS sg13_lv_nmos w=8u l=2u ng=2          $ 1.25 uA
+XMS3 VSS VBPS VBP VDD sg13_lv_pmos w=10u l=0.5u ng=2          $ pulls VBP down while VBPS is low
 
 * y pair
-XMTYP SYP IBGMC VSS VSS sg13_lv_nmos w=288u l=2u ng=72          $ 90 uA tail
-XMTYN SYN IBGMC VSS VSS sg13_lv_nmos w=288u l=2u ng=72          $ 90 uA tail
-XMYP CSN YP SYP VSS sg13_lv_nmos w=18u l=0.13u ng=3          $ short L for high Vth
-XMYN CSP YN SYN VSS sg13_lv_nmos w=18u l=0.13u ng=3          $ short L for high Vth
-XRSYP SYP MY VSS rppd w=1u l=9.17u          $ half of R_s, 2.38 k
-XRSYN MY SYN VSS rppd w=1u l=9.17u          $ half of R_s, 2.38 k
+XMTYP SYP IBGMC VSS VSS sg13_lv_nmos w=368u l=2u ng=92          $ 57 uA, weak inversion for Vdsat at ss_cold
+XMTYN SYN IBGMC VSS VSS sg13_lv_nmos w=368u l=2u ng=92          $ 57 uA tail
+XMYP CSN YP SYP VSS sg13_lv_nmos w=12u l=0.13u ng=3          $ short L for high Vth, 51 uA
+XMYN CSP YN SYN VSS sg13_lv_nmos w=12u l=0.13u ng=3          $ short L for high Vth, 51 uA
+XRSYP SYP MY VSS rppd w=1u l=14.84u          $ half of R_s, 3.85 k
+XRSYN MY SYN VSS rppd w=1u l=14.84u          $ half of R_s, 3.85 k
 
 * z pair
-XMTZP SZP IBGMC VSS VSS sg13_lv_nmos w=288u l=2u ng=72          $ 90 uA tail
-XMTZN SZN IBGMC VSS VSS sg13_lv_nmos w=288u l=2u ng=72          $ 90 uA tail
-XMZP CSN ZP SZP VSS sg13_lv_nmos w=18u l=0.13u ng=3          $ matched to y pair
-XMZN CSP ZN SZN VSS sg13_lv_nmos w=18u l=0.13u ng=3          $ matched to y pair
-XRSZP SZP MZ VSS rppd w=1u l=9.17u          $ half of R_s
-XRSZN MZ SZN VSS rppd w=1u l=9.17u          $ half of R_s
+XMTZP SZP IBGMC VSS VSS sg13_lv_nmos w=368u l=2u ng=92          $ 57 uA tail
+XMTZN SZN IBGMC VSS VSS sg13_lv_nmos w=368u l=2u ng=92          $ 57 uA tail
+XMZP CSN ZP SZP VSS sg13_lv_nmos w=12u l=0.13u ng=3          $ matched to y pair
+XMZN CSP ZN SZN VSS sg13_lv_nmos w=12u l=0.13u ng=3          $ matched to y pair
+XRSZP SZP MZ VSS rppd w=1u l=14.84u          $ half of R_s
+XRSZN MZ SZN VSS rppd w=1u l=14.84u          $ half of R_s
 
 * zero DAC
-XRDP DZP CSN VSS rppd w=1u l=59.7u          $ 15.5 k
-XRDN DZN CSP VSS rppd w=1u l=59.7u          $ 15.5 k
+XRDP DZP CSN VSS rppd w=1u l=93.6u          $ 24.3 k
+XRDN DZN CSP VSS rppd w=1u l=93.6u          $ 24.3 k
 
 * NMOS cascodes
-XMCP OUTP GCP CSP VSS sg13_lv_nmos w=540u l=0.75u ng=36          $ low Vdsat for the bottom of the swing
-XMCN OUTN GCN CSN VSS sg13_lv_nmos w=540u l=0.75u ng=36          $ low Vdsat for the bottom of the swing
+XMCP OUTP GCP CSP VSS sg13_lv_nmos w=330u l=0.75u ng=22          $ low Vdsat for the bottom of the swing
+XMCN OUTN GCN CSN VSS sg13_lv_nmos w=330u l=0.75u ng=22          $ low Vdsat for the bottom of the swing
 
 * cascode regulation
 * Each amplifier is split in two halves, one on each pair's R_s midpoint, so the
@@ -59,45 +70,56 @@ XMCN OUTN GCN CSN VSS sg13_lv_nmos w=540u l=0.75u ng=36          $ low Vdsat for
 * y-against-z common-mode difference stays common mode at the output.
 * The cascode sources sit one aux Vgs less one follower Vsg above that mean, so the
 * input Vds follows the input common mode and the input Vdsat over temperature.
-XMFP VSS CSP FP FP sg13_lv_pmos w=96u l=0.5u ng=12          $ weak inversion, Vsg sets the input Vds
-XMFN VSS CSN FN FN sg13_lv_pmos w=96u l=0.5u ng=12          $ weak inversion, Vsg sets the input Vds
-XMFLP FP VBP VDD VDD sg13_lv_pmos w=30u l=2u ng=3          $ 5 uA
-XMFLN FN VBP VDD VDD sg13_lv_pmos w=30u l=2u ng=3          $ 5 uA
+XMFP VSS CSP FP FP sg13_lv_pmos w=72u l=0.5u ng=9          $ weak inversion, Vsg sets the input Vds
+XMFN VSS CSN FN FN sg13_lv_pmos w=72u l=0.5u ng=9          $ weak inversion, Vsg sets the input Vds
+XRFLP VDD PFP VSS rppd w=1u l=21.36u          $ 5.6 k
+XRFLN VDD PFN VSS rppd w=1u l=21.36u          $ 5.6 k
+XMFLP FP VBP PFP VDD sg13_lv_pmos w=60u l=4u ng=6          $ 4.5 uA
+XMFLN FN VBP PFN VDD sg13_lv_pmos w=60u l=4u ng=6          $ 4.5 uA
 XMAPY GCP FP MY VSS sg13_lv_nmos w=2.2u l=0.13u ng=2          $ half on the y midpoint
 XMAPZ GCP FP MZ VSS sg13_lv_nmos w=2.2u l=0.13u ng=2          $ half on the z midpoint
 XMANY GCN FN MY VSS sg13_lv_nmos w=2.2u l=0.13u ng=2          $ half on the y midpoint
 XMANZ GCN FN MZ VSS sg13_lv_nmos w=2.2u l=0.13u ng=2          $ half on the z midpoint
-XMALP GCP VBP VDD VDD sg13_lv_pmos w=60u l=2u ng=6          $ 10 uA
-XMALN GCN VBP VDD VDD sg13_lv_pmos w=60u l=2u ng=6          $ 10 uA
+XRALP VDD PAP VSS rppd w=1u l=9.17u          $ 2.4 k
+XRALN VDD PAN VSS rppd w=1u l=9.17u          $ 2.4 k
+XMALP GCP VBP PAP VDD sg13_lv_pmos w=140u l=4u ng=14          $ 10.5 uA
+XMALN GCN VBP PAN VDD sg13_lv_pmos w=140u l=4u ng=14          $ 10.5 uA
 
-* PMOS loads
-XMLP LP VBP VDD VDD sg13_lv_pmos w=870u l=2u ng=87          $ 143 uA fixed part, L = 2u for 1/f
-XMLN LN VBP VDD VDD sg13_lv_pmos w=870u l=2u ng=87          $ 143 uA fixed part, L = 2u for 1/f
-XMLCP LP VCMFB VDD VDD sg13_lv_pmos w=190u l=2u ng=19          $ 24 uA under CMFB
-XMLCN LN VCMFB VDD VDD sg13_lv_pmos w=190u l=2u ng=19          $ 24 uA under CMFB
-XMPCP OUTP VCP LP VDD sg13_lv_pmos w=1160u l=0.5u ng=58          $ cascode, top of swing
-XMPCN OUTN VCP LN VDD sg13_lv_pmos w=1160u l=0.5u ng=58          $ cascode, top of swing
+* degenerated PMOS loads
+* The fixed part and the CMFB part share one source resistor, so together they act as one
+* device with gm R of 0.35 to 0.5. At ff_hot the stack leaves only 25 mV for the resistor
+* after the NMOS cascode and the loads' Vdsat, both with 30 mV, at the swing extremes.
+* The fingers run at 0.75 uA in weak inversion for the lowest Vdsat at L = 4u.
+XRLP VDD LP VSS rppd w=4u l=3.71u          $ 241 Ohm, 25 mV at 104 uA
+XRLN VDD LN VSS rppd w=4u l=3.71u          $ 241 Ohm
+XMLP OUTP VBP LP VDD sg13_lv_pmos w=1200u l=4u ng=120          $ 90 uA fixed part, L = 4u for ro
+XMLN OUTN VBP LN VDD sg13_lv_pmos w=1200u l=4u ng=120          $ 90 uA fixed part, L = 4u for ro
+XMLCP OUTP VCMFB LP VDD sg13_lv_pmos w=180u l=4u ng=18          $ 14 uA under CMFB
+XMLCN OUTN VCMFB LN VDD sg13_lv_pmos w=180u l=4u ng=18          $ 14 uA under CMFB
 
 * CMFB reference
-XRCM1 VDD VCMREF VSS rppd w=0.5u l=708u          $ VCMREF = 0.615 VDD
-XRCM2 VCMREF VSS VSS rppd w=0.5u l=1132u          $ 1.2 uA divider
+* VCMREF sits 0.45 of the way from the cascode sources to VDD, so the output common mode
+* follows the cascode sources up with temperature and leaves both ends of the swing room.
+XRCM1 VDD VCMREF VSS rppd w=0.5u l=825u          $ 420 k
+XRCM2 VCMREF CSP VSS rppd w=0.5u l=1342u          $ 698 k
+XRCM3 VCMREF CSN VSS rppd w=0.5u l=1342u          $ 698 k
 XCCM VCMREF VSS cap_cmim w=10u l=10u          $ filters divider noise
 
 * CMFB difference-difference sense
-XMTA SA IBGMC VSS VSS sg13_lv_nmos w=16u l=2u ng=4          $ 5 uA
-XMTB SB IBGMC VSS VSS sg13_lv_nmos w=16u l=2u ng=4          $ 5 uA
+XMTA SA IBGMC VSS VSS sg13_lv_nmos w=32u l=2u ng=8          $ 5 uA
+XMTB SB IBGMC VSS VSS sg13_lv_nmos w=32u l=2u ng=8          $ 5 uA
 XMSA1 D1 SENSEP SA VSS sg13_lv_nmos w=1u l=2u ng=1          $ moderate inversion, +-0.15 V range
 XMSA2 VCMFB VCMREF SA VSS sg13_lv_nmos w=1u l=2u ng=1          $ matched sense device
 XMSB1 D1 SENSEN SB VSS sg13_lv_nmos w=1u l=2u ng=1          $ matched sense device
 XMSB2 VCMFB VCMREF SB VSS sg13_lv_nmos w=1u l=2u ng=1          $ matched sense device
-XMD1 PD1 D1 VDD VDD sg13_lv_pmos w=40u l=2u ng=4          $ dummy load, keeps pairs balanced
-XMD1C D1 VCP PD1 VDD sg13_lv_pmos w=40u l=0.5u ng=2          $ cascode replica
-XMD2 PD2 VCMFB VDD VDD sg13_lv_pmos w=40u l=2u ng=4          $ 4:19 into the CMFB part
-XMD2C VCMFB VCP PD2 VDD sg13_lv_pmos w=40u l=0.5u ng=2          $ cascode replica, PD2 at the LP level
+XRD1 VDD PD1 VSS rppd w=1u l=19.26u          $ 5.0 k
+XRD2 VDD PD2 VSS rppd w=1u l=19.26u          $ 5.0 k
+XMD1 D1 D1 PD1 VDD sg13_lv_pmos w=60u l=4u ng=6          $ dummy load, keeps pairs balanced
+XMD2 VCMFB VCMFB PD2 VDD sg13_lv_pmos w=60u l=4u ng=6          $ 1:3 into the CMFB part
 
 * integrating capacitors
-XCGP OUTP VSS cap_cmim w=26.2u l=26.2u          $ 1.03 pF, 2.29 pF with devices and latch
-XCGN OUTN VSS cap_cmim w=26.2u l=26.2u          $ matched to XCGP
+XCGP OUTP VSS cap_cmim w=12.7u l=12.7u          $ 0.24 pF, 1.46 pF with devices and latch
+XCGN OUTN VSS cap_cmim w=12.7u l=12.7u          $ matched to XCGP
 
 * estimated wire loads
 Cw_outp OUTP VSS 20f
@@ -111,4 +133,6 @@ Cw_fp FP VSS 10f
 Cw_fn FN VSS 10f
 Cw_my MY VSS 10f
 Cw_mz MZ VSS 10f
+Cw_lp LP VSS 15f
+Cw_ln LN VSS 15f
 .ends vouqa_gmc_core
