@@ -9,7 +9,7 @@ X1 VDD VSS YP YN ZP ZN DZP DZN OUTP OUTN IBGMC OUTP OUTN vouqa_gmc_core
 *
 * Loop scaling: Gm/C_g = 1.6e7/k1 per second and R_d C_g = 35.6 ns, both kept from the
 * first cut (Gm 0.5 mS, C_g 3.125 pF, R_d 11.4 k at k1 = 0.1). Here k1 = 0.12, so Gm is
-* 0.195 mS against an effective C_g of 1.46 pF, and R_d is 24.3 k. The pairs are linear to
+* 0.208 mS against an effective C_g of 1.56 pF, and R_d is 22.8 k. The pairs are linear to
 * 5 % at 0.31 V (y) and 0.28 V (z); for another k1, R_s scales with it and C_g, R_d follow.
 * For more current at the same linear range, R_s, R_d and 1/C_g scale down with it.
 * Most of C_g is device capacitance (loads, cascodes), so the MIM part must be trimmed
@@ -45,20 +45,20 @@ XMTYP SYP IBGMC VSS VSS sg13_lv_nmos w=368u l=2u ng=92          $ 57 uA, weak in
 XMTYN SYN IBGMC VSS VSS sg13_lv_nmos w=368u l=2u ng=92          $ 57 uA tail
 XMYP CSN YP SYP VSS sg13_lv_nmos w=12u l=0.13u ng=3          $ short L for high Vth, 51 uA
 XMYN CSP YN SYN VSS sg13_lv_nmos w=12u l=0.13u ng=3          $ short L for high Vth, 51 uA
-XRSYP SYP MY VSS rppd w=1u l=14.84u          $ half of R_s, 3.85 k
-XRSYN MY SYN VSS rppd w=1u l=14.84u          $ half of R_s, 3.85 k
+XRSYP SYP MY VSS rppd w=1u l=13.36u          $ half of R_s, 3.47 k
+XRSYN MY SYN VSS rppd w=1u l=13.36u          $ half of R_s, 3.47 k
 
 * z pair
 XMTZP SZP IBGMC VSS VSS sg13_lv_nmos w=368u l=2u ng=92          $ 57 uA tail
 XMTZN SZN IBGMC VSS VSS sg13_lv_nmos w=368u l=2u ng=92          $ 57 uA tail
 XMZP CSN ZP SZP VSS sg13_lv_nmos w=12u l=0.13u ng=3          $ matched to y pair
 XMZN CSP ZN SZN VSS sg13_lv_nmos w=12u l=0.13u ng=3          $ matched to y pair
-XRSZP SZP MZ VSS rppd w=1u l=14.84u          $ half of R_s
-XRSZN MZ SZN VSS rppd w=1u l=14.84u          $ half of R_s
+XRSZP SZP MZ VSS rppd w=1u l=13.36u          $ half of R_s
+XRSZN MZ SZN VSS rppd w=1u l=13.36u          $ half of R_s
 
 * zero DAC
-XRDP DZP CSN VSS rppd w=1u l=93.6u          $ 24.3 k
-XRDN DZN CSP VSS rppd w=1u l=93.6u          $ 24.3 k
+XRDP DZP CSN VSS rppd w=1u l=87.6u          $ 22.8 k
+XRDN DZN CSP VSS rppd w=1u l=87.6u          $ 22.8 k
 
 * NMOS cascodes
 XMCP OUTP GCP CSP VSS sg13_lv_nmos w=330u l=0.75u ng=22          $ low Vdsat for the bottom of the swing
@@ -118,8 +118,8 @@ XMD1 D1 D1 PD1 VDD sg13_lv_pmos w=60u l=4u ng=6          $ dummy load, keeps pai
 XMD2 VCMFB VCMFB PD2 VDD sg13_lv_pmos w=60u l=4u ng=6          $ 1:3 into the CMFB part
 
 * integrating capacitors
-XCGP OUTP VSS cap_cmim w=12.7u l=12.7u          $ 0.24 pF, 1.46 pF with devices and latch
-XCGN OUTN VSS cap_cmim w=12.7u l=12.7u          $ matched to XCGP
+XCGP OUTP VSS cap_cmim w=15.2u l=15.2u          $ 0.35 pF, 1.56 pF with devices and latch
+XCGN OUTN VSS cap_cmim w=15.2u l=15.2u          $ matched to XCGP
 
 * estimated wire loads
 Cw_outp OUTP VSS 20f
