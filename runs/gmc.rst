@@ -113,3 +113,74 @@ The load headroom at ss_cold is 0.3 mV short of the 30 mV row.
 VCP comes from a diode on a quarter of IBGMC, so it rose when IBGMC fell from 12 to 10 uA at that corner.
 Moving VCP down shifts LP by about 0.8 times as much at ss_cold as at tt, so the 0.3 mV the loads need there would leave the PMOS cascodes at tt with about 0.5 mV above their row.
 A VCP that tracks the loads' Vdsat over temperature, or an output common mode a few millivolts lower, would give both some margin.
+
+Third cut of the gm-C
+=====================
+
+The PMOS cascodes are gone. Each load is a fixed part on VBP and a CMFB part on VCMFB, at L = 4 um, and both share one rppd source resistor to VDD.
+Every other PMOS on VBP (replica, followers' and regulators' sources, CMFB dummies, start-up) is built from the same 10 um x 4 um fingers at 0.75 uA with its own resistor for the same drop, so the replica sets them all.
+The tails run at 57 uA instead of 89 uA, and the inputs, R_s, the NMOS cascodes, C_g and R_d follow the loop scaling (Gm/C_g = 1.6e7/k1 per second at k1 = 0.12, R_d C_g = 35.6 ns).
+Two more changes came out of the corners:
+
+* VCMREF is a divider from VDD to the cascode sources (0.45 of the way up) instead of a fixed fraction of VDD. The cascode sources rise by about 0.25 V from ss_cold to ff_hot, and the output common mode has to follow them to keep the NMOS cascode out of triode at ff_hot.
+* A three-device start-up pulls VBP down after the supply ramp, as in the core. The VBP gates hold about 60 pF, and without it the cascode sources sat at ground for 2 us at tt while the replica alone slewed VBP down (1.95 us settling).
+
+Figures on the cells
+--------------------
+
+Each figure is from ``signoff sim signoff/vouqa.toml BENCH --corner X`` with the extracted second-cut core (``make pex``) and the gm-C schematic, at commit 95b8fc4.
+Noise is the ``noise`` bench at 105 C, between pulses, a ``.noise`` estimate.
+
+=================================== ======= ======= ======= ============
+Figure                              tt      ss_cold ff_hot  bench
+=================================== ======= ======= ======= ============
+supply current (uA)                 271     226     324     startup
+DC gain (dB)                        35.6    36.6    33.7    gmc
+zero-DAC step spread (%)            1.31    1.27    3.33    gmc
+y / z compression (%)               4.1/3.2 0.6/1.0 3.1/2.3 gmc
+common-mode rejection at 1 MHz (dB) 139.7   140.1   141.1   gmc
+headroom, input pairs (mV)          36.2    49.5    31.5    gmc
+headroom, tails (mV)                107.1   32.6    189.3   gmc
+headroom, NMOS cascodes (mV)        92.7    120.1   34.7    gmc
+headroom, loads (mV)                117.7   193.1   34.5    gmc
+Gm (mS)                             0.208   0.202   0.216   gmc
+C_g, effective (pF)                 1.565   1.557   1.620   gmc
+CMFB phase margin (deg)             65.8    61.2            stability
+start-up settling (us)              1.51    1.73    1.43    startup
+noise, gm-C share (uV)              53.1    71.2    38.7    noise
+noise, total (uV)                   65.1    84.2    50.2    noise
+=================================== ======= ======= ======= ============
+
+Against the second cut on the same core the gm-C draws 271 instead of 395 uA at tt, and its noise share rises from 50.5 to 53.1 uV at tt and from 67.7 to 71.2 uV at ss_cold.
+The ``modulator`` bench at tt reads 1007 uW in all (1161 uW in the second cut) and a ones-density error of 0.0055.
+A copy with the regulators' input devices at 24 um x 0.3 um sits with its cascode sources at 5 mV and fails the start-up bench with an error.
+
+Attempts
+--------
+
+Attempts 1 to 3 are from a development deck of the gm-C alone (ideal y and z at the core's levels, IBGMC 10 uA, latch load), the others from the benches as above.
+
+== ================================================================================== ==================================================================
+#  change                                                                             figures
+== ================================================================================== ==================================================================
+1  loads at L = 4 um, 1.5 uA a finger, 63 mV across R, tails at 57 uA                  DC gain 34.9 dB at tt, loads -44 mV of headroom at ff_hot
+2  attempt 1 with loads at L = 8 um, same current density                              38.3 dB at tt, 33.9 dB at ff_hot; dropped for four times the gate area
+3  loads at 0.75 uA a finger, 57 mV                                                    ff_hot: NMOS cascode 21.8 mV, loads 20.3 mV, spread 4.8 %
+4  40 mV                                                                               ff_hot: NMOS cascode 21.9 mV, loads 38.8 mV
+5  35 mV, output common mode moved down                                                ss_cold tail 22.2 mV; the common mode went the wrong way at ff_hot
+6  25 mV, tails at 0.625 uA a finger, inputs 12 um, VCMREF recentred (kept)             every headroom class 32.5 mV or more at every corner
+7  R_s a tenth lower, C_g and R_d trimmed (kept)                                       Gm 0.195 to 0.208 mS, y compression 3.7 to 4.1 % at tt
+== ================================================================================== ==================================================================
+
+Where the limits are
+--------------------
+
+The stack at ff_hot sets everything. There the core puts y and z at 0.78 and 0.77 V, the inputs' Vgs is small, and the cascode sources sit at 0.55 V, while the tails keep 190 mV they cannot use.
+Above the cascode sources the NMOS cascode, the 0.3 V of output swing and the loads each need their Vdsat plus 30 mV, and the L = 4 um loads in weak inversion need about 0.16 V.
+That leaves 25 mV for the source resistors, not the 63 mV that dropping the PMOS cascodes was expected to free.
+At ss_cold the tails are the tight class instead (32.6 mV), and any change of the inputs' Vgs moves ff_hot's stack by about 1.3 times as much the other way.
+
+With 25 mV across R, gm R is 0.35 to 0.5, so the loads' noise current falls by only about a tenth, and their output resistance rises by about 1.4.
+The pair's Gm per load current is fixed by the 5 % linearity at 0.31 V, so the DC gain is about 2 per volt times the loads' Early voltage times 1 + gm R, and at L = 4 um that is 34 to 37 dB.
+40 dB at ff_hot needs about 2.2 times the output resistance, which longer loads give only at several times the gate area and drain capacitance (most of C_g is already device capacitance, 1.2 of 1.56 pF).
+The noise follows the current: every term is referred to y through Gm, which fell with the tails from 0.305 to 0.208 mS, while the loads' and tails' noise currents fell only with the square root of their current.
