@@ -145,7 +145,7 @@ headroom, NMOS cascodes (mV)        92.7    120.1   34.7    gmc
 headroom, loads (mV)                117.7   193.1   34.5    gmc
 Gm (mS)                             0.208   0.202   0.216   gmc
 C_g, effective (pF)                 1.565   1.557   1.620   gmc
-CMFB phase margin (deg)             65.8    61.2            stability
+CMFB phase margin (deg)             65.8    61.2    72.4    stability
 start-up settling (us)              1.51    1.73    1.43    startup
 noise, gm-C share (uV)              53.1    71.2    38.7    noise
 noise, total (uV)                   65.1    84.2    50.2    noise
