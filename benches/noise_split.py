@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Input-referred noise from the .noise spectra, integrated by us, and each block's share of it."""
+"""Input-referred noise from the .noise spectra, integrated by us, and each block's share of it,
+for one frozen state or as the duty-weighted mean of the DAC's three states."""
 import argparse
 import os
 import re
@@ -29,6 +30,10 @@ BLOCKS = [
 
 # the device noise must add up to ngspice's output spectrum within this
 SUM_TOLERANCE = 0.01
+
+# share of each clock period that the DAC spends in each state: the RZ pulse fills half of it,
+# and a one and a zero are equally likely over a long record
+STATES = [("between", 0.5), ("one", 0.25), ("zero", 0.25)]
 
 
 class MeasureError(Exception):
@@ -137,22 +142,52 @@ def split(spectra, flat_core=None):
     return total, shares
 
 
+def weighted(states):
+    """Duty-weighted mean of each state's noise power: states maps a state of STATES to its
+    (total, shares); returns the mean total and shares in Vrms."""
+    if set(states) != {name for name, _ in STATES}:
+        raise MeasureError(f"the weighting needs the states {[name for name, _ in STATES]}, not {sorted(states)}")
+    total = np.sqrt(sum(weight * states[name][0] ** 2 for name, weight in STATES))
+    shares = {block: float(np.sqrt(sum(weight * states[name][1][block] ** 2 for name, weight in STATES)))
+              for block, _ in BLOCKS}
+    return float(total), shares
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spectra", help="ASCII raw file of the spectral plot, in $SIGNOFF_DIR unless absolute")
+    parser.add_argument("spectra", nargs="+", help="ASCII raw file of the spectral plot, in $SIGNOFF_DIR unless "
+                        "absolute: one frozen state, or the three states between, one and zero in that order")
+    parser.add_argument("--netlist", help="netlist that holds the core (default: cells.spice in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, args.spectra)
-    cells = os.path.join(folder, "cells.spice")
+    cells = args.netlist or os.path.join(folder, "cells.spice")
+    if len(args.spectra) not in (1, len(STATES)):
+        print(f"noise_split: give one spectrum or {len(STATES)}, not {len(args.spectra)}", file=sys.stderr)
+        return 1
     try:
         flat_core = flat_core_blocks(cells) if os.path.isfile(cells) else None
-        total, shares = split(read_spectra(path), flat_core)
+        spectra = [read_spectra(os.path.join(folder, path)) for path in args.spectra]
+        if any(not np.array_equal(each["frequency"], spectra[0]["frequency"]) for each in spectra):
+            raise MeasureError("the states' spectra do not share one frequency scale")
+        results = [split(each, flat_core) for each in spectra]
     except MeasureError as error:
         print(f"noise_split: {error}", file=sys.stderr)
         return 1
+    if len(results) == 1:
+        total, shares = results[0]
+        print(f"noise_uvrms = {total * 1e6:.3f}")
+        for block, value in shares.items():
+            print(f"noise_{block}_uv = {value * 1e6:.3f}")
+        return 0
+    states = {name: result for (name, _), result in zip(STATES, results)}
+    total, shares = weighted(states)
     print(f"noise_uvrms = {total * 1e6:.3f}")
+    for name, _ in STATES:
+        print(f"noise_{name}_uvrms = {states[name][0] * 1e6:.3f}")
     for block, value in shares.items():
         print(f"noise_{block}_uv = {value * 1e6:.3f}")
+        for name, _ in STATES:
+            print(f"noise_{block}_{name}_uv = {states[name][1][block] * 1e6:.3f}")
     return 0
 
 

@@ -11,6 +11,9 @@
 * ngspice's meas skips a crossing in the first interval of a sweep, so the crossing is found from
 * the error's signs instead. A failed search clears nulled for the rest of the run.
 * Every analysis starts a new plot, so the search state lives in shell variables.
+* With nullfine set, a second sweep of 64 steps across the bracket narrows it before the false
+* position, because a stiff state (an OTA steered by a forced current) needs gmin stepping for
+* every fresh operating point and a sweep does not.
 .control
 if $?nulled = 0
   set nulled = 1
@@ -69,6 +72,35 @@ foreach knob $nullindex
   if $found = 0
     echo "error: $plus - $minus keeps its sign with $source over +-$span"
     set nulled = 0
+  end
+
+  * finer sweep across the bracket
+  if $?nullfine
+    if $bracketed = 1
+      let fine = ($highset - $lowset) / 64
+      set fine = "$&fine"
+      dc $source $lowset $highset $fine
+      let error = v($plus) - v($minus) - $target
+      let flipped = (error * error[0]) le 0
+      let after = length(error) * (1 - mean(flipped))
+      if after lt length(error)
+        if after gt 0
+          set after = "$&after"
+          let before = $after - 1
+          set before = "$&before"
+          let highset = $lowset + $after * $fine
+          let lowset = $lowset + $before * $fine
+          let lowerr = error[$before]
+          let higherr = error[$after]
+          let crossing = $&lowset + lowerr / (lowerr - higherr) * $fine
+          set lowset = "$&lowset"
+          set highset = "$&highset"
+          set lowerr = "$&lowerr"
+          set higherr = "$&higherr"
+          set setting = "$&crossing"
+        end
+      end
+    end
   end
 
   * false position inside the bracket
