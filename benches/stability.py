@@ -26,6 +26,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pulse
 from netlist import MOS, NetlistError, core_devices
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,7 +89,10 @@ def classes(devices):
     for name, members in found.items():
         if not members:
             fail(f"no transistor of the {name} class found in the core")
-    return {name: [f"n.xcore.{d[0]}.nsg13_lv_{d[2]}" for d in members] for name, members in found.items()}
+    paths = {name: [f"n.xcore.{d[0]}.nsg13_lv_{d[2]}" for d in members] for name, members in found.items()}
+    for ota, gates in (("ota1", {"g1p", "g1n"}), ("ota2", {"g2p", "g2n"})):
+        paths[f"{ota}_inputs"] = [f"n.xcore.{d[0]}.nsg13_lv_{d[2]}" for d in inputs if d[1][1] in gates]
+    return paths
 
 
 def main():
@@ -103,6 +107,12 @@ def main():
         ports, devices = core_devices(told["SIGNOFF_NETLIST"])
     except (OSError, NetlistError) as error:
         fail(str(error))
+    work = Path(told["SIGNOFF_DIR"])
+    header, netlist = str(Path(told["SIGNOFF_HEADER"]).resolve()), str(Path(told["SIGNOFF_NETLIST"]).resolve())
+    try:
+        peaks = pulse.peak_currents(work, header, netlist, devices)
+    except pulse.BenchError as error:
+        fail(str(error))
     devices, moved = opened(devices)
     for cut, count in moved.items():
         if count == 0:
@@ -114,19 +124,25 @@ def main():
         if net not in nets:
             fail(f"the core has no net {net}")
 
-    work = Path(told["SIGNOFF_DIR"])
     core = [f"* vouqa_core with its loops cut, written by benches/stability.py",
             ".subckt vouqa_core_open " + " ".join(ports + extra)]
     core += [" ".join(words) for words in devices]
     core.append(".ends vouqa_core_open")
     lists = ["* headroom classes, written by benches/stability.py", ".control"]
-    lists += [f"set headroom_{name} = ( {' '.join(paths)} )" for name, paths in classes(devices).items()]
+    for name, paths in classes(devices).items():
+        lists.append(f"set {name} = ( {' '.join(paths)} )" if name.startswith("ota")
+                     else f"set headroom_{name} = ( {' '.join(paths)} )")
     lists.append(".endc")
     (work / "core_open.spice").write_text("\n".join(core) + "\n")
     (work / "headroom_devices.inc").write_text("\n".join(lists) + "\n")
+    try:
+        cut_outputs = {"ota1": ("o1p", "o1n"), "ota2": ("o2p", "o2n")}
+        (work / "pulse_force.inc").write_text(pulse.force_steps(pulse.current_sums(devices, cut_outputs, flat=True)))
+    except pulse.BenchError as error:
+        fail(str(error))
     deck = DECK.read_text().splitlines()
     includes = [f".include {Path(told['SIGNOFF_HEADER']).resolve()}", f".include {Path(told['SIGNOFF_NETLIST']).resolve()}",
-                ".include core_open.spice", ".include headroom_devices.inc"]
+                ".include core_open.spice", ".include headroom_devices.inc", ".include pulse_peaks.inc"]
     (work / "run.sp").write_text("\n".join(deck[:1] + includes + deck[1:]) + "\n")
     status = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=work, stdin=subprocess.DEVNULL,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
@@ -136,11 +152,31 @@ def main():
         fail(f"ngspice wrote no log (exit status {status})")
     log = log_path.read_text(errors="replace").splitlines()
     problems = [line.strip() for line in log if FAILED_RUN.search(line)]
+    figures = {}
     for line in log:
         if FIGURE.match(line):
             print(line.strip())
+            name, value = (part.strip() for part in line.split("=", 1))
+            figures[name] = value
     if status != 0 or problems:
         fail(f"ngspice exit status {status}: {problems[0][:160] if problems else 'no message'} (see {log_path})")
+    derived(figures, peaks)
+
+
+def derived(figures, peaks):
+    """Figures made from the deck's: each class's worse headroom of the two states, OTA1's loop
+    gain T at 100 kHz, and each OTA's branch current over its peak output current."""
+    try:
+        values = {name: float(value) for name, value in figures.items()}
+        for ota in ("ota1", "ota2"):
+            print(f"{ota}_peak_ua = {peaks[f'{ota}_peak_ua']:.3f}")
+            print(f"{ota}_branch_ratio = {values[f'{ota}_branch_ua'] / peaks[f'{ota}_peak_ua']:.4f}")
+        print(f"ota1_loop_gain = {10 ** (values['ota1_dm_gain_100khz_db'] / 20):.4f}")
+        for name in ["input", "ncascode", "pcascode", "psource", "tail"]:
+            worst = min(values[f"{name}_headroom_between_mv"], values[f"{name}_headroom_pulse_mv"])
+            print(f"{name}_headroom_mv = {worst:.3f}")
+    except (KeyError, ValueError) as error:
+        fail(f"the deck printed no usable figure {error}")
 
 
 if __name__ == "__main__":

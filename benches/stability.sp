@@ -19,10 +19,14 @@ En inn_src cm vd 0 -0.5
 Rip inp_src inp 50
 Rin inn_src inn 50
 
-* DAC nodes during a pulse
-Vdcm dac_cm 0 {input_cm}
-Rdp dac_cm dacp 50
-Rdn dac_cm dacn 50
+* DAC nodes through the switch resistance: at the input common mode between pulses, at the
+* references in a pulse
+Vdp dacp_src 0 {input_cm}
+Vdn dacn_src 0 {input_cm}
+Rdp dacp_src dacp 50
+Rdn dacn_src dacn 50
+.csparam refp={vrefp_level}
+.csparam refn={vrefn_level}
 
 * R_g returns to a fixed level, so the resonator loop is open
 Vx2 x2ref 0 {x2_level}
@@ -45,6 +49,11 @@ iota2_dmn 0 s2n dc 0 ac 0
 
 * differential current into OTA2's summing nodes sets z for the headroom runs
 Iz s2n s2p dc 0
+
+* Pulse-state stand-ins: each OTA's peak output current, from benches/pulse.py's transient, forced
+* at its outputs. They are quasi-static estimates of the state during a DAC pulse.
+Iota1 x1p x1n dc 0
+Iota2 zp zn dc 0
 
 * common-mode loops opened at the OTA outputs, so that the feedback through the sense gates
 * and that through C1, C_c and R_leak into the input pair's tail are both inside the loop
@@ -93,6 +102,28 @@ if $nulled = 0
   echo "error: operating point outside the swing window, no figures"
   quit
 end
+.endc
+
+
+* branch current of each OTA: its input pair's current a side, with both OTAs balanced
+.control
+let branch = 0
+foreach device $ota1_inputs
+  let branch = branch + abs(@{$device}[ids])
+end
+let branch_ua = 0.5e6 * branch
+echo "ota1_branch_ua = $&branch_ua"
+let branch = 0
+foreach device $ota2_inputs
+  let branch = branch + abs(@{$device}[ids])
+end
+let branch_ua = 0.5e6 * branch
+echo "ota2_branch_ua = $&branch_ua"
+.endc
+
+* Tian's loops; OTA1's in-band loop gain T is its differential loop's gain at 100 kHz, where C1
+* has long taken over from the OTA's output resistance and the low-pass is still in band
+.control
 set tianloops = ( ota1_dm ota1_cm ota2_dm ota2_cm gmc_cm leak )
 set tiansigns = ( -1 1 -1 1 1 1 )
 set tianxp = ( s1p o1p s2p o2p outp vbl )
@@ -122,18 +153,87 @@ set nulltargets = ( -0.21 -0.30 )
 .include benches/headroom.ctl
 .control
 if $nulled = 0
-  echo "error: swing extremes not reached, no headroom figures"
+  echo "error: swing extremes not reached between pulses, no headroom figures"
   quit
 end
-let input_headroom_mv = 1000 * const.headroom[0]
-let ncascode_headroom_mv = 1000 * const.headroom[1]
-let pcascode_headroom_mv = 1000 * const.headroom[2]
-let psource_headroom_mv = 1000 * const.headroom[3]
-let tail_headroom_mv = 1000 * const.headroom[4]
-echo "input_headroom_mv = $&input_headroom_mv"
-echo "ncascode_headroom_mv = $&ncascode_headroom_mv"
-echo "pcascode_headroom_mv = $&pcascode_headroom_mv"
-echo "psource_headroom_mv = $&psource_headroom_mv"
-echo "tail_headroom_mv = $&tail_headroom_mv"
+setplot const
+let between = headroom
+let headroom = vector(5) * 0 + 1
+.endc
+
+* The same in the pulse state of each bit (quasi-static): the DAC at the references, OTA1 carrying
+* its peak output current and OTA2 brought to its own by pulse_force.inc. At DC the input offset
+* and Iz take back the pulse current at the summing nodes, so their spans grow.
+.control
+set nullspans = ( 200e-6 1.2 )
+set nullfine
+set zknob = iz
+set zspan = 200e-6
+set zplus = zp
+set zminus = zn
+alter vdp dc = $&refp
+alter vdn dc = $&refn
+alter iota1 dc = $ota1_one
+set ota2_target = $ota2_one
+set state = one
+set nulltargets = ( 0.21 0.30 )
+set ztarget = 0.21
+.endc
+.include pulse_force.inc
+.include benches/headroom.ctl
+.control
+set nulltargets = ( -0.21 -0.30 )
+set ztarget = -0.21
+set state = one_low
+.endc
+.include pulse_force.inc
+.include benches/headroom.ctl
+.control
+alter vdp dc = $&refn
+alter vdn dc = $&refp
+alter iota1 dc = $ota1_zero
+set ota2_target = $ota2_zero
+set state = zero
+* The zero's pulse mirrors the one's, so each knob is searched from the mirrored side first: a
+* steered OTA2 gives z a second, false crossing on the other side.
+set nullspans = ( -200e-6 -1.2 )
+set zspan = -200e-6
+set nulltargets = ( 0.21 0.30 )
+set ztarget = 0.21
+.endc
+.include pulse_force.inc
+.include benches/headroom.ctl
+.control
+set nulltargets = ( -0.21 -0.30 )
+set ztarget = -0.21
+set state = zero_low
+.endc
+.include pulse_force.inc
+.include benches/headroom.ctl
+.control
+if $nulled = 0
+  echo "error: swing extremes not reached in the pulse states, no headroom figures"
+  quit
+end
+let input_headroom_between_mv = 1000 * const.between[0]
+let input_headroom_pulse_mv = 1000 * const.headroom[0]
+echo "input_headroom_between_mv = $&input_headroom_between_mv"
+echo "input_headroom_pulse_mv = $&input_headroom_pulse_mv"
+let ncascode_headroom_between_mv = 1000 * const.between[1]
+let ncascode_headroom_pulse_mv = 1000 * const.headroom[1]
+echo "ncascode_headroom_between_mv = $&ncascode_headroom_between_mv"
+echo "ncascode_headroom_pulse_mv = $&ncascode_headroom_pulse_mv"
+let pcascode_headroom_between_mv = 1000 * const.between[2]
+let pcascode_headroom_pulse_mv = 1000 * const.headroom[2]
+echo "pcascode_headroom_between_mv = $&pcascode_headroom_between_mv"
+echo "pcascode_headroom_pulse_mv = $&pcascode_headroom_pulse_mv"
+let psource_headroom_between_mv = 1000 * const.between[3]
+let psource_headroom_pulse_mv = 1000 * const.headroom[3]
+echo "psource_headroom_between_mv = $&psource_headroom_between_mv"
+echo "psource_headroom_pulse_mv = $&psource_headroom_pulse_mv"
+let tail_headroom_between_mv = 1000 * const.between[4]
+let tail_headroom_pulse_mv = 1000 * const.headroom[4]
+echo "tail_headroom_between_mv = $&tail_headroom_between_mv"
+echo "tail_headroom_pulse_mv = $&tail_headroom_pulse_mv"
 .endc
 .end

@@ -41,11 +41,13 @@ foreach loop $tianloops
   meas ac crossover when gain_db = 0 cross = last
   meas ac phase_at_crossover find phase at = crossover
   meas ac gain_1khz_db find gain_db at = 1k
+  meas ac gain_100khz_db find gain_db at = 100k
   let margin = 180 + phase_at_crossover
   let crossover_mhz = crossover / 1e6
   echo "{$loop}_pm_deg = $&margin"
   echo "{$loop}_crossover_mhz = $&crossover_mhz"
   echo "{$loop}_gain_1khz_db = $&gain_1khz_db"
+  echo "{$loop}_gain_100khz_db = $&gain_100khz_db"
   destroy all
 end
 .endc
