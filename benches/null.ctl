@@ -9,7 +9,8 @@
 * Sweep points start from their neighbours' solutions. Only zero and the points near the crossing
 * are fresh operating points, because fresh ones off zero did not always converge under mismatch.
 * ngspice's meas skips a crossing in the first interval of a sweep, so the crossing is found from
-* the error's signs instead. A failed search clears nulled for the rest of the run.
+* the error's signs instead, as the first point whose sign differs from the start's: a steered OTA
+* can give the error a second crossing further out. A failed search clears nulled for the rest of the run.
 * Every analysis starts a new plot, so the search state lives in shell variables.
 * With nullfine set, a second sweep of 64 steps across the bracket narrows it before the false
 * position, because a stiff state (an OTA steered by a forced current) needs gmin stepping for
@@ -48,7 +49,7 @@ foreach knob $nullindex
       if vecmin(error) le 0
         if vecmax(error) ge 0
           let flipped = (error * error[0]) le 0
-          let after = length(error) * (1 - mean(flipped))
+          let after = vecmin(vector(length(error)) + length(error) * (1 - flipped))
           set after = "$&after"
           let before = $after - 1
           set before = "$&before"
@@ -82,7 +83,7 @@ foreach knob $nullindex
       dc $source $lowset $highset $fine
       let error = v($plus) - v($minus) - $target
       let flipped = (error * error[0]) le 0
-      let after = length(error) * (1 - mean(flipped))
+      let after = vecmin(vector(length(error)) + length(error) * (1 - flipped))
       if after lt length(error)
         if after gt 0
           set after = "$&after"
