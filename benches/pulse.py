@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Each OTA's peak output current in a DAC pulse, and the benches that read the core in both DAC states.
-
-ngspice cannot linearise a transient, so the pulse state is a quasi-static estimate: the DAC is
-frozen in its pulse state and a bench current source at each OTA's output carries the peak output
-current that a short transient at the same corner gives (benches/peak.sp). That current is read
-as the drain currents of the devices on each OTA's output nets, found in the netlist signoff gives.
-
-Run by signoff as a command bench, python3 benches/pulse.py noise or psrr: reads $SIGNOFF_HEADER
-and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, prints the figures and exits non-zero when a step fails.
-"""
+"""Peak OTA output currents in a DAC pulse, and the noise and psrr benches that force them as a quasi-static pulse state."""
 
 import os
 import re
@@ -24,7 +15,6 @@ sys.path.insert(0, str(ROOT / "model"))
 from extract import FAILED_RUN  # noqa: E402  the ngspice log lines that void a run, as in the model's block runs
 
 OUTPUTS = {"ota1": ("x1p", "x1n"), "ota2": ("zp", "zn")}
-INPUTS = {"ota1": ("s1p", "s1n"), "ota2": ("s2p", "s2n")}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -57,12 +47,6 @@ def output_terms(devices, nets, flat=False):
             if net in (drain, source):
                 terms.append((device_path(name, model, flat), 0.5 * side * into))
     return terms
-
-
-def input_paths(devices, nets):
-    """Paths of the input-pair transistors, whose gates are on nets."""
-    return [device_path(name, model) for name, (_, gate, _, _), model in transistors(devices)
-            if MOS[model] == "nmos" and gate in nets]
 
 
 def current_sums(devices, outputs=None, flat=False):
@@ -129,17 +113,12 @@ def force_steps(sums, steps=2):
 
 
 def write_current_includes(work, devices):
-    """pulse_devices.inc (what the transient saves, the input pairs), pulse_sums.inc (each OTA's
-    output current from the saved drain currents) and pulse_force.inc (OTA2's forcing)."""
+    """pulse_devices.inc (what the transient saves), pulse_sums.inc (each OTA's output current
+    from the saved drain currents) and pulse_force.inc (OTA2's forcing)."""
     sums = current_sums(devices)
     saves = [name for ota in sums for name in sums[ota][1]]
-    lines = ["* OTA output and input devices, written by benches/pulse.py", ".control",
+    lines = ["* OTA output devices, written by benches/pulse.py", ".control",
              f"set pulse_saves = ( {' '.join(saves)} )"]
-    for ota, nets in INPUTS.items():
-        paths = input_paths(devices, nets)
-        if len(paths) < 2:
-            raise BenchError(f"{ota}'s input pair on {nets[0]} and {nets[1]} was not found")
-        lines.append(f"set {ota}_inputs = ( {' '.join(paths)} )")
     (work / "pulse_devices.inc").write_text("\n".join(lines + [".endc"]) + "\n")
     (work / "pulse_sums.inc").write_text("\n".join(["* written by benches/pulse.py", ".control"]
                                                    + [f"let {ota}_out = {sums[ota][0]}" for ota in sums]

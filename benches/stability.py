@@ -151,19 +151,24 @@ def main():
     if not log_path.is_file():
         fail(f"ngspice wrote no log (exit status {status})")
     log = log_path.read_text(errors="replace").splitlines()
-    problems = [line.strip() for line in log if FAILED_RUN.search(line)]
+    marker = next((index for index, line in enumerate(log) if line.startswith("marker: pulse-state headroom")),
+                  len(log))
+    problems = [line.strip() for line in log[:marker] if FAILED_RUN.search(line)]
+    pulse_problems = [line.strip() for line in log[marker:] if FAILED_RUN.search(line)]
     figures = {}
     for line in log:
         if FIGURE.match(line):
             print(line.strip())
             name, value = (part.strip() for part in line.split("=", 1))
             figures[name] = value
-    if status != 0 or problems:
+    if problems or (status != 0 and not pulse_problems):
         fail(f"ngspice exit status {status}: {problems[0][:160] if problems else 'no message'} (see {log_path})")
-    derived(figures, peaks)
+    if pulse_problems:
+        print(f"no headroom figures, a pulse state was not reached: {pulse_problems[-1][:200]}")
+    derived(figures, peaks, headroom=not pulse_problems)
 
 
-def derived(figures, peaks):
+def derived(figures, peaks, headroom=True):
     """Figures made from the deck's: each class's worse headroom of the two states, OTA1's loop
     gain T at 100 kHz, and each OTA's branch current over its peak output current."""
     try:
@@ -172,7 +177,7 @@ def derived(figures, peaks):
             print(f"{ota}_peak_ua = {peaks[f'{ota}_peak_ua']:.3f}")
             print(f"{ota}_branch_ratio = {values[f'{ota}_branch_ua'] / peaks[f'{ota}_peak_ua']:.4f}")
         print(f"ota1_loop_gain = {10 ** (values['ota1_dm_gain_100khz_db'] / 20):.4f}")
-        for name in ["input", "ncascode", "pcascode", "psource", "tail"]:
+        for name in ["input", "ncascode", "pcascode", "psource", "tail"] if headroom else []:
             worst = min(values[f"{name}_headroom_between_mv"], values[f"{name}_headroom_pulse_mv"])
             print(f"{name}_headroom_mv = {worst:.3f}")
     except (KeyError, ValueError) as error:

@@ -163,8 +163,11 @@ let headroom = vector(5) * 0 + 1
 
 * The same in the pulse state of each bit (quasi-static): the DAC at the references, OTA1 carrying
 * its peak output current and OTA2 brought to its own by pulse_force.inc. At DC the input offset
-* and Iz take back the pulse current at the summing nodes, so their spans grow.
+* and Iz take back the pulse current at the summing nodes, so their spans grow. stability.py
+* keeps every figure above the marker when a pulse state cannot be reached, and then prints no
+* headroom figure, so that the headroom rows fail while the loops are still judged.
 .control
+echo "marker: pulse-state headroom"
 set nullspans = ( 200e-6 1.2 )
 set nullfine
 set zknob = iz
