@@ -15,13 +15,6 @@ X1 VDD VSS YP YN ZP ZN DZP DZN OUTP OUTN IBGMC OUTP OUTN vouqa_gmc_core
 * Most of C_g is device capacitance (loads, cascodes), so the MIM part must be trimmed
 * again whenever the loads or cascodes change size.
 *
-* A bleed source from VDD supplies about 0.57 of the input current at the cascode sources,
-* so the loads carry only the rest and their output resistance rises in proportion. The
-* bleed has 0.25 V of degeneration because the cascode sources leave it room to spare.
-* The cascodes then carry only 35 uA at ss_cold, and that bounds the bleed: at the y peak
-* each side's input current falls by 31 uA, and below about 33 uA the cascode cuts off and
-* the y pair compresses (8.9 % at 30 uA).
-*
 * Mirrors and their references use the same finger width, because the kit's threshold
 * moves with finger width (a 40 um single finger sat 0.11 V above 10 um fingers).
 * Every PMOS on VBP is a set of 10u x 4u fingers at 0.75 uA each with its own source
@@ -63,22 +56,13 @@ XMZN CSP ZN SZN VSS sg13_lv_nmos w=12u l=0.13u ng=3          $ matched to y pair
 XRSZP SZP MZ VSS rppd w=1u l=13.36u          $ half of R_s
 XRSZN MZ SZN VSS rppd w=1u l=13.36u          $ half of R_s
 
-* bleed
-XMBL PBL IBGMC VSS VSS sg13_lv_nmos w=32u l=2u ng=8          $ 5 uA
-XRBL VDD PBLS VSS rppd w=1u l=192.2u          $ 50 k
-XMBLD PBL PBL PBLS VDD sg13_lv_pmos w=5u l=1u ng=1
-XRBLP VDD PBLP VSS rppd w=1u l=17.47u          $ 4.55 k
-XRBLN VDD PBLN VSS rppd w=1u l=17.47u          $ 4.55 k
-XMBLP CSP PBL PBLP VDD sg13_lv_pmos w=55u l=1u ng=11          $ 61 uA at tt
-XMBLN CSN PBL PBLN VDD sg13_lv_pmos w=55u l=1u ng=11          $ 61 uA at tt
-
 * zero DAC
 XRDP DZP CSN VSS rppd w=1u l=87.6u          $ 22.8 k
 XRDN DZN CSP VSS rppd w=1u l=87.6u          $ 22.8 k
 
 * NMOS cascodes
-XMCP OUTP GCP CSP VSS sg13_lv_nmos w=330u l=2.25u ng=22          $ low Vdsat for the bottom of the swing
-XMCN OUTN GCN CSN VSS sg13_lv_nmos w=330u l=2.25u ng=22          $ low Vdsat for the bottom of the swing
+XMCP OUTP GCP CSP VSS sg13_lv_nmos w=330u l=0.75u ng=22          $ low Vdsat for the bottom of the swing
+XMCN OUTN GCN CSN VSS sg13_lv_nmos w=330u l=0.75u ng=22          $ low Vdsat for the bottom of the swing
 
 * cascode regulation
 * Each amplifier is split in two halves, one on each pair's R_s midpoint, so the
@@ -106,12 +90,12 @@ XMALN GCN VBP PAN VDD sg13_lv_pmos w=140u l=4u ng=14          $ 10.5 uA
 * device with gm R of 0.35 to 0.5. At ff_hot the stack leaves only 25 mV for the resistor
 * after the NMOS cascode and the loads' Vdsat, both with 30 mV, at the swing extremes.
 * The fingers run at 0.75 uA in weak inversion for the lowest Vdsat at L = 4u.
-XRLP VDD LP VSS rppd w=1.72u l=3.71u          $ 561 Ohm, 28 mV at 50 uA
-XRLN VDD LN VSS rppd w=1.72u l=3.71u          $ 561 Ohm
-XMLP OUTP VBP LP VDD sg13_lv_pmos w=410u l=4u ng=41          $ 31 uA fixed part, L = 4u for ro
-XMLN OUTN VBP LN VDD sg13_lv_pmos w=410u l=4u ng=41          $ 31 uA fixed part, L = 4u for ro
-XMLCP OUTP VCMFB LP VDD sg13_lv_pmos w=180u l=4u ng=18          $ 13 uA under CMFB
-XMLCN OUTN VCMFB LN VDD sg13_lv_pmos w=180u l=4u ng=18          $ 13 uA under CMFB
+XRLP VDD LP VSS rppd w=4u l=3.71u          $ 241 Ohm, 25 mV at 104 uA
+XRLN VDD LN VSS rppd w=4u l=3.71u          $ 241 Ohm
+XMLP OUTP VBP LP VDD sg13_lv_pmos w=1200u l=4u ng=120          $ 90 uA fixed part, L = 4u for ro
+XMLN OUTN VBP LN VDD sg13_lv_pmos w=1200u l=4u ng=120          $ 90 uA fixed part, L = 4u for ro
+XMLCP OUTP VCMFB LP VDD sg13_lv_pmos w=180u l=4u ng=18          $ 14 uA under CMFB
+XMLCN OUTN VCMFB LN VDD sg13_lv_pmos w=180u l=4u ng=18          $ 14 uA under CMFB
 
 * CMFB reference
 * VCMREF sits 0.45 of the way from the cascode sources to VDD, so the output common mode
@@ -134,8 +118,8 @@ XMD1 D1 D1 PD1 VDD sg13_lv_pmos w=60u l=4u ng=6          $ dummy load, keeps pai
 XMD2 VCMFB VCMFB PD2 VDD sg13_lv_pmos w=60u l=4u ng=6          $ 1:3 into the CMFB part
 
 * integrating capacitors
-XCGP OUTP VSS cap_cmim w=23.5u l=23.5u          $ 0.83 pF, 1.56 pF with devices and latch
-XCGN OUTN VSS cap_cmim w=23.5u l=23.5u          $ matched to XCGP
+XCGP OUTP VSS cap_cmim w=15.2u l=15.2u          $ 0.35 pF, 1.56 pF with devices and latch
+XCGN OUTN VSS cap_cmim w=15.2u l=15.2u          $ matched to XCGP
 
 * estimated wire loads
 Cw_outp OUTP VSS 20f
