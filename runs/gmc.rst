@@ -170,7 +170,20 @@ Attempts 1 to 3 are from a development deck of the gm-C alone (ideal y and z at 
 5  35 mV, output common mode moved down                                                ss_cold tail 22.2 mV; the common mode went the wrong way at ff_hot
 6  25 mV, tails at 0.625 uA a finger, inputs 12 um, VCMREF recentred (kept)             every headroom class 32.5 mV or more at every corner
 7  R_s a tenth lower, C_g and R_d trimmed (kept)                                       Gm 0.195 to 0.208 mS, y compression 3.7 to 4.1 % at tt
+8  attempt 7 again, on the third-cut core                                             35.6 / 36.6 / 33.7 dB; headroom and pair figures within 0.5 mV and 0.1 % of the table above
+9  bleed of 50 uA a side into the cascode sources, loads at 48 fingers                40.5 dB at tt, 38.5 dB at ff_hot
+10 attempt 9 with the NMOS cascodes at L = 1.5 um                                     38.9 dB at ff_hot with loads at 23.9 mV; 41.8 dB at ss_cold
+11 attempt 10 with every PMOS on VBP at L = 8 um                                      40.6 dB at ff_hot, but the loads' Vdsat rises from 0.160 to 0.184 V; dropped
+12 attempt 10 with the aux amplifiers at L = 0.26 um                                  cascode sources 30 to 85 mV lower at ff_hot, input pair below Vdsat; dropped
+13 bleed of 67 uA (0.63 of the input current), loads at 34 fingers, C_g trimmed       42.8 / 44.1 / 40.9 dB, but the cascodes carry 30 uA at ss_cold and y compresses 8.9 %
+14 bleed of 61 uA, loads at 37 fingers                                                y compression 0.8 % at ss_cold; 39.7 dB at ff_hot, every headroom class 35.8 mV or more
+15 attempt 14, 28 mV across R, cascodes at L = 2.25 um, loads at 41 fingers (46d6754) 41.9 / 43.1 / 40.2 dB, every other gmc row met; CMFB phase margin 32.7 / 32.6 / 34.5 deg
+16 attempt 15 with the CMFB mirror diode doubled                                      CMFB phase margin 60.8 deg at tt, but the output common mode moves about 25 mV a load finger
 == ================================================================================== ==================================================================
+
+Attempts 8, 13 and 15 are from ``signoff sim signoff/vouqa.toml gmc --corner X`` (and ``stability`` for the phase margins) with the extracted third-cut core.
+The others are from a development deck made of the open-loop part, the headroom search and the pair sweeps of the ``gmc`` bench, run by ngspice on the same extracted core, and attempt 16 from a copy of the ``stability`` deck with the gm-C cell edited.
+Figures with three values are at tt / ss_cold / ff_hot.
 
 Where the limits are
 --------------------
@@ -184,3 +197,22 @@ With 25 mV across R, gm R is 0.35 to 0.5, so the loads' noise current falls by o
 The pair's Gm per load current is fixed by the 5 % linearity at 0.31 V, so the DC gain is about 2 per volt times the loads' Early voltage times 1 + gm R, and at L = 4 um that is 34 to 37 dB.
 40 dB at ff_hot needs about 2.2 times the output resistance, which longer loads give only at several times the gate area and drain capacitance (most of C_g is already device capacitance, 1.2 of 1.56 pF).
 The noise follows the current: every term is referred to y through Gm, which fell with the tails from 0.305 to 0.208 mS, while the loads' and tails' noise currents fell only with the square root of their current.
+
+Bleed at the cascode sources
+----------------------------
+
+The DC gain is Gm times the output resistance, and with the pairs' Gm fixed by their linearity the output resistance is set by the current the loads carry.
+Attempts 9 to 16 therefore feed part of the input current from VDD straight into the cascode sources, through PMOS bleed sources with 0.25 V of degeneration, where the stack has room to spare.
+The loads then carry only the rest, so their output resistance rises in proportion, and their noise current falls while the degenerated bleed adds little.
+With 0.57 of the input current in the bleed (attempt 15) the gain is 41.9 / 43.1 / 40.2 dB, and the supply current is 276.7 uA at tt (``startup``), because the bleed's own reference takes 5 uA.
+
+Two limits came out of the corners.
+The cascodes carry what the bleed leaves, which is 35 uA at ss_cold, where IBGMC and the tails are lowest, while the y peak moves each side's input current by 31 uA.
+At 30 uA (attempt 13) the cascode cuts off near the y peak and the pair compresses by 8.9 %, so the bleed cannot go further.
+The CMFB loop then loses its phase margin, 32.7 deg at tt against 65.8 deg for the third cut in the same deck, at nearly the same crossover (2.6 against 2.3 MHz).
+Moving the cascodes back to L = 1.5 um or 0.75 um leaves it at 33 deg, so the cascodes are not the cause.
+Halving the CMFB loop gain (attempt 16) brings the margin back to 61 deg, but it also halves the CMFB part's reach, and the output common mode at ff_hot then moves about 25 mV a load finger.
+At 47 and 52 fingers the outputs and cascode sources settle near 0.29 V at the centre or at the -0.3 V extreme, a second state that the start-up bench would also have to rule out.
+
+The branch therefore keeps the third-cut gm-C, and ``gmc_dc_gain`` stays pending.
+The bleed is the way on, once the CMFB loop has been compensated for the higher output resistance and its second state has been ruled out at every corner.
