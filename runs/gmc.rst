@@ -184,6 +184,7 @@ Attempts 1 to 3 are from a development deck of the gm-C alone (ideal y and z at 
 Attempts 8, 13 and 15 are from ``signoff sim signoff/vouqa.toml gmc --corner X`` (and ``stability`` for the phase margins) with the extracted third-cut core.
 The others are from a development deck made of the open-loop part, the headroom search and the pair sweeps of the ``gmc`` bench, run by ngspice on the same extracted core, and attempt 16 from a copy of the ``stability`` deck with the gm-C cell edited.
 Figures with three values are at tt / ss_cold / ff_hot.
+On the third-cut core the kept cell draws 270.9 uA at tt and settles in 1.11 us (``startup``).
 
 Where the limits are
 --------------------
@@ -204,7 +205,9 @@ Bleed at the cascode sources
 The DC gain is Gm times the output resistance, and with the pairs' Gm fixed by their linearity the output resistance is set by the current the loads carry.
 Attempts 9 to 16 therefore feed part of the input current from VDD straight into the cascode sources, through PMOS bleed sources with 0.25 V of degeneration, where the stack has room to spare.
 The loads then carry only the rest, so their output resistance rises in proportion, and their noise current falls while the degenerated bleed adds little.
-With 0.57 of the input current in the bleed (attempt 15) the gain is 41.9 / 43.1 / 40.2 dB, and the supply current is 276.7 uA at tt (``startup``), because the bleed's own reference takes 5 uA.
+With 0.57 of the input current in the bleed (attempt 15) the gain is 41.9 / 43.1 / 40.2 dB, and the supply current is 276.7 uA at tt (``startup``, settling in 1.03 us), because the bleed's own reference takes 5 uA.
+The zero-DAC step at tt is 172.5 mV against 186.1 mV for the third cut, with C_g at 1.59 pF, so R_d would need a trim as well.
+The noise, modulator and start-up benches at ss_cold and ff_hot were not run on it.
 
 Two limits came out of the corners.
 The cascodes carry what the bleed leaves, which is 35 uA at ss_cold, where IBGMC and the tails are lowest, while the y peak moves each side's input current by 31 uA.
