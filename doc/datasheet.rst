@@ -16,14 +16,17 @@ A second, small return-to-zero DAC injects the loop's zero into the gm-C through
 The StrongARM latch decides on the rising clock edge, both DACs pulse in the second half of the period, and BIT is retimed on the falling edge.
 
 The input resistor R_in is split in two halves with C_in between their midpoints, which puts an input pole near 1.8 MHz.
-We put it that low because OTA1's input pair, which runs in weak inversion, mixes out-of-band interferers into the band once their current reaches its summing node (see "Interferers" below).
-The first integrator runs at k1 = T / (R_in C1) = 0.12 (R_in = 5 kOhm, C1 = 26 pF) and the low-pass corner sits at 1.95 MHz (R_LP = 3.75 kOhm, C_LP = 21.7 pF).
-Every resistor of both paths is made of one 1.25 kOhm rppd bar and every loop capacitor of one 2.17 pF MIM unit, so the ratios that the path sum rests on come from unit counts.
-OTA2 is OTA1 at half the current, and its resistors and capacitors are OTA1's at twice the impedance (R_fbc = 10 kOhm, C_c = 13 pF).
+We put it that low because OTA1's input pair mixes out-of-band interferers into the band once their current reaches its summing node (see "Interferers" below).
+The first integrator runs at k1 = T / (R_in C1) = 0.12 (R_in = 10 kOhm a side, C1 = 13 pF) and the low-pass corner sits at 1.96 MHz (R_LP = 7.5 kOhm, C_LP = 10.9 pF).
+Every resistor of both paths is made of one 2.5 kOhm rppd bar and every loop capacitor of one 2.17 pF MIM unit, so the ratios that the path sum rests on come from unit counts.
+OTA2 is OTA1 at half the current, and its resistors and capacitors are OTA1's at twice the impedance (R_fbc = 20 kOhm, C_c = 6.5 pF).
 R_leak carries DC current from z into OTA2's summing node, so OTA2 has two feed devices that supply that current at z, set by a scaled replica of the leak path in the bias, and its dummy input legs take it to VSS.
-This keeps OTA2's summing node and z within 7 mV of OTA1's.
 
-Full scale is 0.8 Vpp differential around 0.5 V, with 10 kOhm of differential input resistance.
+Each return-to-zero DAC pulse drives about 40 uA a side into the summing node for half a period, on top of the signal current.
+OTA1's output must deliver that current into C1 and its own load while the pulse lasts, so each OTA's branch current is sized to at least 1.8 times its peak output current (141 uA a branch in OTA1 against a peak of about 54 uA at tt).
+The second cut ran both paths at half this impedance, so each pulse asked for 80 uA on 106 uA branches and steered OTA1's input pair fully, which is the main change of the third cut.
+
+Full scale is 0.8 Vpp differential around 0.5 V, with 20 kOhm of differential input resistance.
 For a DC input at 0.3 of full scale the ones density of BIT is 0.65, and the decimator reads 2662.
 
 .. list-table:: Modulator ports
@@ -34,7 +37,7 @@ For a DC input at 0.3 of full scale the ones density of BIT is 0.65, and the dec
    * - VDD, VSS
      - 1.14 to 1.26 V
    * - INP, INN
-     - common mode 0.5 V, full scale 0.8 Vpp differential
+     - common mode 0.5 V, full scale 0.8 Vpp differential, 20 kOhm differential input resistance
    * - VREFP, VREFN
      - 0.9 V and 0.1 V from the reference
    * - IBIAS

@@ -96,7 +96,7 @@ The datasheet (`doc/datasheet.rst`) has the other curves, all made by `make plot
 | Top port | Level |
 |---|---|
 | VDD, VSS | 1.14 to 1.26 V |
-| INP, INN | common mode 0.5 V, full scale 0.8 Vpp differential, 10 kOhm differential input resistance |
+| INP, INN | common mode 0.5 V, full scale 0.8 Vpp differential, 20 kOhm differential input resistance |
 | VREFP, VREFN | 0.9 V and 0.1 V from the reference |
 | IBIAS | 10 uA into the IP |
 | CLK | 64 MHz, 50 % duty, 0 to VDD |
