@@ -116,14 +116,20 @@ def bench_model(args):
     for key in ("x1_peak_v", "y_peak_v", "z_peak_v", "x2_peak_v"):
         print(f"{key} = {peaks[key]:.4f}")
 
-    # The same level at 10 MHz. A loop that has locked into a pattern carries no tone to measure,
-    # so its STF figure is left out and its row reads as not measured.
+    # The same level at 10 MHz, beside the wanted tone at -30 dBFS. Alone, the 10 MHz tone reaches the
+    # quantizer some 30 dB down, and at tt the loop locked into a pattern that carried no trace of it.
+    # A record whose floor near 10 MHz lies far below the wanted record's, or whose tone does not
+    # stand above that floor, shows no signal transfer, so its row reads as not measured.
+    reference = bits
     blocked = frequency(BIN_10M)
-    bits, _ = model.run(amplitude=dbfs_to_volts(-6), frequency=blocked)
+    bits, _ = model.run(amplitude=dbfs_to_volts(-30), frequency=wanted,
+                        amplitude2=dbfs_to_volts(-6), frequency2=blocked)
     margin = spectrum.tone_margin_db(bits, blocked)
-    if margin < 10:
-        print(f"model: the 10 MHz tone stands {margin:.1f} dB above the bins around it, so the record "
-              "shows no signal transfer to measure", file=sys.stderr)
+    drop = spectrum.floor_drop_db(bits, reference, blocked)
+    if margin < 10 or drop > 20:
+        print(f"model: the 10 MHz tone stands {margin:.1f} dB above the bins around it, whose floor lies "
+              f"{drop:.1f} dB below the wanted record's, so the record shows no signal transfer to measure",
+              file=sys.stderr)
         return
     stopband = spectrum.tone_dbfs(bits, blocked)
     print(f"stf_rejection_db = {passband - stopband:.3f}")

@@ -60,13 +60,33 @@ def tone_dbfs(bits, frequency, sample_rate=SAMPLE_RATE):
     return 10 * np.log10(signal / 1.5 / 0.5)
 
 
+def floor_power(power, center, span=200):
+    """Median bin power within span bins of a tone's bin, the tone's own bins left out."""
+    return np.median(np.r_[power[max(center - span, 1):center - SIGNAL_BINS],
+                           power[center + SIGNAL_BINS + 1:center + span + 1]])
+
+
+def floor_drop_db(bits, reference, frequency, sample_rate=SAMPLE_RATE):
+    """How far the noise floor near a frequency lies below that of a reference record of the loop.
+
+    A loop locked into a pattern has almost no noise between its pattern's lines, so its floor
+    falls tens of dB below that of a record that converts."""
+    if len(bits) != len(reference):
+        raise MeasureError(f"records of {len(bits)} and {len(reference)} cycles")
+    center = tone_bin(frequency, len(bits), sample_rate)
+    floor = floor_power(power_spectrum(bits), center)
+    expected = floor_power(power_spectrum(reference), center)
+    if expected <= 0:
+        raise MeasureError("the reference record has no noise floor")
+    return np.inf if floor <= 0 else 10 * np.log10(expected / floor)
+
+
 def tone_margin_db(bits, frequency, sample_rate=SAMPLE_RATE, span=200):
     """How far a coherent tone stands above the median bin within span bins of it."""
     power = power_spectrum(bits)
     center = tone_bin(frequency, len(bits), sample_rate)
-    around = np.r_[power[max(center - span, 1):center - SIGNAL_BINS], power[center + SIGNAL_BINS + 1:center + span + 1]]
     signal = power[center - SIGNAL_BINS:center + SIGNAL_BINS + 1].sum()
-    floor = np.median(around)
+    floor = floor_power(power, center, span)
     if floor <= 0:
         return np.inf if signal > 0 else -np.inf
     return 10 * np.log10(signal / floor) if signal > 0 else -np.inf

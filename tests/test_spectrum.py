@@ -89,6 +89,32 @@ class ToneMargin(unittest.TestCase):
         self.assertLess(spectrum.tone_margin_db(pattern, 10241 * RATE / COUNT), 10)
 
 
+class FloorDrop(unittest.TestCase):
+    def setUp(self):
+        self.frequency = 10241 * RATE / COUNT
+        self.converting = as_bits(coherent(307, 0.5) + np.random.default_rng(7).normal(0, 0.3, COUNT))
+
+    def test_locked_pattern_floor_is_far_down(self):
+        pattern = np.tile([1, 0, 0, 1, 1, 0, 1, 0], COUNT // 8)
+        self.assertGreater(spectrum.floor_drop_db(pattern, self.converting, self.frequency), 40)
+
+    def test_converting_records_agree(self):
+        other = as_bits(coherent(10241, 0.3) + np.random.default_rng(8).normal(0, 0.3, COUNT))
+        self.assertLess(abs(spectrum.floor_drop_db(other, self.converting, self.frequency)), 3)
+
+    def test_quieter_record_reads_lower_by_its_noise(self):
+        # noise a tenth of the reference's, in values before the sign, gives a floor 20 dB down
+        quiet = coherent(307, 0.5) + np.random.default_rng(9).normal(0, 0.03, COUNT)
+        loud = coherent(307, 0.5) + np.random.default_rng(9).normal(0, 0.3, COUNT)
+        drop = spectrum.floor_drop_db(quiet, loud, self.frequency)
+        self.assertAlmostEqual(drop, 20.0, delta=1.0)
+        self.assertAlmostEqual(spectrum.floor_drop_db(loud, quiet, self.frequency), -drop, delta=0.01)
+
+    def test_records_of_other_lengths_fail(self):
+        with self.assertRaises(spectrum.MeasureError):
+            spectrum.floor_drop_db(self.converting[:COUNT // 2], self.converting, self.frequency)
+
+
 class Density(unittest.TestCase):
     def test_density(self):
         self.assertEqual(spectrum.density(np.array([1, 1, 0, 1])), 0.75)
