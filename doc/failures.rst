@@ -223,3 +223,39 @@ CI over its CPU budget on the extracted core
 Stability bench could not reach the extracted core's loops
    The bench rebuilt the core from its subcircuits to put probes between them, and the flat extracted netlist has no subcircuits.
    It is now a command bench that cuts the core's own netlist at the same places, whichever netlist signoff gives.
+
+Third cut
+---------
+
+First integrator steered by its own DAC pulse
+   On the second cut each RZ pulse drove 80 uA a side into OTA1's summing node against 106 uA a branch, so the input pair was fully steered in every pulse and its loop gain between pulses was only 1.6 to 2.
+   The benches read OTA1 between pulses only, so none of them showed it.
+   Both paths now run at twice the impedance (R_in = R_fb = 10 kOhm a side), which halves the pulse, and OTA1 carries 141 uA a branch.
+   The stability bench reads the ratio of branch current to peak output current (2.64 at tt against 1.39 on the second cut) and OTA1's loop gain (6.4 against 2.75).
+
+Supply reached x1 with the sign of the bit
+   With the pulse current forced, a steered pair turns part of any common-mode current at x1 into differential signal.
+   That current came through VCMREF, which follows VDD and sets VBP through the replica, and through VBPC, which lagged VDD by 14 % at 1 MHz.
+   The replica and the leak amplifier now read VCMREF through a 250 kHz low-pass, and VBPC is bypassed to PCD. Cutting only one of the two paths made the rejection worse.
+
+Start-up at ss_cold slowed to 3.7 us by the VCMREF low-pass
+   The low-pass held the replica's target back while the supply ramped.
+   A small power-on node now shorts the low-pass's resistor until the supply is up.
+
+gm-C lost its DC gain with the PMOS cascodes
+   Without them the outputs see the L = 4 um loads' output resistance times 1 + gm R, and at ff_hot the stack leaves only 25 mV for the source resistors, so gm R is 0.35 to 0.5.
+   The DC gain fell from 51.9 to 35.6 dB at tt (33.7 at ff_hot), which puts C_g's leak pole near 350 kHz.
+   A bleed into the cascode sources gave 40.2 dB or more at every corner, but left the common-mode loop with 33 degrees of phase margin, so it was taken out (open, ``runs/gmc.rst``).
+
+gm-C cascode sources at ground for 2 us after power-up
+   The VBP gates of the new loads hold about 60 pF, which the supply ramp lifts with VDD, and the 15 uA replica alone slewed VBP down too slowly.
+   A three-device start-up pulls VBP down until the replica takes over, as in the core.
+
+STF row read 107.8 dB at tt from a locked record
+   Alone, the -6 dBFS 10 MHz tone reaches the quantizer some 30 dB down, and at tt the model's loop locked into a pattern that carried no trace of it.
+   The floor beside the tone was as low as the tone, so the margin check let the record through.
+   The STF record now carries the wanted tone at -30 dBFS beside the 10 MHz tone, and a record whose floor near 10 MHz lies more than 20 dB below the wanted record's reads as not measured.
+
+Supply-tone record too slow with gear integration
+   The first run of ``make supply_tone`` used gear, as the modulator bench does, and had spent 70 minutes of CPU on an estimated three hours.
+   It now runs on the default integration, as the tone bench does at tt.
