@@ -24,9 +24,9 @@ class RunError(Exception):
 def bench_entry(name):
     with open(CONFIG, "rb") as handle:
         for bench in tomllib.load(handle).get("bench", []):
-            if bench.get("name") == name and "deck" in bench:
+            if bench.get("name") == name and ("deck" in bench or "command" in bench):
                 return bench
-    raise RunError(f"{CONFIG.name} has no deck bench named {name}")
+    raise RunError(f"{CONFIG.name} has no bench named {name}")
 
 
 def figures(text):
@@ -41,10 +41,23 @@ def figures(text):
     return found
 
 
+def run_command(bench, scale, folder):
+    """A command bench with IBIAS times scale, which its decks take from VOUQA_BIAS_CURRENT."""
+    result = subprocess.run(bench["command"], shell=True, cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder),
+                                     VOUQA_BIAS_CURRENT=f"{NOMINAL_UA * scale * 1e-6:g}"))
+    (folder / "command.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError(f"IBIAS x{scale:g}: the bench failed: {result.stdout[-300:]}{result.stderr[-300:]}")
+    return figures(result.stdout)
+
+
 def run_scale(bench, scale, work, told):
     """One run of the bench's deck and post with IBIAS times scale, in a folder of its own."""
     folder = work / f"ibias_{scale:g}"
     folder.mkdir(parents=True, exist_ok=True)
+    if "command" in bench:
+        return run_command(bench, scale, folder)
     # the deck's includes are relative to the root, and the noise post step reads the cells as cells.spice
     for name, target in [("benches", ROOT / "benches"), ("cells.spice", Path(told["SIGNOFF_NETLIST"]))]:
         if not (folder / name).exists():

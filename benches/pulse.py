@@ -130,6 +130,10 @@ def run_deck(work, deck, includes, name):
     """Run a bench deck with includes after its title line; its printed figures."""
     lines = Path(deck).read_text().splitlines()
     text = lines[:1] + [f".include {include}" for include in includes] + lines[1:]
+    # make noise_power scales IBIAS; the last definition of a parameter wins in ngspice
+    if os.environ.get("VOUQA_BIAS_CURRENT"):
+        ends = [index for index, line in enumerate(text) if line.strip().lower() == ".end"] or [len(text)]
+        text.insert(ends[-1], f".param bias_current={float(os.environ['VOUQA_BIAS_CURRENT']):.6g}")
     (work / f"{name}.sp").write_text("\n".join(text) + "\n")
     status = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=work,
                             stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
