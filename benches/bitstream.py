@@ -134,6 +134,13 @@ def main(argv=None):
             print(f"ones_density = {density:.6f}")
             print(f"density_error = {abs(density - (1 + args.input) / 2):.6f}")
         elif args.mode == "supply":
+            time = column(waves, "time")
+            supply = np.interp(read_at, time, column(waves, "v(vdd_src)"))
+            applied = bin_amplitudes(supply, [args.supply_bin])[0]
+            if abs(applied / args.ripple - 1) > 0.1:
+                raise MeasureError(f"the supply carries {1e3 * applied:.2f} mV at the ripple's bin, "
+                                   f"not {1e3 * args.ripple:.2f} mV")
+            print(f"applied_ripple_mv = {1e3 * applied:.3f}")
             figures = supply_products(bits, args.signal_bin, args.supply_bin, args.ripple, args.full_scale)
             for name, value in figures.items():
                 print(f"{name} = {value:.4f}")

@@ -8,11 +8,15 @@ Vin inn_src 0 sin({input_cm} -0.1 {tone_freq})
 
 .include benches/closed_loop.inc
 
+.csparam supply={vdd}
+.csparam ripple_amplitude={ripple}
+.csparam ripple_frequency={ripple_freq}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(bit) v(inp) v(inn) v(vdd_src)
-alter @vdd[sin] = [ $&vdd $&ripple $&ripple_freq ]
+alter @vdd[sin] = [ $&supply $&ripple_amplitude $&ripple_frequency ]
 
 * 256 settling and 4096 counted cycles
 tran 0.5n 68.05u

@@ -138,6 +138,29 @@ class Supply(unittest.TestCase):
             bitstream.supply_products([1, 0] * 64, 3, 10, 0.0, 0.4)
 
 
+class SupplyFiles(unittest.TestCase):
+    def run_supply(self, ripple):
+        count = 64
+        waves = record(([1, 0, 1, 1, 0, 0, 1, 0]) * (count // 8))
+        waves["v(vdd_src)"] = VDD + ripple * np.sin(2 * np.pi * (waves["time"] / PERIOD - 0.5) * 8 / count)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "waves.txt")
+            write(waves, path)
+            return subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "bitstream.py"), "supply",
+                                   "--waves", path, "--skip", "0", "--count", str(count), "--signal-bin", "3",
+                                   "--supply-bin", "8", "--ripple", "0.05"], capture_output=True, text=True)
+
+    def test_applied_ripple_is_read(self):
+        result = self.run_supply(0.05)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("applied_ripple_mv = 49.99", result.stdout)
+
+    def test_missing_ripple_fails(self):
+        result = self.run_supply(0.0)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("supply_uv", result.stdout)
+
+
 class Files(unittest.TestCase):
     def run_main(self, path, *extra):
         return subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "bitstream.py"),
