@@ -100,3 +100,22 @@ The sum rests on OTA2 copying OTA1's error at twice its impedance, so each of OT
 The extraction gives x1 787 fF and z 500 fF (0.64 of x1), S1 500 fF and S2 337 fF (0.68 of S1), each net's wiring and plate capacitance to every other net.
 So z and S2 carry about 110 fF and 90 fF more than the scaling allows; where along their tracks that capacitance sits was not split out.
 Bringing them to half of x1 and S1 (shorter z and S2 tracks, or the same extra on x1 and S1) is the layout's next step for these rows; it was not tried, because the rows' three attempts are spent.
+
+Third cut
+---------
+
+The third cut doubled the impedance of both paths and raised OTA1 to 141 uA a branch, so each integrator's own error shrank with its larger loop gain (OTA1's T from 2.75 to 6.4 at tt).
+The layout now puts OTA2's resistor ends on the bars nearest the centre of the row, which brought z and S2 from 0.71 and 0.74 to 0.62 and 0.59 of the wiring capacitance of x1 and S1 in the redrawn array.
+Half is still not reached, because the vertical run from the OTAs up to the MIM array is the same for both paths, and getting there needs a floorplan change.
+
+The rows on the extracted third-cut core, over 16 samples at each corner (``signoff sim signoff/vouqa.toml paths --corner C``, commit 25481e7):
+
+======== ================== ==================
+corner   gain error (dB)    phase error (deg)
+======== ================== ==================
+tt       0.091 to 0.156     2.30 to 2.45
+ss_cold  0.094 to 0.168     2.33 to 2.48
+ff_hot   0.125 to 0.189     2.54 to 2.70
+======== ================== ==================
+
+Both rows are met at every corner with about half of their limit to spare.
