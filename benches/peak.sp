@@ -7,6 +7,12 @@ Vouqa peak output current of each OTA during a DAC pulse, DC input at its -3 dBF
 * benches/pulse.py runs this deck and writes pulse_devices.inc and pulse_sums.inc from the netlist.
 
 .include benches/levels.inc
+
+* A fresh operating point of the extracted core never converges from a plain Newton start, and
+* dynamic gmin stepping then takes seconds. Source stepping gets there about four times faster and
+* KLU speeds up the sweeps, so the deck goes straight to source stepping.
+.option klu noopiter gminsteps=0
+
 .param period=15.625n cycles=21
 * -3 dBFS of the 0.8 V differential full scale that the references give with R_in = R_fb
 .param input_peak={0.5 * (vrefp_level - vrefn_level) * 0.70795}

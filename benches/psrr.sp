@@ -1,5 +1,10 @@
 Vouqa first-integrator supply rejection at 1 MHz, input referred, between pulses and in each pulse state
 
+* A fresh operating point of the extracted core never converges from a plain Newton start, and
+* dynamic gmin stepping then takes seconds. Source stepping gets there about four times faster and
+* KLU speeds up the sweeps, so the deck goes straight to source stepping.
+.option klu noopiter gminsteps=0
+
 * DAC nodes through the switch resistance: at the input common mode between pulses, at the
 * references in a pulse
 Vdp dacp_src 0 {input_cm}

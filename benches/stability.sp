@@ -1,5 +1,10 @@
 Vouqa loop stability by Tian's method, and OTA headroom at the swing extremes
 
+* A fresh operating point of the extracted core never converges from a plain Newton start, and
+* dynamic gmin stepping then takes seconds. Source stepping gets there about four times faster and
+* KLU speeds up the sweeps, so the deck goes straight to source stepping.
+.option klu noopiter gminsteps=0
+
 .include benches/levels.inc
 
 * supply, references and bias
