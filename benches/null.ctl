@@ -2,7 +2,9 @@
 * Set before: nullindex ( 1 2 ... ), nullsources, nullspans (the search stays within +-span),
 * nullplus, nullminus, nulltargets, all lists.
 * The knob is found on a DC sweep from zero, up to +span and, if the error keeps its sign there,
-* down to -span. The two sweep points around the first sign change bracket the crossing, and up to
+* down to -span. Each direction first sweeps a quarter of the span, and the whole span only if the
+* error keeps its sign there, because most crossings lie near zero and the sweep points are most of
+* a search's time. The two sweep points around the first sign change bracket the crossing, and up to
 * twelve operating points close in on it by false position, halving the kept end's error each time
 * so that a railed end does not stall the search. With an open-loop gain of 60 to 80 dB a sweep
 * step moves the node by tens of millivolts to volts, so one interpolation is not enough.
@@ -13,7 +15,7 @@
 * can give the error a second crossing further out. A failed search clears nulled for the rest of the run.
 * Every analysis starts a new plot, so the search state lives in shell variables.
 * With nullfine set, a second sweep of 64 steps across the bracket narrows it before the false
-* position, because a stiff state (an OTA steered by a forced current) needs gmin stepping for
+* position, because a stiff state (an OTA steered by a forced current) needs a slow start for
 * every fresh operating point and a sweep does not.
 .control
 if $?nulled = 0
@@ -27,44 +29,47 @@ foreach knob $nullindex
   set target = $nulltargets[$knob]
   set setting = 0
 
-  * error at zero
   alter $source dc = 0
-  op
-  let error = v($plus) - v($minus) - $target
   set found = 0
   set bracketed = 0
-  if abs(error) lt 1e-5
-    set found = 1
-  end
 
   * sweeps from zero, up first, then down; the error's first sign change is the crossing
   foreach sign 1 -1
     if $found = 0
-      let far = $sign * $span
       let step = $sign * $span / 256
-      set far = "$&far"
       set step = "$&step"
-      dc $source 0 $far $step
-      let error = v($plus) - v($minus) - $target
-      if vecmin(error) le 0
-        if vecmax(error) ge 0
-          let flipped = (error * error[0]) le 0
-          let after = vecmin(vector(length(error)) + length(error) * (1 - flipped))
-          set after = "$&after"
-          let before = $after - 1
-          set before = "$&before"
-          let lowset = $before * $step
-          let lowerr = error[$before]
-          let highset = $after * $step
-          let higherr = error[$after]
-          let crossing = ($before + error[$before] / (error[$before] - error[$after])) * $step
-          set lowset = "$&lowset"
-          set lowerr = "$&lowerr"
-          set highset = "$&highset"
-          set higherr = "$&higherr"
-          set setting = "$&crossing"
-          set found = 1
-          set bracketed = 1
+      foreach steps 64 256
+        if $found = 0
+          let far = $steps * $step
+          set far = "$&far"
+          dc $source 0 $far $step
+          let error = v($plus) - v($minus) - $target
+          if abs(error[0]) lt 1e-5
+            set found = 1
+          end
+          if $found = 0
+            if vecmin(error) le 0
+              if vecmax(error) ge 0
+                let flipped = (error * error[0]) le 0
+                let after = vecmin(vector(length(error)) + length(error) * (1 - flipped))
+                set after = "$&after"
+                let before = $after - 1
+                set before = "$&before"
+                let lowset = $before * $step
+                let lowerr = error[$before]
+                let highset = $after * $step
+                let higherr = error[$after]
+                let crossing = ($before + error[$before] / (error[$before] - error[$after])) * $step
+                set lowset = "$&lowset"
+                set lowerr = "$&lowerr"
+                set highset = "$&highset"
+                set higherr = "$&higherr"
+                set setting = "$&crossing"
+                set found = 1
+                set bracketed = 1
+              end
+            end
+          end
         end
       end
     end
