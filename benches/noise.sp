@@ -33,6 +33,7 @@ write noise_between.raw
 alter vck dc = 0
 alter iota1 dc = $ota1_one
 set ota2_target = $ota2_one
+set force_start = 0
 set state = one
 .endc
 .include pulse_force.inc
@@ -52,9 +53,12 @@ alter vq dc = 0
 alter vqb dc = $&supply
 alter iota1 dc = $ota1_zero
 set ota2_target = $ota2_zero
+let force_mirror = -1 * @iota2[dc]
+set force_start = "$&force_mirror"
 set state = zero
 * The zero's pulse mirrors the one's, so each knob is searched from the mirrored side first: a
-* steered OTA2 gives z a second, false crossing on the other side of zero.
+* steered OTA2 gives z a second, false crossing on the other side of zero. OTA2's search
+* starts from the one's forced current, mirrored.
 set nullspans = ( -1.2 -200e-6 -100e-6 )
 set zspan = -200e-6
 .endc

@@ -42,6 +42,7 @@ alter vdp dc = $&refp
 alter vdn dc = $&refn
 alter iota1 dc = $ota1_one
 set ota2_target = $ota2_one
+set force_start = 0
 set state = one
 .endc
 .include pulse_force.inc
@@ -60,9 +61,12 @@ alter vdp dc = $&refn
 alter vdn dc = $&refp
 alter iota1 dc = $ota1_zero
 set ota2_target = $ota2_zero
+let force_mirror = -1 * @iota2[dc]
+set force_start = "$&force_mirror"
 set state = zero
 * The zero's pulse mirrors the one's, so each knob is searched from the mirrored side first: a
-* steered OTA2 gives z a second, false crossing on the other side of zero.
+* steered OTA2 gives z a second, false crossing on the other side of zero. OTA2's search
+* starts from the one's forced current, mirrored.
 set nullspans = ( -1.2 -200e-6 )
 set zspan = -200e-6
 .endc

@@ -16,6 +16,7 @@ from extract import FAILED_RUN  # noqa: E402  the ngspice log lines that void a 
 
 OUTPUTS = {"ota1": ("x1p", "x1n"), "ota2": ("zp", "zn")}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+SETTLED = 0.001
 
 
 class BenchError(Exception):
@@ -68,9 +69,12 @@ def force_steps(sums, steps=2):
     fast as Iota2, so a flatter secant is replaced by a unit slope, and every step is bounded to
     three times the target. OTA1 has no DC path at its outputs but Iota1, so its current read from
     the drain currents must equal Iota1's, which checks the device sums in every run. The first
-    null takes every knob
-    of the deck's lists; the steps take only the z knob (zknob, zspan, zplus, zminus, ztarget),
-    because Iota2 barely moves x1 or x2 once z is held."""
+    null takes every knob of the deck's lists with Iota2 at zero; the steps take only the z knob
+    (zknob, zspan, zplus, zminus, ztarget), because Iota2 barely moves x1 or x2 once z is held.
+    Note that x1 ends where the first null left it, so that null must keep Iota2 at zero.
+    A deck may set force_start to a mirrored state's result, and the first step then goes there
+    instead of halfway. Once OTA2 is within SETTLED of its target, the steps left run no null,
+    because each null costs several operating points and would move OTA2 by less than that."""
     expression = sums["ota2"][0]
     z_only = ["set fullindex = ( $nullindex )", "set fullsources = ( $nullsources )",
               "set fullspans = ( $nullspans )", "set fullplus = ( $nullplus )",
@@ -82,20 +86,23 @@ def force_steps(sums, steps=2):
              f"let ota2_now = {expression}",
              "set force_last = 0", 'set out_last = "$&ota2_now"',
              "let force_next = 0.5 * ($ota2_target - ota2_now)",
+             "if $?force_start", "  if abs($force_start) > 0", "    let force_next = $force_start", "  end", "end",
              'set force_next = "$&force_next"', "alter iota2 dc = $force_next"] + z_only + [
              ".endc", ".include benches/null.ctl"]
     for _ in range(steps):
-        lines += [".control", f"let ota2_now = {expression}",
-                  "let slope = (ota2_now - $out_last) / ($force_next - $force_last)",
-                  "if slope < 0.5", "  let slope = 1", "end",
-                  "let step = ($ota2_target - ota2_now) / slope",
-                  "set force_last = $force_next", 'set out_last = "$&ota2_now"',
-                  "let force_next = $force_next + step",
-                  "let limit = 3 * abs($ota2_target)",
-                  "if force_next > limit", "  let force_next = limit", "end",
-                  "if force_next < -limit", "  let force_next = -limit", "end",
-                  'set force_next = "$&force_next"',
-                  "alter iota2 dc = $force_next", "set nulled = 1", ".endc", ".include benches/null.ctl"]
+        step = ["let slope = (ota2_now - $out_last) / ($force_next - $force_last)",
+                "if slope < 0.5", "  let slope = 1", "end",
+                "let step = ($ota2_target - ota2_now) / slope",
+                "set force_last = $force_next", 'set out_last = "$&ota2_now"',
+                "let force_next = $force_next + step",
+                "let limit = 3 * abs($ota2_target)",
+                "if force_next > limit", "  let force_next = limit", "end",
+                "if force_next < -limit", "  let force_next = -limit", "end",
+                'set force_next = "$&force_next"',
+                "alter iota2 dc = $force_next", "set nullindex = ( 1 )", "set nulled = 1"]
+        lines += [".control", f"let ota2_now = {expression}", "set nullindex = ( )",
+                  f"if abs(ota2_now / $ota2_target - 1) > {SETTLED}"] + [f"  {line}" for line in step] + [
+                  "end", ".endc", ".include benches/null.ctl"]
     lines += [".control", f"let ota1_now = {sums['ota1'][0]}", f"let ota2_now = {expression}",
               "let ota1_now_ua = 1e6 * ota1_now", "let ota2_now_ua = 1e6 * ota2_now",
               'echo "{$state}_ota1_ua = $&ota1_now_ua"', 'echo "{$state}_ota2_ua = $&ota2_now_ua"',

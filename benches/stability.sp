@@ -183,6 +183,7 @@ alter vdp dc = $&refp
 alter vdn dc = $&refn
 alter iota1 dc = $ota1_one
 set ota2_target = $ota2_one
+set force_start = 0
 set state = one
 set nulltargets = ( 0.21 0.30 )
 set ztarget = 0.21
@@ -192,6 +193,9 @@ set ztarget = 0.21
 .control
 set nulltargets = ( -0.21 -0.30 )
 set ztarget = -0.21
+let force_one = -1 * @iota2[dc]
+set force_one = "$&force_one"
+set force_start = 0
 set state = one_low
 .endc
 .include pulse_force.inc
@@ -201,9 +205,13 @@ alter vdp dc = $&refn
 alter vdn dc = $&refp
 alter iota1 dc = $ota1_zero
 set ota2_target = $ota2_zero
+let force_mirror = -1 * @iota2[dc]
+set force_start = "$&force_mirror"
 set state = zero
 * The zero's pulse mirrors the one's, so each knob is searched from the mirrored side first: a
-* steered OTA2 gives z a second, false crossing on the other side.
+* steered OTA2 gives z a second, false crossing on the other side. Each of OTA2's searches starts
+* from the mirrored state's forced current: the zero at its high swing mirrors the one at its low
+* swing, and the other way round.
 set nullspans = ( -200e-6 -1.2 )
 set zspan = -200e-6
 set nulltargets = ( 0.21 0.30 )
@@ -214,6 +222,7 @@ set ztarget = 0.21
 .control
 set nulltargets = ( -0.21 -0.30 )
 set ztarget = -0.21
+set force_start = $force_one
 set state = zero_low
 .endc
 .include pulse_force.inc

@@ -85,6 +85,24 @@ class Forcing(unittest.TestCase):
         self.assertIn("if abs(ota2_now / $ota2_target - 1) > 0.03", text)
         self.assertTrue(text.rstrip().endswith(".endc"))
 
+    def test_settled_steps_run_no_null(self):
+        # each step empties the knob list unless OTA2 is still off its target, so a settled
+        # search moves neither Iota2 nor the z knob again
+        text = pulse.force_steps({"ota1": ("a", []), "ota2": ("b", [])}, steps=2)
+        steps = text.split(".include benches/null.ctl")[2:4]
+        for step in steps:
+            self.assertIn("set nullindex = ( )", step)
+            block = step.split(f"if abs(ota2_now / $ota2_target - 1) > {pulse.SETTLED}")[1].split("\nend\n")[0]
+            self.assertIn("alter iota2 dc = $force_next", block)
+            self.assertIn("set nullindex = ( 1 )", block)
+        self.assertLess(pulse.SETTLED, 0.03 / 10)
+
+    def test_first_step_may_start_from_a_mirrored_state(self):
+        text = pulse.force_steps({"ota1": ("a", []), "ota2": ("b", [])})
+        first_null, first_step = text.split(".include benches/null.ctl")[:2]
+        self.assertIn("alter iota2 dc = 0", first_null)
+        self.assertIn("let force_next = $force_start", first_step)
+
 
 if __name__ == "__main__":
     unittest.main()
