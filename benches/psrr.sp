@@ -1,9 +1,9 @@
 Vouqa first-integrator supply rejection at 1 MHz, input referred, between pulses and in each pulse state
 
-* A fresh operating point of the extracted core never converges from a plain Newton start, and
-* dynamic gmin stepping then takes seconds. Source stepping gets there about four times faster and
-* KLU speeds up the sweeps, so the deck goes straight to source stepping.
-.option klu noopiter gminsteps=0
+* A fresh operating point of the extracted core never converges from a plain Newton start, so the
+* deck goes straight to gmin stepping, and KLU speeds up every solve. Leave source stepping as the
+* fallback: as the first method it was faster but failed on railed states of the null searches.
+.option klu noopiter
 
 * DAC nodes through the switch resistance: at the input common mode between pulses, at the
 * references in a pulse

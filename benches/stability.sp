@@ -1,9 +1,9 @@
 Vouqa loop stability by Tian's method, and OTA headroom at the swing extremes
 
-* A fresh operating point of the extracted core never converges from a plain Newton start, and
-* dynamic gmin stepping then takes seconds. Source stepping gets there about four times faster and
-* KLU speeds up the sweeps, so the deck goes straight to source stepping.
-.option klu noopiter gminsteps=0
+* A fresh operating point of the extracted core never converges from a plain Newton start, so the
+* deck goes straight to gmin stepping, and KLU speeds up every solve. Leave source stepping as the
+* fallback: as the first method it was faster but failed on railed states of the null searches.
+.option klu noopiter
 
 .include benches/levels.inc
 
