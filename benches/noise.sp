@@ -1,10 +1,10 @@
 Vouqa input-referred noise, core, gm-C and DAC frozen between pulses and in each pulse state
 
-* A fresh operating point of the extracted core never converges from a plain Newton start, so the
-* deck goes straight to gmin stepping. Leave source stepping as the fallback: as the first method
-* it was faster but failed on railed states of the null searches. ngspice has no noise analysis
-* with KLU.
-.option noopiter
+* A fresh operating point of the extracted core never converges from a plain Newton start, and
+* dynamic gmin stepping then takes seconds. Source stepping gets there about twice as fast, so the
+* deck goes straight to it. Keep the default solver: with KLU both methods failed on railed states
+* of the null searches.
+.option noopiter gminsteps=0
 
 * DAC frozen with the clock high (no pulse) after a one; the pulse states hold the clock low
 Vck ck 0 {vdd}

@@ -1,9 +1,10 @@
 Vouqa first-integrator supply rejection at 1 MHz, input referred, between pulses and in each pulse state
 
-* A fresh operating point of the extracted core never converges from a plain Newton start, so the
-* deck goes straight to gmin stepping, and KLU speeds up every solve. Leave source stepping as the
-* fallback: as the first method it was faster but failed on railed states of the null searches.
-.option klu noopiter
+* A fresh operating point of the extracted core never converges from a plain Newton start, and
+* dynamic gmin stepping then takes seconds. Source stepping gets there about twice as fast, so the
+* deck goes straight to it. Keep the default solver: with KLU both methods failed on railed states
+* of the null searches.
+.option noopiter gminsteps=0
 
 * DAC nodes through the switch resistance: at the input common mode between pulses, at the
 * references in a pulse

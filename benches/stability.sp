@@ -1,9 +1,10 @@
 Vouqa loop stability by Tian's method, and OTA headroom at the swing extremes
 
-* A fresh operating point of the extracted core never converges from a plain Newton start, so the
-* deck goes straight to gmin stepping, and KLU speeds up every solve. Leave source stepping as the
-* fallback: as the first method it was faster but failed on railed states of the null searches.
-.option klu noopiter
+* A fresh operating point of the extracted core never converges from a plain Newton start, and
+* dynamic gmin stepping then takes seconds. Source stepping gets there about twice as fast, so the
+* deck goes straight to it. Keep the default solver: with KLU both methods failed on railed states
+* of the null searches.
+.option noopiter gminsteps=0
 
 .include benches/levels.inc
 
