@@ -8,11 +8,9 @@ Vouqa peak output current of each OTA during a DAC pulse, DC input at its -3 dBF
 
 .include benches/levels.inc
 
-* A fresh operating point of the extracted core never converges from a plain Newton start, and
-* dynamic gmin stepping then takes seconds. Source stepping gets there about twice as fast, so the
-* deck goes straight to it. Keep the default solver: with KLU both methods failed on railed states
-* of the null searches.
-.option noopiter gminsteps=0
+* A fresh operating point of the extracted core never converges from a plain Newton start, so the
+* deck goes straight to gmin stepping.
+.option noopiter
 
 .param period=15.625n cycles=21
 * -3 dBFS of the 0.8 V differential full scale that the references give with R_in = R_fb

@@ -1,10 +1,8 @@
 Vouqa loop stability by Tian's method, and OTA headroom at the swing extremes
 
-* A fresh operating point of the extracted core never converges from a plain Newton start, and
-* dynamic gmin stepping then takes seconds. Source stepping gets there about twice as fast, so the
-* deck goes straight to it. Keep the default solver: with KLU both methods failed on railed states
-* of the null searches.
-.option noopiter gminsteps=0
+* A fresh operating point of the extracted core never converges from a plain Newton start, so the
+* deck goes straight to gmin stepping.
+.option noopiter
 
 .include benches/levels.inc
 
@@ -174,6 +172,10 @@ let headroom = vector(5) * 0 + 1
 * headroom figure, so that the headroom rows fail while the loops are still judged.
 .control
 echo "marker: pulse-state headroom"
+* Source stepping first reaches a pulse state's operating points about twice as fast as gmin
+* stepping. It failed on a between-pulse state at ss_cold, so only the pulse states use it. KLU
+* is left out because it made both methods fail on railed states of the null searches.
+option gminsteps=0
 set nullspans = ( 200e-6 1.2 )
 set nullfine
 set zknob = iz
