@@ -1,7 +1,8 @@
 Vouqa input-referred noise, core, gm-C and DAC frozen between pulses and in each pulse state
 
 * A fresh operating point of the extracted core never converges from a plain Newton start, so the
-* deck goes straight to gmin stepping.
+* deck goes straight to gmin stepping. Source stepping first was about twice as fast but failed on
+* pulse states at ss_cold, and KLU made both methods fail on railed states of the null searches.
 .option noopiter
 
 * DAC frozen with the clock high (no pulse) after a one; the pulse states hold the clock low
@@ -27,11 +28,6 @@ set filetype=ascii
 noise v(outp,outn) vd dec 50 10k 1meg 1
 setplot previous
 write noise_between.raw
-
-* Source stepping first reaches a pulse state's operating points about twice as fast as gmin
-* stepping. It failed on a between-pulse state at ss_cold, so only the pulse states use it. KLU
-* is left out because it made both methods fail on railed states of the null searches.
-option gminsteps=0
 
 * pulse state of a one
 alter vck dc = 0

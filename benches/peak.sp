@@ -9,7 +9,8 @@ Vouqa peak output current of each OTA during a DAC pulse, DC input at its -3 dBF
 .include benches/levels.inc
 
 * A fresh operating point of the extracted core never converges from a plain Newton start, so the
-* deck goes straight to gmin stepping.
+* deck goes straight to gmin stepping. Source stepping first was about twice as fast but failed on
+* pulse states at ss_cold, and KLU made both methods fail on railed states of the null searches.
 .option noopiter
 
 .param period=15.625n cycles=21

@@ -1,7 +1,8 @@
 Vouqa first-integrator supply rejection at 1 MHz, input referred, between pulses and in each pulse state
 
 * A fresh operating point of the extracted core never converges from a plain Newton start, so the
-* deck goes straight to gmin stepping.
+* deck goes straight to gmin stepping. Source stepping first was about twice as fast but failed on
+* pulse states at ss_cold, and KLU made both methods fail on railed states of the null searches.
 .option noopiter
 
 * DAC nodes through the switch resistance: at the input common mode between pulses, at the
@@ -37,10 +38,6 @@ set state = between
 
 * pulse state of a one
 .control
-* Source stepping first reaches a pulse state's operating points about twice as fast as gmin
-* stepping. It failed on a between-pulse state at ss_cold, so only the pulse states use it. KLU
-* is left out because it made both methods fail on railed states of the null searches.
-option gminsteps=0
 alter vdp dc = $&refp
 alter vdn dc = $&refn
 alter iota1 dc = $ota1_one

@@ -1,7 +1,8 @@
 Vouqa loop stability by Tian's method, and OTA headroom at the swing extremes
 
 * A fresh operating point of the extracted core never converges from a plain Newton start, so the
-* deck goes straight to gmin stepping.
+* deck goes straight to gmin stepping. Source stepping first was about twice as fast but failed on
+* pulse states at ss_cold, and KLU made both methods fail on railed states of the null searches.
 .option noopiter
 
 .include benches/levels.inc
@@ -172,10 +173,6 @@ let headroom = vector(5) * 0 + 1
 * headroom figure, so that the headroom rows fail while the loops are still judged.
 .control
 echo "marker: pulse-state headroom"
-* Source stepping first reaches a pulse state's operating points about twice as fast as gmin
-* stepping. It failed on a between-pulse state at ss_cold, so only the pulse states use it. KLU
-* is left out because it made both methods fail on railed states of the null searches.
-option gminsteps=0
 set nullspans = ( 200e-6 1.2 )
 set nullfine
 set zknob = iz
