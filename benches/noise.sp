@@ -1,5 +1,10 @@
 Vouqa input-referred noise, core, gm-C and DAC frozen between pulses and in each pulse state
 
+* A fresh operating point of the extracted core never converges from a plain Newton start, so the
+* deck goes straight to gmin stepping. Source stepping first was about twice as fast but failed on
+* pulse states at ss_cold, and KLU made both methods fail on railed states of the null searches.
+.option noopiter
+
 * DAC frozen with the clock high (no pulse) after a one; the pulse states hold the clock low
 Vck ck 0 {vdd}
 Vq qd 0 {vdd}
@@ -28,6 +33,7 @@ write noise_between.raw
 alter vck dc = 0
 alter iota1 dc = $ota1_one
 set ota2_target = $ota2_one
+set force_start = 0
 set state = one
 .endc
 .include pulse_force.inc
@@ -47,9 +53,12 @@ alter vq dc = 0
 alter vqb dc = $&supply
 alter iota1 dc = $ota1_zero
 set ota2_target = $ota2_zero
+let force_mirror = -1 * @iota2[dc]
+set force_start = "$&force_mirror"
 set state = zero
 * The zero's pulse mirrors the one's, so each knob is searched from the mirrored side first: a
-* steered OTA2 gives z a second, false crossing on the other side of zero.
+* steered OTA2 gives z a second, false crossing on the other side of zero. OTA2's search
+* starts from the one's forced current, mirrored.
 set nullspans = ( -1.2 -200e-6 -100e-6 )
 set zspan = -200e-6
 .endc

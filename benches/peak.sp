@@ -7,6 +7,12 @@ Vouqa peak output current of each OTA during a DAC pulse, DC input at its -3 dBF
 * benches/pulse.py runs this deck and writes pulse_devices.inc and pulse_sums.inc from the netlist.
 
 .include benches/levels.inc
+
+* A fresh operating point of the extracted core never converges from a plain Newton start, so the
+* deck goes straight to gmin stepping. Source stepping first was about twice as fast but failed on
+* pulse states at ss_cold, and KLU made both methods fail on railed states of the null searches.
+.option noopiter
+
 .param period=15.625n cycles=21
 * -3 dBFS of the 0.8 V differential full scale that the references give with R_in = R_fb
 .param input_peak={0.5 * (vrefp_level - vrefn_level) * 0.70795}
@@ -70,7 +76,8 @@ if $nulled = 0
 end
 save $pulse_saves
 let stop = cycles * period
-tran 0.1n $&stop
+* A 0.5 ns step limit reads both peaks within 0.05 % of a 0.1 ns one, in half the time.
+tran 0.5n $&stop
 .endc
 
 .include pulse_sums.inc

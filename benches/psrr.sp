@@ -1,5 +1,10 @@
 Vouqa first-integrator supply rejection at 1 MHz, input referred, between pulses and in each pulse state
 
+* A fresh operating point of the extracted core never converges from a plain Newton start, so the
+* deck goes straight to gmin stepping. Source stepping first was about twice as fast but failed on
+* pulse states at ss_cold, and KLU made both methods fail on railed states of the null searches.
+.option noopiter
+
 * DAC nodes through the switch resistance: at the input common mode between pulses, at the
 * references in a pulse
 Vdp dacp_src 0 {input_cm}
@@ -37,6 +42,7 @@ alter vdp dc = $&refp
 alter vdn dc = $&refn
 alter iota1 dc = $ota1_one
 set ota2_target = $ota2_one
+set force_start = 0
 set state = one
 .endc
 .include pulse_force.inc
@@ -55,9 +61,12 @@ alter vdp dc = $&refn
 alter vdn dc = $&refp
 alter iota1 dc = $ota1_zero
 set ota2_target = $ota2_zero
+let force_mirror = -1 * @iota2[dc]
+set force_start = "$&force_mirror"
 set state = zero
 * The zero's pulse mirrors the one's, so each knob is searched from the mirrored side first: a
-* steered OTA2 gives z a second, false crossing on the other side of zero.
+* steered OTA2 gives z a second, false crossing on the other side of zero. OTA2's search
+* starts from the one's forced current, mirrored.
 set nullspans = ( -1.2 -200e-6 )
 set zspan = -200e-6
 .endc
