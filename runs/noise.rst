@@ -178,3 +178,56 @@ ff_hot   48.7    20.2    6.4     17.2    16.4    36.7    0.01    3.3     0.000
 
 Each extracted device is counted in the block of the schematic device it matches (``benches/netlist.py``); "layout" holds the shorted dummies and the extractor's ties of floating poly pieces.
 Against the schematic (62.2 / 80.3 / 48.2 uV) the extraction adds under 1 uV.
+
+Third cut: both DAC states
+--------------------------
+
+The ``noise`` bench now reads the frozen circuit between pulses and in the pulse state of each bit, with each OTA's peak output current forced at its outputs, and takes the duty-weighted mean of the powers (half between pulses, a quarter in each pulse).
+Every figure here is a ``.noise`` estimate of a clocked circuit, and the pulse states are quasi-static.
+The second cut read with this bench gave 86.4 / 146.0 / 228.9 uV at tt / ss_cold / ff_hot (``runs/pulse_state.rst``), against 63.0 / 81.3 / 48.7 uV between pulses alone, so the row's old figure described the quiet half of each period.
+
+Third cut on the extracted core, 105 C, uVrms input referred, from ``signoff sim signoff/vouqa.toml noise --corner C`` at commit 25481e7 (each block's share as between pulses / in the pulse of a one / weighted; the pulse of a zero reads within 0.5 % of the one):
+
+======== ================== ================== ================== ================== ================== ================== ==================
+corner   total              input              OTA1               OTA2 path          R_LP               gm-C               bias
+======== ================== ================== ================== ================== ================== ================== ==================
+tt       60.7 / 84.6 / 73.5 30.9 / 31.4 / 31.1 16.8 / 18.9 / 17.9 22.9 / 24.0 / 23.5 10.6 / 10.8 / 10.7 42.3 / 53.1 / 48.0 0.0 / 47.9 / 33.7
+ss_cold  75.9 / 122.7 / 101.8 33.0 / 33.9 / 33.4 18.8 / 22.0 / 20.5 30.4 / 32.6 / 31.5 14.0 / 14.3 / 14.1 56.3 / 77.2 / 67.5 0.0 / 78.6 / 55.3
+ff_hot   48.8 / 56.4 / 52.7 28.8 / 29.1 / 28.9 15.0 / 16.7 / 15.9 17.0 / 17.6 / 17.3 7.9 / 8.0 / 7.9  31.1 / 34.1 / 32.7 0.0 / 22.7 / 16.0
+======== ================== ================== ================== ================== ================== ================== ==================
+
+The DAC gives 1.9 to 6.4 uV and the latch and the layout's own devices nothing measurable.
+
+What changed between pulses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Between pulses the total fell from 63.0 / 81.3 / 48.7 to 60.7 / 75.9 / 48.8 uV, less than the plan's estimate.
+The input resistors rose from 21.6 to 30.9 uV at tt, as doubling R_in must (sqrt(2) in voltage), and every term after x1 fell with OTA1's larger loop gain (T from 2.75 to 6.4 at tt): the gm-C from 50.5 to 42.3 uV although its current fell from 395 to 271 uA.
+The gm-C's Gm fell with its current, from 0.305 to 0.208 mS, and its 25 mV of load degeneration cut the loads' noise current by only a tenth (``runs/gmc.rst``), so it stays the largest term.
+
+The pulse state
+~~~~~~~~~~~~~~~
+
+In the pulse state the largest new term is the bias block, 47.9 uV at tt and 78.6 uV at ss_cold, where it was 0.04 uV between pulses.
+A device split of the pulse of a one at ss_cold puts it on the IBGMC chain: the gm-C's diode XMB0 (39.4 uV), the core's XMB6, XMB5, XMB4 and XMB0 (31 to 33 uV each), then the gm-C's loads and tails.
+That chain sets every tail current of the gm-C, a common-mode quantity that stays common mode while the gm-C is balanced.
+In the pulse state the zero DAC drives its current into the cascode sources, so the two halves run at different currents and part of the tail-current noise turns differential at x2.
+The cure would be a low-pass on the gm-C's tail gates (a resistor from IBGMC and a MIM capacitor), with its time constant kept well under the 2 us start-up row; it was not tried in this cut.
+
+What limits the noise row
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row asks for 40 uV at every corner. At ss_cold the input resistors (33.4 uV) and OTA1 (20.5 uV) alone give 37.5 uV, so every other block together would have to stay under 14 uV.
+The plan's analysis (a budget of 2.5 mW for 40 uV between pulses) stands, and the pulse state adds the bias term above.
+``make noise_power`` records the estimate at ss_cold and 105 C against the power at tt with IBIAS scaled from 0.6 to 2.5 times, the devices as drawn.
+The row stays pending with its best figure, 73.5 / 101.8 / 52.7 uV (third cut, weighted).
+
+Attempts in the third cut, at 105 C, weighted over both states where the bench had them:
+
+== ======================================================================================== ======================
+#  change                                                                                   noise tt / ss / ff (uV)
+== ======================================================================================== ======================
+1  second cut, read in both states                                                          86.4 / 146.0 / 228.9
+2  third-cut core (paths at twice the impedance, OTA1 at 141 uA a branch, VCMREF low-pass)   not read alone
+3  attempt 2 with the third-cut gm-C (degenerated loads, 271 uA)                            73.5 / 101.8 / 52.7
+== ======================================================================================== ======================
