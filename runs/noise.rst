@@ -188,13 +188,13 @@ The second cut read with this bench gave 86.4 / 146.0 / 228.9 uV at tt / ss_cold
 
 Third cut on the extracted core, 105 C, uVrms input referred, from ``signoff sim signoff/vouqa.toml noise --corner C`` at commit 25481e7 (each block's share as between pulses / in the pulse of a one / weighted; the pulse of a zero reads within 0.5 % of the one):
 
-======== ================== ================== ================== ================== ================== ================== ==================
-corner   total              input              OTA1               OTA2 path          R_LP               gm-C               bias
-======== ================== ================== ================== ================== ================== ================== ==================
-tt       60.7 / 84.6 / 73.5 30.9 / 31.4 / 31.1 16.8 / 18.9 / 17.9 22.9 / 24.0 / 23.5 10.6 / 10.8 / 10.7 42.3 / 53.1 / 48.0 0.0 / 47.9 / 33.7
-ss_cold  75.9 / 122.7 / 101.8 33.0 / 33.9 / 33.4 18.8 / 22.0 / 20.5 30.4 / 32.6 / 31.5 14.0 / 14.3 / 14.1 56.3 / 77.2 / 67.5 0.0 / 78.6 / 55.3
-ff_hot   48.8 / 56.4 / 52.7 28.8 / 29.1 / 28.9 15.0 / 16.7 / 15.9 17.0 / 17.6 / 17.3 7.9 / 8.0 / 7.9  31.1 / 34.1 / 32.7 0.0 / 22.7 / 16.0
-======== ================== ================== ================== ================== ================== ================== ==================
+======= ==================== ================== ================== ================== ================== ================== =================
+corner  total                input              OTA1               OTA2 path          R_LP               gm-C               bias
+======= ==================== ================== ================== ================== ================== ================== =================
+tt      60.7 / 84.6 / 73.5   30.9 / 31.4 / 31.1 16.8 / 18.9 / 17.9 22.9 / 24.0 / 23.5 10.6 / 10.8 / 10.7 42.3 / 53.1 / 48.0 0.0 / 47.9 / 33.7
+ss_cold 75.9 / 122.7 / 101.8 33.0 / 33.9 / 33.4 18.8 / 22.0 / 20.5 30.4 / 32.6 / 31.5 14.0 / 14.3 / 14.1 56.3 / 77.2 / 67.5 0.0 / 78.6 / 55.3
+ff_hot  48.8 / 56.4 / 52.7   28.8 / 29.1 / 28.9 15.0 / 16.7 / 15.9 17.0 / 17.6 / 17.3 7.9 / 8.0 / 7.9    31.1 / 34.1 / 32.7 0.0 / 22.7 / 16.0
+======= ==================== ================== ================== ================== ================== ================== =================
 
 The DAC gives 1.9 to 6.4 uV and the latch and the layout's own devices nothing measurable.
 
