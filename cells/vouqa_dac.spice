@@ -9,13 +9,19 @@ xenzero ZERO CLK Q VDD VSS sg13g2_nor2_1
 
 * Gate drivers
 * The AND gate ahead of each driver lets the short open before a pulse switch closes,
-* and holds back only the rising edge, by one buffer. With a plain buffer there, the
-* pulse current crossed half its height 0.53 T and 1.04 T after the rising clock edge
-* at tt, 0.15 ns longer than half a period, and each pulse carried 1.7 % more charge
-* than the full scale; the held-back edge takes that to 0.5 %.
-xlateone ONEL ONE VDD VSS sg13g2_buf_1
+* and holds back only the rising edge, by four buffers. With a plain buffer there, the
+* pulse carried 1.7 % more charge than the full scale at tt into 5 kOhm. Into the third
+* cut's 10 kOhm the switches' share of the path is half as large, and one buffer left
+* 2.6 % too much charge (tone gain -0.58 dB); four buffers take it to 0.1 %.
+xlateone1 ONEM1 ONE VDD VSS sg13g2_buf_1
+xlateone2 ONEM2 ONEM1 VDD VSS sg13g2_buf_1
+xlateone3 ONEM3 ONEM2 VDD VSS sg13g2_buf_1
+xlateone ONEL ONEM3 VDD VSS sg13g2_buf_1
 xdelayone ONEA ONE ONEL VDD VSS sg13g2_and2_1
-xlatezero ZEROL ZERO VDD VSS sg13g2_buf_1
+xlatezero1 ZEROM1 ZERO VDD VSS sg13g2_buf_1
+xlatezero2 ZEROM2 ZEROM1 VDD VSS sg13g2_buf_1
+xlatezero3 ZEROM3 ZEROM2 VDD VSS sg13g2_buf_1
+xlatezero ZEROL ZEROM3 VDD VSS sg13g2_buf_1
 xdelayzero ZEROA ZERO ZEROL VDD VSS sg13g2_and2_1
 xdrvoneb ONEB ONEA VDD VSS sg13g2_inv_4
 xdrvoned ONED ONEB VDD VSS sg13g2_inv_4
