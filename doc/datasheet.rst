@@ -64,15 +64,17 @@ tt       1.20 V 206    153        145          147          144         405
 ff_hot   1.26 V 289    183        174          175          171         269
 ======== ====== ====== ========== ============ ============ =========== ===============
 
-x1's -3 dBFS peak at k1 = 0.12 needs 0.30 V of window, so ff_hot is 31 mV short of a 30 mV margin on every device, and the headroom rows there read 18 to 26 mV.
+x1's -3 dBFS peak at k1 = 0.12 needs 0.30 V of window, so ff_hot is 31 mV short of a 30 mV margin on every device.
 A lower common mode would help ff_hot one for one, but the tail at ss_cold has only 13 mV to give.
 ``runs/stack_table.rst`` holds the OTA2 figures and the attempts at balancing the window.
+The table is the second cut's. In the third cut the stability bench reads every device in both DAC states, and at ff_hot the pulse state, where each OTA carries its peak output current, leaves the input pair 6.2 mV and the NMOS cascode 8.1 mV (extracted core, ``signoff sim signoff/vouqa.toml stability --corner ff_hot``), while ss_cold and tt keep 30 mV or more on every device.
 
 Power
 -----
 
-The modulator draws about 1.15 mW at tt from the supply and the reference.
+The modulator draws about 1.06 mW at tt from the supply and the reference (``modulator`` bench, extracted core).
 The split by block is in the README's table (``make power``).
+Both paths at twice the impedance halve the reference's share, and the gm-C without its PMOS cascodes runs at 271 instead of 395 uA, which pays for OTA1's larger branches.
 
 Decimator
 ---------
