@@ -198,7 +198,7 @@ Figures in this table are from the second cut on the schematic, from the benches
      - R_leak's DC current put OTA2's summing node about 80 mV above OTA1's.
      - minor
      - Feed devices in OTA2 carry R_leak's DC current, set by a replica of the leak path in the bias, and the dummy input legs return to VSS.
-     - z within 7 mV of y and S2 within 7 mV of S1 at every corner (``runs/stack_table.rst``); the replica loop's phase margin (``leak_pm_deg``, 60 to 70 degrees); path-sum rows.
+     - z within 5.9 mV of x1 at ss_cold and tt and 12.7 mV at ff_hot at the swing extremes of the headroom runs, second cut (``runs/stack_table.rst``); the replica loop's phase margin (``leak_pm_deg``, 60 to 70 degrees); path-sum rows.
    * - 23
      - C1 only falls from 31 to 26 pF, so the feedthrough zero moves by the same small factor.
      - minor

@@ -47,7 +47,7 @@ Second cut
 
 The second cut runs at k1 = 0.12 and fp = 1.95 MHz, with OTA2 a half-current copy of OTA1 behind every impedance doubled: R_fbc = 10 kOhm, C_c = 13.0 pF and R_leak = 6.25 kOhm, all from the 1.25 kOhm bar and the 2.17 pF unit of the first path.
 R_leak carries 40 uA of DC current from z into S2, so OTA2's feed devices (XM12, XM13) supply it at z and the dummy input legs (10 bars a side) take it to VSS.
-With that, z sits within 7 mV of y and S2 within 7 mV of S1 at every corner (``runs/stack_table.rst``).
+With that, z sits within 5.9 mV of x1 at ss_cold and tt and 12.7 mV at ff_hot at the swing extremes of the headroom runs (``runs/stack_table.rst``).
 
 Each attempt below is the whole core with one change to the compensating path's loads.
 Figures are the worst and best of 16 mismatch samples from the paths bench at each corner, gain error in dB / phase error in degrees.
