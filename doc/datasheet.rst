@@ -127,13 +127,13 @@ Results
 -------
 
 The README's table gives every figure with its corner, source and run.
-The model figures come from the ``model`` bench of ``signoff run signoff/vouqa.toml`` on the extracted core, at each corner with its own block runs, and the curves below from the model sweeps and ``make plots`` at tt on the extracted core, before its couplings under 0.5 fF were grounded (``make sweeps``, recorded in ``runs/sweeps``).
+The model figures come from the ``model`` bench on the extracted third-cut core, at each corner with its own block runs, and the curves below from ``make sweeps`` and ``make plots`` at tt (recorded in ``runs/sweeps``).
 
-The model gives 56.0, 53.4 and 57.5 dB of SNDR at -6 dBFS at tt, ss_cold and ff_hot, against the 54 dB that the specification asks for.
-At ss_cold OTA1's weak-inversion input pair costs about 2.5 dB (56.3 dB with both OTA curves made linear, on the schematic), and the 1.8 MHz input pole about 0.6 dB.
-The gm-C's pairs are now linear to 5 % at their -2 dBFS peaks, and their curves cost well under 1 dB.
-The sweep at tt peaks at 57.0 dB at -6 dBFS (``runs/sweeps/tt_level.txt``), made before the couplings under 0.5 fF were grounded; the CI run after that change gives 56.0 dB at tt.
-The signal transfer at 10 MHz is 27.9, 28.7 and 19.6 dB below that at 300 kHz at tt, ss_cold and ff_hot.
+The model gives 56.1, 55.6 and 56.6 dB of SNDR at -6 dBFS at tt, ss_cold and ff_hot, against the 54 dB that the specification asks for.
+The second cut lost 2.5 dB at ss_cold to OTA1's input pair, which each DAC pulse steered fully. With the pulse halved and OTA1's loop gain near 6, ss_cold is within 0.6 dB of tt.
+The gm-C's DC gain fell to 34 to 37 dB without its PMOS cascodes, which puts C_g's leak pole near 350 kHz, and the model carries that leak from the gm-C's block run.
+The sweep at tt peaks at 56.1 dB at -6 dBFS and gives 53.3 dB at -3 dBFS (``runs/sweeps/tt_level.txt``).
+The signal transfer at 10 MHz is 24.3, 27.3 and 18.6 dB below that at 300 kHz at tt, ss_cold and ff_hot, measured with the wanted tone at -30 dBFS in the same record, because the 10 MHz tone alone left the model locked in a pattern at tt.
 
 .. image:: spectrum.png
 
@@ -147,13 +147,11 @@ Interferers
 -----------
 
 The plan wants an interferer of 0 dBFS at 5 MHz and one of +6 dBFS at 10 MHz to raise the in-band noise by under 1 dB.
-The model allows +1.75 dBFS at 5 MHz and +3.75 dBFS at 10 MHz at tt on the extracted core (``runs/sweeps/tt_interferer.txt``); on the schematic it allowed +0.75 and +5.75 dBFS.
-On the transistor modulator at tt (schematic core, before it was drawn), over 4096 cycles beside a -20 dBFS tone, the 4.8 MHz interferer raises the in-band noise by 2.8 dB, the 10 MHz one by 3.1 dB and both together by 5.4 dB, and each reaches the bitstream at about -15.4 dBFS (``make interferer``, ``runs/interferer.rst``).
-The model's sweep of causes shows where the mixing happens: with OTA1's curve made linear the rise disappears, while linear gm pairs or a linear OTA2 change nothing.
-OTA1's input pair runs in weak inversion and compresses from about 30 mV, and at 5 to 10 MHz C1's admittance is close to OTA1's transconductance, so the interferer's current moves the summing node.
-The input pole therefore sits near 1.8 MHz, a third of where the first cut had it.
-That attenuates the band edge by about 1 dB, which raises the input-referred noise by a tenth, and OTA2's dummy input legs do not copy the larger C_in, which costs path-sum margin at ff_hot.
-An overload of 1.5 times full scale for 300 cycles costs 0.06 dB in the record that follows it.
+On the third cut the model allows +8.75 dBFS at 5 MHz and +11.75 dBFS at 10 MHz at tt (``runs/sweeps/tt_interferer.txt``), against +1.75 and +3.75 dBFS on the second cut.
+The model's sweep of causes gives a rise of 0.2 dB at 4.8 MHz and 0.1 dB at 10 MHz with the circuit's curves, and linear curves for OTA1, OTA2 or the gm pairs change that by under 0.5 dB (``runs/sweeps/tt_causes.txt``).
+On the second cut OTA1's input pair was the mixer, because each DAC pulse left it no current for the interferer's.
+The transistor records of ``make interferer`` were started on the extracted third-cut core but stopped at the bench's 90-minute limit on a loaded machine, so the last transistor figures are still the second cut's on the schematic core: 2.8 dB of rise at 4.8 MHz, 3.1 dB at 10 MHz and 5.4 dB for both (``runs/interferer.rst``).
+An overload of 1.5 times full scale for 300 cycles costs 0.17 dB in the record that follows it (``runs/sweeps/tt_overload.txt``).
 
 .. image:: tone.png
 
