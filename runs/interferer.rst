@@ -76,3 +76,14 @@ On the extracted core
 
 ``make sweeps`` at tt once the vouqa configuration simulated the drawn core (fingers merged) gives a rise of 1.1 dB at 4.8 MHz and 0.3 dB at 10 MHz with the circuit's curves, -0.4 and -0.6 dB with OTA1's curve made linear, and allows +1.75 dBFS at 5 MHz and +3.75 dBFS at 10 MHz for a 1 dB rise (``runs/sweeps/tt_causes.txt``, ``runs/sweeps/tt_interferer.txt``).
 The transistor runs above (``make interferer``) were not repeated on the extracted core.
+
+Third cut
+---------
+
+``make sweeps`` at tt on the extracted third-cut core gives a rise of 0.23 dB at 4.8 MHz and 0.14 dB at 10 MHz with the circuit's curves.
+OTA1's curve made linear gives 0.72 and -0.07 dB, OTA2's 0.23 and 0.52 dB, and the gm pairs' -0.21 and -0.79 dB, so no block stands out as a mixer any more, and the changes are within the spread of the record (``runs/sweeps/tt_causes.txt``).
+The model allows +8.75 dBFS at 5 MHz and +11.75 dBFS at 10 MHz for a 1 dB rise (``runs/sweeps/tt_interferer.txt``), against 0 and +6 dBFS in the plan.
+
+``make interferer`` was started on the extracted third-cut core at commit c68583e (third-cut core and gm-C) while the machine ran the other benches of the cut.
+Its four records had taken 67 to 69 minutes of CPU each when the bench's limit of 90 minutes of wall time stopped them, so no transistor figure came of it.
+The limit is now 300 minutes; the records have not been run again, and ``review_interferer`` stays in the pending list with the second cut's transistor figures.
