@@ -85,5 +85,5 @@ OTA1's curve made linear gives 0.72 and -0.07 dB, OTA2's 0.23 and 0.52 dB, and t
 The model allows +8.75 dBFS at 5 MHz and +11.75 dBFS at 10 MHz for a 1 dB rise (``runs/sweeps/tt_interferer.txt``), against 0 and +6 dBFS in the plan.
 
 ``make interferer`` was started on the extracted third-cut core at commit c68583e (third-cut core and gm-C) while the machine ran the other benches of the cut.
-Its four records had taken 67 to 69 minutes of CPU each when the bench's limit of 90 minutes of wall time stopped them, so no transistor figure came of it.
+Its four records had taken about 70 minutes of CPU each when the bench's limit of 90 minutes of wall time stopped them, so no transistor figure came of it.
 The limit is now 300 minutes; the records have not been run again, and ``review_interferer`` stays in the pending list with the second cut's transistor figures.
