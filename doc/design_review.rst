@@ -235,12 +235,12 @@ The third cut's figures in this table are from the benches named, on the extract
      - Each RZ pulse drove 80 uA a side into the summing node at tt (73 at ss_cold, 88 at ff_hot), while OTA1's branches carried 106, 87 and 117 uA, so the input pair was fully steered on every pulse. In closed loop on the extracted core the summing nodes sat 42 to 50 mV apart on average during each pulse at tt. This cost the 2.5 dB of SNDR at ss_cold and made OTA1 the interferer mixer. OTA2 was asked for 40 uA plus up to 14 uA through R_leak on 53 uA.
      - serious
      - Both paths at twice the impedance, which halves the pulse, and each OTA's branch current at least 1.8 times its peak output current.
-     - Own rows ``ota1_branch_ratio`` and ``ota2_branch_ratio`` (``stability`` bench) at every corner; ``sndr`` at ss_cold; the interferer record on the extracted core (``runs/interferer.rst``).
+     - Own rows ``ota1_branch_ratio`` and ``ota2_branch_ratio`` (``stability`` bench): 2.64 / 2.39 / 2.67 and 3.00 / 2.71 / 3.02 at tt / ss_cold / ff_hot, against 1.39 / 1.24 / 1.47 and 1.50 / 1.31 / 1.59 on the second cut. ``sndr`` at ss_cold 55.6 dB (model). The model allows +8.75 dBFS at 5 MHz and +11.75 dBFS at 10 MHz; the transistor interferer records on the extracted core were stopped by the bench's time limit, so that item is open (``runs/interferer.rst``).
    * - 27
      - The headroom rows read a balanced OTA. With the pulse current forced and x1 at +-0.30 V the input pair kept 8.1 mV at tt and -17.7 mV at ff_hot.
      - serious
      - Headroom read between pulses and in the pulse state at both swing extremes; the worse counts.
-     - ``ota_*_headroom`` rows (``stability`` bench) in both states.
+     - ``ota_*_headroom`` rows (``stability`` bench) in both states: 30 mV or more on every device at tt and ss_cold, but at ff_hot the pulse state leaves the input pair 6.2 mV, the NMOS cascode 8.1 mV, the PMOS cascode 20.6 mV and the PMOS source 17.9 mV, so open there.
    * - 28
      - Supply rejection was read between pulses only. With the pulse current forced it fell from 151, 130 and 156 dB to 26, 17 and 30 dB, with a sign that follows the bit, so supply ripple mixes with the signal.
      - serious
@@ -250,17 +250,17 @@ The third cut's figures in this table are from the benches named, on the extract
      - The noise bench froze the DAC between pulses, the quietest state. At tt the core alone read 29.9 uV between pulses and 95.0 uV in the pulse state.
      - serious
      - ``.noise`` in both states, the duty-weighted mean of their powers, each block's share in each state.
-     - ``noise`` row at every corner; the known-answer test of the weighting (``tests/test_noise.py``).
+     - ``noise`` row at every corner: 73.5 / 101.8 / 52.7 uV weighted (60.7 / 75.9 / 48.8 between pulses), open (finding 32); the known-answer test of the weighting (``tests/test_noise.py``).
    * - 30
      - OTA1's in-band loop gain T was only 1.6 to 2, so the first integrator gave 0.54 to 0.83 of its nominal gain at 100 kHz and every term after x1 reached the input about twice as strongly as budgeted.
      - serious
      - T at least 3 at every corner from the doubled impedance and OTA1's current.
-     - Own row ``ota1_loop_gain`` (``stability`` bench) at every corner.
+     - Own row ``ota1_loop_gain`` (``stability`` bench, Tian's method at 100 kHz): 6.36 / 7.76 / 4.65 at tt / ss_cold / ff_hot, against 2.75 / 3.22 / 2.13 on the second cut.
    * - 31
      - The gm-C's noise was 3.9 times the floor of its source resistors at ss and 105 C, because each PMOS load had 7.9 times the signal Gm and each tail 4.8 times. It also took 472 of 1161 uW.
      - serious
      - Degenerated loads in place of the PMOS cascodes, DC gain kept at 40 dB or more, and less current.
-     - ``noise`` shares at every corner; own row ``gmc_dc_gain`` (``gmc`` bench).
+     - ``noise`` shares at every corner (gm-C 42.3 uV at tt between pulses, 50.5 on the second cut); own row ``gmc_dc_gain`` (``gmc`` bench): 35.6 / 36.6 / 33.7 dB, open (finding 38).
    * - 32
      - Within 1.2 mW the noise row is out of reach: about 64 uV at ss and 105 C between pulses with every change of the plan, and 40 uV needs about 2.5 mW.
      - serious
@@ -270,7 +270,7 @@ The third cut's figures in this table are from the benches named, on the extract
      - Documents that the runs did not support: the overload cost, the causes sweep, z's level at ff_hot, the model record, stale rows of this table, and ``transistor_gear = 0`` printed for a run that used the modulator deck's own gear option.
      - minor
      - The documents follow the last run; the agreement bench reports the deck's own gear option as gear.
-     - Read again with the third cut's runs.
+     - The datasheet, ``runs/model.rst``, this table and the agreement bench's ``transistor_gear`` figure, read again with the third cut's runs.
    * - 34
      - The core's own supply-rejection row ran at tt only.
      - minor
@@ -280,22 +280,22 @@ The third cut's figures in this table are from the benches named, on the extract
      - The power table did not close: the bias line was 40 uA where the netlist draws about 59 uA, and R_leak's DC feed was left out. With OTA1 at 400 uA the total came to 1302 uW.
      - serious
      - Both paths at twice the impedance, a bias line from the netlist, the gm-C given what is left, and the measured split after each change.
-     - ``power`` row; the split by block in the README (``make power``).
+     - ``power`` row: 1065 uW at tt; the split by block in the README (``make power``).
    * - 36
      - T of 3.5 cannot come from 400 uA at the second cut's impedance, because T grows at most in step with current and the larger devices add to C_x1.
      - serious
      - T at least 3 from the doubled impedance, and C_LP halved with R_LP doubled where needed.
-     - Own row ``ota1_loop_gain``.
+     - Own row ``ota1_loop_gain`` (finding 30). C_LP was halved and R_LP doubled as well.
    * - 37
      - The branch-current rule counted only C1's current at -6 dBFS. At -3 dBFS C1 carries 108, 99 and 119 uA at tt, ss_cold and ff_hot, and the OTA also charges C_x1 and feeds R_LP.
      - serious
      - The peak output current from a short pulse transient at -3 dBFS, forced in the pulse-state benches.
-     - Own rows ``ota1_branch_ratio`` and ``ota2_branch_ratio``.
+     - Own rows ``ota1_branch_ratio`` and ``ota2_branch_ratio`` (finding 26); the peak is read from the drain currents on each OTA's outputs in a 21-cycle transient at the -3 dBFS peak (``benches/peak.sp``).
    * - 38
      - Dropping the gm-C's PMOS cascodes frees about 170 mV at ff_hot, but its NMOS cascode needs 106.5 mV of it, which leaves about 63 mV for the loads' source resistors, and their noise falls by about 1.4 only.
      - serious
      - 63 mV of degeneration with L = 4 um loads.
-     - ``noise`` shares; ``gmc_dc_gain`` and the gm-C headroom rows.
+     - The stack at ff_hot left only 25 mV for the loads' source resistors, not 63 mV. ``gmc_dc_gain`` misses by 3.4 to 6.3 dB (``runs/gmc.rst``, with a bleed attempt that reached 40 dB but cost the common-mode loop its margin); the gm-C headroom rows are met at every corner.
    * - 39
      - In the pulse state a steered pair turns a fraction I_out/I_branch of any common-mode current into differential current, so supply rejection stays short even at half the pulse current. 1 uF on VCMREF recovered only 7 to 8 dB.
      - serious
