@@ -120,8 +120,11 @@ The tests (the measurement code's own tests, then the sign-off run of every conf
     make test
 
 One bench at one corner, while designing: `make paths CORNER=ss_cold` (benches: modulator, tone, paths, psrr, noise, stability, gmc, model, agreement, logic, flow).
+The core's own design deck (branch and peak currents, loop gain, pulse-state supply rejection): `signoff sim benches/core_design/design.toml core --corner tt`.
 The model sweeps of SNDR against level, STF against frequency, the allowed interferer and overload recovery: `make sweeps` (about 4 minutes of CPU), which copies its tables to `runs/sweeps/`.
-The transistor modulator with a -20 dBFS tone alone and beside a 0 dBFS 4.8 MHz interferer, a +6 dBFS 10 MHz one and both, against the model on the same records: `make interferer` (four runs of about 45 minutes of CPU at tt, recorded in `runs/interferer.rst`).
+The transistor modulator with a -20 dBFS tone alone and beside a 0 dBFS 4.8 MHz interferer, a +6 dBFS 10 MHz one and both, against the model on the same records: `make interferer` (four runs at tt, recorded in `runs/interferer.rst`; on the extracted third-cut core each took over 70 minutes of CPU).
+The whole modulator at tt with 50 mV at 1 MHz on VDD beside a -6 dBFS 297 kHz input, the supply tone and its products in the bitstream over 4096 cycles, input referred: `make supply_tone` (`runs/supply_tone.rst`).
+The noise estimate at ss_cold and 105 C against the power at tt, IBIAS from 0.6 to 2.5 times with the devices as drawn: `make noise_power` (`runs/noise.rst`).
 The power split by block: `make power`. Each block's shortest bench at the crossed corners (slow at 105 C and 1.14 V, fast at -40 C and 1.14 V, typical with the passives at both extremes): `make crossed`.
 The core's layout (klayout.db and the kit's PCells): `make layout`; its extraction with the fingers merged, the netlist that every bench holding the core simulates: `make pex`, which `make test` and every bench target run first.
 The model's cost per cycle against the transistor modulator's: `make speed`.
