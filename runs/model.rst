@@ -4,10 +4,28 @@ Model runs
 Every figure on this page comes from the real-number model with the parameters of its own block runs, made in the same run on the committed schematic.
 The bench and corner of each run are named with it.
 
-Model bench
------------
+Third cut
+---------
 
-The ``model`` bench of the last CI run (``signoff run signoff/vouqa.toml``), -6 dBFS at 299.8 kHz and at 10.001 MHz, 65536 counted cycles each after 2048 settling cycles, on the model's grid of 20 points a period.
+The ``model`` bench on the extracted third-cut core (``signoff sim signoff/vouqa.toml model --corner C`` at the commit that held the DAC's four-buffer edge, each corner with its own block runs), -6 dBFS at 299.8 kHz over 65536 counted cycles after 2048 settling cycles.
+The STF record carries the 10 MHz tone at -6 dBFS beside the wanted tone at -30 dBFS.
+
+========= ======== =============== ============ ======= ======= ======= =======
+corner    SNDR     STF rejection   at 10 MHz    x1 peak y peak  z peak  x2 peak
+========= ======== =============== ============ ======= ======= ======= =======
+tt        56.1 dB  24.3 dB         -30.6 dBFS   0.227 V 0.161 V 0.174 V 0.382 V
+ss_cold   55.6 dB  27.3 dB         -33.6 dBFS   0.207 V 0.153 V 0.161 V 0.311 V
+ff_hot    56.6 dB  18.6 dB         -24.8 dBFS   0.244 V 0.169 V 0.179 V 0.457 V
+========= ======== =============== ============ ======= ======= ======= =======
+
+Both rows are met at every corner.
+The level sweep at tt peaks at 56.1 dB at -6 dBFS (``runs/sweeps/tt_level.txt``), an overload of 1.5 times full scale for 300 cycles costs 0.17 dB (``runs/sweeps/tt_overload.txt``), and the model allows +8.75 dBFS at 5 MHz and +11.75 dBFS at 10 MHz for a 1 dB rise of the in-band noise (``runs/sweeps/tt_interferer.txt``).
+The sections below record the first cut's model runs, which led to the second cut's changes.
+
+First cut
+---------
+
+The ``model`` bench of the first cut's CI run (``signoff run signoff/vouqa.toml``), -6 dBFS at 299.8 kHz and at 10.001 MHz, 65536 counted cycles each after 2048 settling cycles, on the model's grid of 20 points a period.
 
 ========= ======== =============== ============ ======= ======= ======= =======
 corner    SNDR     STF rejection   at 10 MHz    x1 peak y peak  z peak  x2 peak
