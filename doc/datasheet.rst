@@ -143,6 +143,10 @@ The signal transfer at 10 MHz is 24.3, 27.3 and 18.6 dB below that at 300 kHz at
 
 .. image:: interferer.png
 
+The noise row (40 uV at 105 C) is not met. The estimate at ss_cold, 105 C falls from 101.6 to 79.5 uV when IBIAS is doubled, almost all of it in the pulse state, while between pulses it stays near 75 uV, where the input resistors alone give 33 uV (``runs/noise.rst``, ``make noise_power``).
+
+.. image:: noise_bias.png
+
 Interferers
 -----------
 

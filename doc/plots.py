@@ -103,6 +103,21 @@ def stf(folder, output):
     figure.savefig(output)
 
 
+def noise_bias(path, output):
+    rows = np.loadtxt(path, ndmin=2)
+    figure, axis = small_figure()
+    axis.plot(rows[:, 0], rows[:, 1], marker="o", label="weighted over both DAC states")
+    axis.plot(rows[:, 0], rows[:, 2], marker="o", label="between pulses")
+    axis.plot(rows[:, 0], rows[:, 3], marker="o", label="in a pulse")
+    axis.axhline(40, color="tab:red", lw=0.8)
+    axis.set_xlabel("IBIAS over its nominal 10 uA")
+    axis.set_ylabel("input noise (uVrms)")
+    axis.set_title("Noise against IBIAS, ss_cold, 105 C, extracted core (estimate)", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def interferer(folder, output):
     rows = table(folder, "interferer")
     figure, axis = small_figure()
@@ -124,3 +139,4 @@ if __name__ == "__main__":
     sndr_level(sys.argv[3], "doc/sndr_level.png")
     stf(sys.argv[3], "doc/stf.png")
     interferer(sys.argv[3], "doc/interferer.png")
+    noise_bias("runs/noise_bias.txt", "doc/noise_bias.png")

@@ -220,6 +220,23 @@ What limits the noise row
 The row asks for 40 uV at every corner. At ss_cold the input resistors (33.4 uV) and OTA1 (20.5 uV) alone give 37.5 uV, so every other block together would have to stay under 14 uV.
 The plan's analysis (a budget of 2.5 mW for 40 uV between pulses) stands, and the pulse state adds the bias term above.
 ``make noise_power`` records the estimate at ss_cold and 105 C against the power at tt with IBIAS scaled from 0.6 to 2.5 times, the devices as drawn.
+Its noise half ran on the third cut with the DAC's four-buffer edge and gave, in uV (``runs/noise_bias.txt``, plotted in the datasheet):
+
+============ ========= ============== ============ ======= ============
+IBIAS        weighted  between pulses in a pulse   gm-C    bias
+============ ========= ============== ============ ======= ============
+0.6 times    114.4     76.8           142.9        72.2    70.7
+0.8 times    108.1     76.3           132.8        70.0    63.1
+1.0 times    101.6     75.9           122.3        67.4    55.0
+1.25 times   94.4      75.4           110.4        64.3    45.6
+1.6 times    88.4      74.8           100.4        60.6    39.2
+2.0 times    79.5      74.5           84.1         56.8    23.7
+============ ========= ============== ============ ======= ============
+
+The 2.5 times point and the power half (``power_bias``, seven modulator runs at tt) were stopped unfinished, to leave the machine to the CI run, so the curve is against IBIAS, not yet against power.
+Between pulses the estimate hardly moves with bias (76.8 to 74.5 uV), because the input resistors (33.4 uV) do not scale and the gm-C's Gm is set by its source resistors, not its current.
+What falls is the pulse-state term of the IBGMC chain, whose noise current per unit of current falls with more current.
+A 40 uV row at ss_cold therefore needs more than current: lower R_in, which the third cut doubled for the pulse's sake, and a gm-C whose noise does not grow with its linear range.
 The row stays pending with its best figure, 73.5 / 101.8 / 52.7 uV (third cut, weighted).
 
 Attempts in the third cut, at 105 C, weighted over both states where the bench had them:
