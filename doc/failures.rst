@@ -259,3 +259,12 @@ STF row read 107.8 dB at tt from a locked record
 Supply-tone record too slow with gear integration
    The first run of ``make supply_tone`` used gear, as the modulator bench does, and had spent 70 minutes of CPU on an estimated three hours.
    It now runs on the default integration, as the tone bench does at tt.
+
+Two supply-rejection samples voided at ss_cold
+   In samples 12 and 13 of 16 at ss_cold one operating point of a pulse-state null step failed through gmin stepping, source stepping and the transient operating point.
+   The null went on and both runs printed their figures, but any ngspice error voids a run, so the psrr rows read as not measured there (open).
+   Fewer fresh operating points in the nulls, or a start that converges from the between-pulse solution, would remove both the failures and most of the bench's CPU time (``runs/pulse_state.rst``).
+
+Tone gain at -0.58 dB after the impedance doubled
+   Into 10 kOhm the DAC switches' share of the path halved, and the pulse that one held-back buffer had trimmed to 0.5 % of full-scale charge into 5 kOhm carried 2.6 % too much.
+   The pulse's rising edge is now held back by four buffers, which leaves 0.1 % at tt and gives -0.37 dB.

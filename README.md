@@ -26,52 +26,55 @@ A full run leaves the whole table in `build/signoff/vouqa/spec/table.md` and `bu
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS at 300 kHz, 1 MHz band | 56.0 dB | 53.4 dB | 57.5 dB | at least 54 dB | model | model |
-| STF at 10 MHz below 300 kHz | 27.9 dB | 28.7 dB | 19.6 dB | at least 10 dB | model | model |
-| Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | 0.003906 | 0.003906 | 0.003906 | at most 0.02 | model and extracted core | agreement |
-| Tone gain, -6 dBFS at 300.5 kHz | -0.35 dB | | | within 0.5 dB | extracted core | tone |
-| Ones density error, DC at 0.3 of full scale, 256 cycles | 0.0055 | 0.0055 | 0.0055 | at most 0.02 | extracted core | modulator |
-| Power, supply and reference | 1161 uW | | | at most 1200 uW | extracted core | modulator |
-| Supply rejection at 1 MHz, input referred, worst of 16 samples | 70.3 dB | 69.3 dB | 71.7 dB | at least 45 dB | extracted core | psrr |
-| Supply rejection of the drawn core alone, worst of 16 samples | 70.3 dB | | | at least 45 dB | extracted core | core_psrr |
-| Path sum gain error, worst of 16 samples | 0.48 dB | 0.48 dB | 0.57 dB | at most 0.5 dB | extracted core | paths |
-| Path sum phase error, worst of 16 samples | 5.71 deg | 5.54 deg | 6.75 deg | at most 5 deg | extracted core | paths |
-| Input-referred noise at 105 C, 10 kHz to 1 MHz (.noise estimate) | 63.0 uV | 81.3 uV | 48.7 uV | at most 40 uV | extracted core | noise |
-| Start-up from a dead supply | 1.46 us | 1.73 us | 1.37 us | at most 2 us | extracted core | startup |
-| Phase margin, OTA1 differential / common mode | 108 / 124 deg | 103 / 135 deg | 116 / 114 deg | at least 45 deg | extracted core | stability |
-| Phase margin, OTA2 differential / common mode | 98 / 154 deg | 96 / 161 deg | 102 / 155 deg | at least 45 deg | extracted core | stability |
-| Phase margin, gm-C common mode / leak replica | 52 / 62 deg | 52 / 56 deg | 53 / 67 deg | at least 45 deg (leak: own row) | extracted core | stability |
-| OTA headroom, input pair / NMOS cascode / PMOS cascode / PMOS source / tail | 51.9 / 106.3 / 30.0 / 35.2 / 90.2 mV | 69.9 / 179.6 / 36.4 / 51.2 / 37.0 mV | 25.5 / 19.0 / 19.0 / 20.1 / 142.7 mV | at least 30 mV each (own rows) | extracted core | stability |
-| gm-C headroom, input / tail / NMOS cascode / PMOS cascode / load | 35.0 / 108.3 / 56.7 / 30.3 / 35.4 mV | 47.2 / 34.0 / 145.5 / 72.2 / 30.4 mV | 29.8 / 187.0 / -76.5 / -6.3 / 37.8 mV | at least 30 mV each (own rows) | extracted core | gmc |
-| gm-C output per volt of y-against-z common mode, below its gain | 140 dB | 141 dB | 141 dB | at least 40 dB (own row) | extracted core | gmc |
-| Zero-DAC step spread, x2 at -0.15 V against +0.15 V | 0.9 % | 0.5 % | 10.6 % | at most 5 % (own row) | extracted core | gmc |
-| y / z pair compression at their -2 dBFS peaks | 3.9 / 3.1 % | -1.7 / -0.4 % | 3.0 / 2.2 % | at most 5 % (own rows) | extracted core | gmc |
+| SNDR, -6 dBFS at 300 kHz, 1 MHz band | 56.1 dB | 55.6 dB | 56.6 dB | at least 54 dB | model | model |
+| STF at 10 MHz below 300 kHz | 24.3 dB | 27.3 dB | 18.6 dB | at least 10 dB | model | model |
+| Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | @AGREE@ | at most 0.02 | model and extracted core | agreement |
+| Tone gain, -6 dBFS at 300.5 kHz | -0.37 dB | | | within 0.5 dB | extracted core | tone |
+| Ones density error, DC at 0.3 of full scale, 256 cycles | @DENSITY@ | at most 0.02 | extracted core | modulator |
+| Power, supply and reference | @POWER@ | | | at most 1200 uW | extracted core | modulator |
+| Supply rejection at 1 MHz, input referred, mean over a period, worst of 16 samples | @PSRR@ | at least 45 dB | extracted core | psrr |
+| Supply transfer that changes sign with the bit, worst of 16 samples | @MIXING@ | at least 45 dB (own row) | extracted core | psrr |
+| Supply rejection of the drawn core alone, worst of 16 samples | @COREPSRR@ | at least 45 dB | extracted core | core_psrr |
+| Path sum gain error, worst of 16 samples | 0.16 dB | 0.17 dB | 0.19 dB | at most 0.5 dB | extracted core | paths |
+| Path sum phase error, worst of 16 samples | 2.45 deg | 2.48 deg | 2.70 deg | at most 5 deg | extracted core | paths |
+| Input-referred noise at 105 C, 10 kHz to 1 MHz, weighted over both DAC states (.noise estimate) | 73.5 uV | 101.8 uV | 52.7 uV | at most 40 uV | extracted core | noise |
+| Start-up from a dead supply | 1.54 us | 1.84 us | 1.43 us | at most 2 us | extracted core | startup |
+| Phase margin, OTA1 differential / common mode | 90 / 125 deg | 88 / 115 deg | 94 / 146 deg | at least 45 deg | extracted core | stability |
+| Phase margin, OTA2 differential / common mode | 88 / 113 deg | 87 / 106 deg | 89 / 126 deg | at least 45 deg | extracted core | stability |
+| Phase margin, gm-C common mode / leak replica | 66 / 52 deg | 61 / 47 deg | 72 / 58 deg | at least 45 deg (leak: own row) | extracted core | stability |
+| Branch current over peak output current, OTA1 / OTA2 | 2.64 / 3.00 | 2.39 / 2.71 | 2.67 / 3.02 | at least 1.8 (own rows) | extracted core | stability |
+| OTA1's in-band loop gain T at 100 kHz | 6.36 | 7.76 | 4.65 | at least 3 (own row) | extracted core | stability |
+| OTA headroom, worse DAC state: input pair / NMOS cascode / PMOS cascode / PMOS source / tail | 32.9 / 99.5 / 30.3 / 33.2 / 90.3 mV | 53.3 / 175.3 / 37.0 / 49.4 / 36.7 mV | 6.2 / 8.1 / 20.6 / 17.9 / 142.6 mV | at least 30 mV each (own rows) | extracted core | stability |
+| gm-C headroom, input / tail / NMOS cascode / load | 36.4 / 107.1 / 92.5 / 117.6 mV | 48.4 / 32.7 / 119.3 / 192.7 mV | 31.1 / 188.4 / 35.3 / 34.7 mV | at least 30 mV each (own rows) | extracted core | gmc |
+| gm-C DC gain | 35.6 dB | 36.6 dB | 33.7 dB | at least 40 dB (own row) | extracted core | gmc |
+| gm-C output per volt of y-against-z common mode, below its gain | 132 dB | 132 dB | 132 dB | at least 40 dB (own row) | extracted core | gmc |
+| Zero-DAC step spread, x2 at -0.15 V against +0.15 V | 1.3 % | 1.3 % | 3.3 % | at most 5 % (own row) | extracted core | gmc |
+| y / z pair compression at their -2 dBFS peaks | 4.1 / 3.2 % | 0.6 / 1.3 % | 3.1 / 2.3 % | at most 5 % (own rows) | extracted core | gmc |
 | Decimator words against the bench's FIR, Icarus and Verilator | 0 failures, 0 unknown outputs | | | 0 | RTL | logic |
 | Decimator setup / hold slack, slow / fast Liberty, 5 % derate | 3.26 / 0.10 ns | | | at least 0 | routed layout | flow |
 | Decimator route violations | 0 | | | 0 | routed layout | flow |
-| Drawn core: DRC errors, LVS, area, wiring capacitance | 0, match, 0.307 mm2, 11.8 pF | | | 0, match | layout | core |
+| Drawn core: DRC errors, LVS, area | 0, match, 0.319 mm2 | | | 0, match | layout | core |
 
 The missed rows and the open items are listed with their reasons in `signoff/pending`.
-The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis, and it is the furthest from its limit: the gm-C alone gives 50.5 uV at tt, and the other blocks add up to 45 uV at ss_cold (`runs/noise.rst`).
-At ff_hot the OTA stack is 10 % short of the window that x1's -3 dBFS peak needs at k1 = 0.12 (`runs/stack_table.rst`), which is why the headroom rows miss there.
+The pulse-state figures (noise, supply rejection, headroom) are quasi-static estimates: the bench freezes the DAC in its pulse and forces each OTA's peak output current, taken from a 21-cycle transient at the -3 dBFS peak, at its outputs (`runs/pulse_state.rst`).
+The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis, and it is the furthest from its limit: at ss_cold the input resistors and OTA1 alone give 37.5 uV, the gm-C 67.5 uV, and in the pulse state the IBGMC chain's current noise another 55.3 uV (`runs/noise.rst`).
+At ff_hot the OTA stack is about 10 % short of the window that x1's -3 dBFS peak needs at k1 = 0.12 (`runs/stack_table.rst`), and the forced peak current takes the rest, which is why the headroom rows miss there.
+The gm-C lost its PMOS cascodes to free that stack, and its DC gain fell to 34 to 37 dB (`runs/gmc.rst`).
 The own rows keep cases of the design reviews (`doc/design_review.rst`).
 
-The drawn core (`signoff/core.toml`, kind analog) is DRC clean and matches its schematic, and its supply rejection on the extracted netlist is met.
+The drawn core (`signoff/core.toml`, kind analog) is DRC clean and matches its schematic, and its supply rejection on the extracted netlist is met at every corner.
 Both configurations simulate the same extracted netlist (`layout/drawn_core.toml`).
 Magic gives every gate finger a device of its own, which made the sign-off benches about seven times as slow, so `make pex` merges parallel fingers into one instance each and grounds the couplings under 0.5 fF; how that was found, and how the stability and noise benches reach the flat core's loops and devices, is in `runs/layout.rst`.
-On the extracted core the path-sum phase misses at every corner: OTA2's nodes carry about 30 % more wiring than half of OTA1's (`runs/path_sum.rst`).
 
-Power at tt from a 128-cycle transient (`make power`, extracted core, before its couplings under 0.5 fF were grounded):
+Power at tt from a 128-cycle transient (`make power`, extracted core):
 
 | Core | gm-C | Latch | DAC drivers | Reference | Total |
 |---|---|---|---|---|---|
-| 563 uW | 472 uW | 9 uW | 33 uW | 85 uW | 1162 uW |
+| 648 uW | 324 uW | 10 uW | 36 uW | 55 uW | 1073 uW |
 
-The last CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, on commit f66d430; the commit after it changes only this paragraph) ended in SIGNOFF PASS for the core and SIGNOFF OPEN for vouqa, whose only failures are the rows and the model fault listed in `signoff/pending`; its figures are those of the table, which came from the run before it on 9f3cfd1 and were the same.
-It took 26 minutes of wall time and 110 minutes of CPU (6513 s user, 81 s system), so a 2-core machine needs about 55 minutes: the core's configuration about 2 minutes, vouqa's spec phase 15 minutes of wall time and its faults 9 (the R_fb fault draws, extracts and runs the tone bench again).
-The longest single run is the `tone` bench at tt, 640 cycles of the whole transistor modulator, at 8 minutes on the loaded machine; the three `agreement` runs take about 7 minutes each.
-Before the couplings under 0.5 fF were grounded (`runs/layout.rst`), the same run took 50 minutes and 207 minutes of CPU.
-The modulator bench now runs with gear integration at every corner, because the trapezoidal default stopped on a time step at ss_cold.
+The second cut drew 1162 uW (core 563, gm-C 472, reference 85): the core grew with OTA1's branches, and the gm-C without its PMOS cascodes and the halved reference current paid for it.
+
+@CITEXT@
 
 ![Model spectrum](doc/spectrum.png)
 
