@@ -130,3 +130,29 @@ Every figure above was made on the committed benches by these commands, from the
 The pulse states are slow, because every fresh operating point in them needs gmin stepping.
 On one core a noise run takes about 5 to 6 minutes, a stability run 9 to 12 and a psrr sample 3.2, so the psrr rows' 16 samples at three corners cost about 150 CPU minutes, which the CI budget of 200 cannot carry beside the rest.
 The psrr runs at ss_cold and ff_hot were made without mismatch for that reason.
+
+The third cut
+-------------
+
+The same benches on the extracted third-cut core (both paths at twice the impedance, OTA1 at 141 uA a branch, VCMREF's low-pass), after the nulls were trimmed to fewer operating points (the figures moved by under 0.05 % in the before-and-after runs at tt).
+Stability and noise come from ``signoff sim signoff/vouqa.toml BENCH --corner C`` at commit 25481e7, the psrr samples from the clean-clone CI run on commit 81d9def.
+
+===================================================== ================== ==================== ===================
+Figure                                                tt                 ss_cold              ff_hot
+===================================================== ================== ==================== ===================
+OTA1 / OTA2 branch ratio                              2.64 / 3.00        2.39 / 2.71          2.67 / 3.02
+OTA1 loop gain T at 100 kHz                           6.36               7.76                 4.65
+psrr_db, worst sample                                 68.4 (16 samples)  67.2 (14 samples)    69.8 (10 samples)
+psrr_mixing_db, worst sample                          48.4 (16 samples)  46.5 (14 samples)    48.1 (10 samples)
+OTA headroom, worse state, input / NMOS cascode (mV)  32.9 / 99.5        53.3 / 175.3         6.2 / 8.1
+OTA headroom, PMOS cascode / PMOS source / tail (mV)  30.3 / 33.2 / 90.3 37.0 / 49.4 / 36.7   20.6 / 17.9 / 142.6
+noise, weighted (between pulses / pulse of a one), uV 73.5 (60.7 / 84.6) 101.8 (75.9 / 122.7) 52.7 (48.8 / 56.4)
+===================================================== ================== ==================== ===================
+
+The third cut reaches every pulse state at every corner in the stability and noise benches.
+Supply rejection in each pulse state rose from about 29 to 41 to 43 dB, and the part that changes sign with the bit from 35.7 to 46.5 dB or more, because the pulse is half as large, the pair keeps 2.4 times its peak current, and VCMREF no longer carries the supply into the replica at 1 MHz.
+Two psrr samples at ss_cold (12 and 13) are voided by an ngspice error from one failed operating point in a null step, although both runs went on to print 68.3 and 46.7 dB; they are listed in the pending list.
+At ff_hot the pulse state leaves the input pair and NMOS cascode under 10 mV, the stack-window cause of the second cut made worse by the steered pair.
+The gm-C's and the bias block's pulse-state noise shares turned out real: they are the IBGMC chain's current noise, which the gm-C turns differential while the zero DAC unbalances its halves (``runs/noise.rst``).
+
+A psrr sample still costs about 3 minutes of CPU on the third cut, so the CI run spends well over 100 CPU minutes on the psrr rows.
