@@ -245,7 +245,7 @@ The third cut's figures in this table are from the benches named, on the extract
      - Supply rejection was read between pulses only. With the pulse current forced it fell from 151, 130 and 156 dB to 26, 17 and 30 dB, with a sign that follows the bit, so supply ripple mixes with the signal.
      - serious
      - The bench reads both states. The row takes the mean transfer, and the part that changes sign with the bit has a row of its own.
-     - ``psrr`` and ``psrr_mixing`` rows, 16 samples at every corner; ``make supply_tone`` (``runs/supply_tone.rst``).
+     - ``psrr`` and ``psrr_mixing`` rows, 16 samples at every corner: the mean transfer reads 67.2 dB or more and the part that changes sign with the bit 46.5 dB or more on the third cut, but two samples at ss_cold are voided by a failed operating point in a null step, so both rows stay open there (``runs/pulse_state.rst``); ``make supply_tone`` (``runs/supply_tone.rst``).
    * - 29
      - The noise bench froze the DAC between pulses, the quietest state. At tt the core alone read 29.9 uV between pulses and 95.0 uV in the pulse state.
      - serious
@@ -275,7 +275,7 @@ The third cut's figures in this table are from the benches named, on the extract
      - The core's own supply-rejection row ran at tt only.
      - minor
      - The row names all three corners.
-     - ``core_psrr`` at every corner (``signoff/core.toml``).
+     - ``core_psrr`` at every corner (``signoff/core.toml``), met in the clean-clone CI run of the third cut.
    * - 35
      - The power table did not close: the bias line was 40 uA where the netlist draws about 59 uA, and R_leak's DC feed was left out. With OTA1 at 400 uA the total came to 1302 uW.
      - serious
@@ -300,4 +300,4 @@ The third cut's figures in this table are from the benches named, on the extract
      - In the pulse state a steered pair turns a fraction I_out/I_branch of any common-mode current into differential current, so supply rejection stays short even at half the pulse current. 1 uF on VCMREF recovered only 7 to 8 dB.
      - serious
      - The common-mode current that VDD drives into x1 cut where it enters.
-     - ``psrr`` and ``psrr_mixing`` rows; ``make supply_tone``.
+     - ``psrr`` and ``psrr_mixing`` rows, as finding 28. The replica and the leak amplifier read VCMREF through a 250 kHz low-pass, and VBPC is bypassed to PCD; ``make supply_tone``.
