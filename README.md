@@ -34,7 +34,7 @@ A full run leaves the whole table in `build/signoff/vouqa/spec/table.md` and `bu
 | Power, supply and reference | @POWER@ | | | at most 1200 uW | extracted core | modulator |
 | Supply rejection at 1 MHz, input referred, mean over a period, worst of 16 samples | @PSRR@ | at least 45 dB | extracted core | psrr |
 | Supply transfer that changes sign with the bit, worst of 16 samples | @MIXING@ | at least 45 dB (own row) | extracted core | psrr |
-| Supply rejection of the drawn core alone, worst of 16 samples | @COREPSRR@ | at least 45 dB | extracted core | core_psrr |
+| Supply rejection of the drawn core alone, worst of 16 samples | 68.6 dB | 67.4 dB | 69.6 dB | at least 45 dB | extracted core | core_psrr |
 | Path sum gain error, worst of 16 samples | 0.16 dB | 0.17 dB | 0.19 dB | at most 0.5 dB | extracted core | paths |
 | Path sum phase error, worst of 16 samples | 2.45 deg | 2.48 deg | 2.70 deg | at most 5 deg | extracted core | paths |
 | Input-referred noise at 105 C, 10 kHz to 1 MHz, weighted over both DAC states (.noise estimate) | 73.5 uV | 101.8 uV | 52.7 uV | at most 40 uV | extracted core | noise |
