@@ -28,27 +28,27 @@ A full run leaves the whole table in `build/signoff/vouqa/spec/table.md` and `bu
 |---|---|---|---|---|---|---|
 | SNDR, -6 dBFS at 300 kHz, 1 MHz band | 56.1 dB | 55.6 dB | 56.6 dB | at least 54 dB | model | model |
 | STF at 10 MHz below 300 kHz | 24.3 dB | 27.3 dB | 18.6 dB | at least 10 dB | model | model |
-| Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | @AGREE@ | at most 0.02 | model and extracted core | agreement |
+| Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | 0.0039 | 0.0039 | 0.0039 | at most 0.02 | model and extracted core | agreement |
 | Tone gain, -6 dBFS at 300.5 kHz | -0.37 dB | | | within 0.5 dB | extracted core | tone |
-| Ones density error, DC at 0.3 of full scale, 256 cycles | @DENSITY@ | at most 0.02 | extracted core | modulator |
-| Power, supply and reference | @POWER@ | | | at most 1200 uW | extracted core | modulator |
-| Supply rejection at 1 MHz, input referred, mean over a period, worst of 16 samples | @PSRR@ | at least 45 dB | extracted core | psrr |
-| Supply transfer that changes sign with the bit, worst of 16 samples | @MIXING@ | at least 45 dB (own row) | extracted core | psrr |
+| Ones density error, DC at 0.3 of full scale, 256 cycles | 0.0055 | 0.0055 | 0.0055 | at most 0.02 | extracted core | modulator |
+| Power, supply and reference | 1067 uW | | | at most 1200 uW | extracted core | modulator |
+| Supply rejection at 1 MHz, input referred, mean over a period, worst of 16 samples | 68.4 dB | 67.2 dB in 14 samples, 2 voided | 69.2 dB | at least 45 dB | extracted core | psrr |
+| Supply transfer that changes sign with the bit, worst of 16 samples | 48.4 dB | 46.5 dB in 14 samples, 2 voided | 48.1 dB | at least 45 dB (own row) | extracted core | psrr |
 | Supply rejection of the drawn core alone, worst of 16 samples | 68.6 dB | 67.4 dB | 69.6 dB | at least 45 dB | extracted core | core_psrr |
 | Path sum gain error, worst of 16 samples | 0.16 dB | 0.17 dB | 0.19 dB | at most 0.5 dB | extracted core | paths |
 | Path sum phase error, worst of 16 samples | 2.45 deg | 2.48 deg | 2.70 deg | at most 5 deg | extracted core | paths |
-| Input-referred noise at 105 C, 10 kHz to 1 MHz, weighted over both DAC states (.noise estimate) | 73.5 uV | 101.8 uV | 52.7 uV | at most 40 uV | extracted core | noise |
+| Input-referred noise at 105 C, 10 kHz to 1 MHz, weighted over both DAC states (.noise estimate) | 73.4 uV | 101.6 uV | 52.7 uV | at most 40 uV | extracted core | noise |
 | Start-up from a dead supply | 1.54 us | 1.84 us | 1.43 us | at most 2 us | extracted core | startup |
 | Phase margin, OTA1 differential / common mode | 90 / 125 deg | 88 / 115 deg | 94 / 146 deg | at least 45 deg | extracted core | stability |
 | Phase margin, OTA2 differential / common mode | 88 / 113 deg | 87 / 106 deg | 89 / 126 deg | at least 45 deg | extracted core | stability |
 | Phase margin, gm-C common mode / leak replica | 66 / 52 deg | 61 / 47 deg | 72 / 58 deg | at least 45 deg (leak: own row) | extracted core | stability |
-| Branch current over peak output current, OTA1 / OTA2 | 2.64 / 3.00 | 2.39 / 2.71 | 2.67 / 3.02 | at least 1.8 (own rows) | extracted core | stability |
+| Branch current over peak output current, OTA1 / OTA2 | 2.63 / 3.00 | 2.37 / 2.71 | 2.66 / 3.03 | at least 1.8 (own rows) | extracted core | stability |
 | OTA1's in-band loop gain T at 100 kHz | 6.36 | 7.76 | 4.65 | at least 3 (own row) | extracted core | stability |
-| OTA headroom, worse DAC state: input pair / NMOS cascode / PMOS cascode / PMOS source / tail | 32.9 / 99.5 / 30.3 / 33.2 / 90.3 mV | 53.3 / 175.3 / 37.0 / 49.4 / 36.7 mV | 6.2 / 8.1 / 20.6 / 17.9 / 142.6 mV | at least 30 mV each (own rows) | extracted core | stability |
+| OTA headroom, worse DAC state: input pair / NMOS cascode / PMOS cascode / PMOS source / tail | 32.8 / 99.3 / 30.4 / 33.3 / 90.3 mV | not measured, a pulse state's operating point failed | 6.1 / 8.0 / 20.6 / 17.9 / 142.6 mV | at least 30 mV each (own rows) | extracted core | stability |
 | gm-C headroom, input / tail / NMOS cascode / load | 36.4 / 107.1 / 92.5 / 117.6 mV | 48.4 / 32.7 / 119.3 / 192.7 mV | 31.1 / 188.4 / 35.3 / 34.7 mV | at least 30 mV each (own rows) | extracted core | gmc |
 | gm-C DC gain | 35.6 dB | 36.6 dB | 33.7 dB | at least 40 dB (own row) | extracted core | gmc |
 | gm-C output per volt of y-against-z common mode, below its gain | 132 dB | 132 dB | 132 dB | at least 40 dB (own row) | extracted core | gmc |
-| Zero-DAC step spread, x2 at -0.15 V against +0.15 V | 1.3 % | 1.3 % | 3.3 % | at most 5 % (own row) | extracted core | gmc |
+| Zero-DAC step spread, x2 at -0.15 V against +0.15 V | 1.3 % | 1.2 % | 3.2 % | at most 5 % (own row) | extracted core | gmc |
 | y / z pair compression at their -2 dBFS peaks | 4.1 / 3.2 % | 0.6 / 1.3 % | 3.1 / 2.3 % | at most 5 % (own rows) | extracted core | gmc |
 | Decimator words against the bench's FIR, Icarus and Verilator | 0 failures, 0 unknown outputs | | | 0 | RTL | logic |
 | Decimator setup / hold slack, slow / fast Liberty, 5 % derate | 3.26 / 0.10 ns | | | at least 0 | routed layout | flow |
@@ -57,7 +57,7 @@ A full run leaves the whole table in `build/signoff/vouqa/spec/table.md` and `bu
 
 The missed rows and the open items are listed with their reasons in `signoff/pending`.
 The pulse-state figures (noise, supply rejection, headroom) are quasi-static estimates: the bench freezes the DAC in its pulse and forces each OTA's peak output current, taken from a 21-cycle transient at the -3 dBFS peak, at its outputs (`runs/pulse_state.rst`).
-The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis, and it is the furthest from its limit: at ss_cold the input resistors and OTA1 alone give 37.5 uV, the gm-C 67.5 uV, and in the pulse state the IBGMC chain's current noise another 55.3 uV (`runs/noise.rst`).
+The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis, and it is the furthest from its limit: at ss_cold the input resistors and OTA1 alone give 37.5 uV, the gm-C 67.4 uV, and in the pulse state the IBGMC chain's current noise another 55.0 uV (`runs/noise.rst`).
 At ff_hot the OTA stack is about 10 % short of the window that x1's -3 dBFS peak needs at k1 = 0.12 (`runs/stack_table.rst`), and the forced peak current takes the rest, which is why the headroom rows miss there.
 The gm-C lost its PMOS cascodes to free that stack, and its DC gain fell to 34 to 37 dB (`runs/gmc.rst`).
 The own rows keep cases of the design reviews (`doc/design_review.rst`).
