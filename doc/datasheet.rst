@@ -67,7 +67,7 @@ ff_hot   1.26 V 289    183        174          175          171         269
 x1's -3 dBFS peak at k1 = 0.12 needs 0.30 V of window, so ff_hot is 31 mV short of a 30 mV margin on every device.
 A lower common mode would help ff_hot one for one, but the tail at ss_cold has only 13 mV to give.
 ``runs/stack_table.rst`` holds the OTA2 figures and the attempts at balancing the window.
-The table is the second cut's. In the third cut the stability bench reads every device in both DAC states, and at ff_hot the pulse state, where each OTA carries its peak output current, leaves the input pair 6.2 mV and the NMOS cascode 8.1 mV (extracted core, ``signoff sim signoff/vouqa.toml stability --corner ff_hot``), while ss_cold and tt keep 30 mV or more on every device.
+The table is the second cut's. In the third cut the stability bench reads every device in both DAC states, and at ff_hot the pulse state, where each OTA carries its peak output current, leaves the input pair 6.2 mV and the NMOS cascode 8.1 mV (extracted core, ``signoff sim signoff/vouqa.toml stability --corner ff_hot``), while tt keeps 30 mV or more on every device, and so did ss_cold in the run before the DAC's edge moved; in the clean-clone run one pulse state's operating point failed at ss_cold, so that corner is not measured there.
 
 Power
 -----

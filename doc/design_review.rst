@@ -240,7 +240,7 @@ The third cut's figures in this table are from the benches named, on the extract
      - The headroom rows read a balanced OTA. With the pulse current forced and x1 at +-0.30 V the input pair kept 8.1 mV at tt and -17.7 mV at ff_hot.
      - serious
      - Headroom read between pulses and in the pulse state at both swing extremes; the worse counts.
-     - ``ota_*_headroom`` rows (``stability`` bench) in both states: 30 mV or more on every device at tt and ss_cold, but at ff_hot the pulse state leaves the input pair 6.2 mV, the NMOS cascode 8.1 mV, the PMOS cascode 20.6 mV and the PMOS source 17.9 mV, so open there.
+     - ``ota_*_headroom`` rows (``stability`` bench) in both states: 30 mV or more on every device at tt, and at ss_cold in the run before the DAC's edge moved (in the clean-clone run one pulse state's operating point failed there, so ss_cold is not measured), but at ff_hot the pulse state leaves the input pair 6.2 mV, the NMOS cascode 8.1 mV, the PMOS cascode 20.6 mV and the PMOS source 17.9 mV, so open there.
    * - 28
      - Supply rejection was read between pulses only. With the pulse current forced it fell from 151, 130 and 156 dB to 26, 17 and 30 dB, with a sign that follows the bit, so supply ripple mixes with the signal.
      - serious
