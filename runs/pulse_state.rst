@@ -149,7 +149,7 @@ OTA headroom, PMOS cascode / PMOS source / tail (mV)  30.3 / 33.2 / 90.3 37.0 / 
 noise, weighted (between pulses / pulse of a one), uV 73.5 (60.7 / 84.6) 101.8 (75.9 / 122.7) 52.7 (48.8 / 56.4)
 ===================================================== ================== ==================== ===================
 
-The third cut reaches every pulse state at every corner in the stability and noise benches.
+In the runs at 25481e7 the third cut reached every pulse state at every corner in the stability and noise benches.
 Supply rejection in each pulse state rose from about 29 to 41 to 43 dB, and the part that changes sign with the bit from 35.7 to 46.5 dB or more, because the pulse is half as large, the pair keeps 2.4 times its peak current, and VCMREF no longer carries the supply into the replica at 1 MHz.
 Two psrr samples at ss_cold (12 and 13) are voided by an ngspice error from one failed operating point in a null step, although both runs went on to print 68.3 and 46.7 dB; they are listed in the pending list.
 In the clean-clone CI run on 81d9def, after the DAC's rising edge moved, one pulse state at a swing extreme failed to converge at ss_cold, so the stability bench printed no headroom there; the table's ss_cold headroom is from the run before.
