@@ -77,7 +77,7 @@ The second cut drew 1162 uW (core 563, gm-C 472, reference 85): the core grew wi
 The last CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, on commit 81d9def) ran while the machine also ran two supply-tone records and part of `make noise_power`. The unit tests passed (105), and `signoff run signoff/core.toml` ended in SIGNOFF PASS.
 `signoff run signoff/vouqa.toml` failed on rows that its pending list did not yet name: psrr and psrr_mixing, whose samples 12 and 13 at ss_cold were voided by one failed operating point in a null step, and the OTA headroom rows at ss_cold, where one pulse state did not converge. Every other failure was pending, and the three faults were caught (the compensating-resistor fault takes the model's SNDR to 35 to 40 dB).
 Those rows were added to `signoff/pending` after the run, so the landing run is the first to judge them; its figures are those of the table.
-The vouqa spec phase alone took 62 minutes of wall time, most of it the 48 pulse-state psrr runs at about 3 minutes of CPU each, so the 30-minute target is missed; the longest single run is the `tone` bench at tt with its R_fb fault, over 13 minutes of CPU.
+The whole run took 85 minutes of wall time and 369 minutes of CPU (21986 s user, 176 s system), so the 30-minute and 200-CPU-minute targets are missed, and a 2-core machine would need over three hours: the vouqa spec phase took 62 minutes, most of it the 48 pulse-state psrr runs at about 3 minutes of CPU each, and its faults 22 minutes. The longest single run is the `tone` bench at tt under the R_fb fault, about 20 minutes of CPU.
 
 ![Model spectrum](doc/spectrum.png)
 
