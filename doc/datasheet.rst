@@ -135,8 +135,8 @@ The gm-C's DC gain fell to 34 to 37 dB without its PMOS cascodes, which puts C_g
 The sweep at tt peaks at 56.1 dB at -6 dBFS and gives 53.3 dB at -3 dBFS (``runs/sweeps/tt_level.txt``).
 The signal transfer at 10 MHz is 24.3, 27.3 and 18.6 dB below that at 300 kHz at tt, ss_cold and ff_hot, measured with the wanted tone at -30 dBFS in the same record, because the 10 MHz tone alone left the model locked in a pattern at tt.
 
-On transistors at tt with 50 mV at 1 MHz on VDD beside a -6 dBFS input, the products of the supply tone with the signal (703 kHz and 1.297 MHz) stay under the loop's own floor, where the second cut showed them at 240 and 622 uV input referred (``make supply_tone``, ``runs/supply_tone.rst``).
-That record's in-band floor is about twice the second cut's, which is not yet explained and stands in the pending list.
+On transistors at tt with 50 mV at 1 MHz on VDD beside a -6 dBFS input, the products of the supply tone with the signal (703 kHz and 1.297 MHz) read 82 and 203 uV input referred, no higher than the window's leakage around them, where the second cut showed them at 240 and 622 uV input referred (``make supply_tone``, ``runs/supply_tone.rst``).
+The record is read without a window, so its in-band bins hold the loop's shaped noise leaking from above the band, and it measures no in-band floor.
 
 .. image:: spectrum.png
 

@@ -301,3 +301,23 @@ The third cut's figures in this table are from the benches named, on the extract
      - serious
      - The common-mode current that VDD drives into x1 cut where it enters.
      - ``psrr`` and ``psrr_mixing`` rows, as finding 28. The replica and the leak amplifier read VCMREF through a 250 kHz low-pass, and VBPC is bypassed to PCD; ``make supply_tone``.
+
+Review of the landed third cut
+------------------------------
+
+The landed third cut was reviewed from its records and spectra.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The supply-tone record, read on single DFT terms without a window, was taken for the converter's in-band floor, although the shaped noise above the band leaks into every in-band bin.
+     - minor
+     - The record gives the products as upper bounds and no in-band floor.
+     - ``make supply_tone`` (``runs/supply_tone.rst``).
