@@ -3,7 +3,7 @@ LONG := benches/long.toml
 CORNER ?= tt
 BENCHES := modulator tone paths psrr noise stability gmc model agreement logic flow
 
-.PHONY: main test unit layout pex plots sweeps interferer speed crossed power supply_tone noise_power $(BENCHES)
+.PHONY: main test unit layout pex plots sweeps interferer speed crossed power supply_tone noise_power sndr_record $(BENCHES)
 
 # whole modulator converting a -6 dBFS tone at the typical corner
 main: tone
@@ -80,3 +80,7 @@ plots: pex
 	signoff sim $(CONFIG) paths --corner tt --samples 0
 	python3 doc/plots.py build/signoff/vouqa.sim.tone/spec/tone/tt build/signoff/vouqa.sim.paths/spec/paths/tt runs/sweeps
 	klayout -zz -r layout/picture.py
+
+# transistor SNDR at one corner, records pooled over the tone's phase, against the model on the same records
+sndr_record: pex
+	signoff sim $(LONG) sndr_record --corner $(CORNER)

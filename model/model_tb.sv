@@ -15,7 +15,7 @@ module model_tb;
   vouqa_model model (.clk(clk), .vin(vin), .bitstream(bitstream));
 
   int settle = 1024, cycles = 4096, cycle = 0, fd;
-  real dc = 0.0, amplitude = 0.0, frequency = 0.0, amplitude2 = 0.0, frequency2 = 0.0;
+  real dc = 0.0, amplitude = 0.0, frequency = 0.0, phase = 0.0, amplitude2 = 0.0, frequency2 = 0.0;
   real overload = 0.0;
   int overload_cycles = 0;
   string bits_file = "bits.txt", peaks_file = "";
@@ -26,6 +26,7 @@ module model_tb;
     void'($value$plusargs("dc=%f", dc));
     void'($value$plusargs("amplitude=%f", amplitude));
     void'($value$plusargs("frequency=%f", frequency));
+    void'($value$plusargs("phase=%f", phase));
     void'($value$plusargs("amplitude2=%f", amplitude2));
     void'($value$plusargs("frequency2=%f", frequency2));
     void'($value$plusargs("overload=%f", overload));
@@ -58,7 +59,7 @@ module model_tb;
       if (steps < overload_cycles * STEPS)
         vin = overload;
       else
-        vin = dc + amplitude * $sin(TWO_PI * frequency * t) + amplitude2 * $sin(TWO_PI * frequency2 * t);
+        vin = dc + amplitude * $sin(TWO_PI * frequency * t + phase) + amplitude2 * $sin(TWO_PI * frequency2 * t);
       steps++;
       #(GRID);
     end
