@@ -17,6 +17,7 @@ WORKERS = 2
 
 # deck: decks whose results it needs first
 NEEDS = {
+    "loop": [],
     "ota": [],
     "noise": [],
     "gmc": ["ota"],
@@ -27,10 +28,12 @@ NEEDS = {
 
 # values each deck must print
 PRINTED = {
+    "loop": ["period"],
     "ota": ["x1_cm", "y_cm", "z_cm", "x2_cm", "s1_cm", "s2_cm", "ota1_null", "ota2_null"],
     "noise": ["x1_op", "x2_op"],
     "gmc": ["gmc_null"],
-    "latch": ["rising_threshold", "falling_threshold", "resolution", "span", "missed_preconditions"],
+    "latch": ["rising_threshold", "falling_threshold", "resolution", "span", "missed_preconditions",
+              "sampling_delay"],
     "rc": [],
     "dac": ["free_null", "half_period"],
 }
@@ -58,6 +61,7 @@ RANGES = {
     "zdac_step": (-0.6, -0.02),
     "latch_offset": (-0.015, 0.015), "latch_hysteresis": (-0.002, 0.01),
     "dac_one": (0.5, 1.2), "dac_zero": (-1.2, -0.5),
+    "loop_delay": (-3e-9, 3e-9), "dac_spread": (0, 0.02),
     "noise_density": (1e-9, 1e-6),
     "x1_cm": (0.2, 1.1), "y_cm": (0.2, 1.1), "z_cm": (0.2, 1.1), "x2_cm": (0.2, 1.1),
 }
@@ -378,6 +382,65 @@ def dac_parameters(folder, printed, r_fb):
     return parameters
 
 
+def crossings(time, values, level):
+    """Times at which values rise through level, linear between points."""
+    above = values >= level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    return time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+
+
+def pulse_timing(time, clock, difference, vdd, period, skip):
+    """Centroid delay and area spread of the RZ pulses of a closed-loop run.
+
+    The pulse of the decision at rising edge n should fill the clock's low half, so its centroid
+    belongs 3T/4 after that edge; each pulse is read from T/4 after its edge to T/4 after the next.
+    The spread is the rms of each pulse's area about the mean of its bit, over that mean."""
+    edges = crossings(time, clock, vdd / 2)
+    if len(edges) < skip + 8:
+        fail(f"loop: {len(edges)} clock edges, too few to read pulses after {skip}")
+    if np.any(np.abs(np.diff(edges) - period) > 0.01 * period):
+        fail("loop: the clock edges are not one period apart")
+    areas, delays = [], []
+    for start, stop in zip(edges[skip:-1] + period / 4, edges[skip + 1:] + period / 4):
+        if stop > time[-1]:
+            break
+        inside = (time > start) & (time < stop)
+        points = np.concatenate([[start], time[inside], [stop]])
+        values = np.interp(points, time, difference)
+        area = np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2)
+        moment = np.sum(np.diff(points) * (values[1:] * points[1:] + values[:-1] * points[:-1]) / 2)
+        areas.append(area)
+        delays.append(moment / area - (start - period / 4 + 0.75 * period))
+    areas = np.array(areas)
+    size = np.abs(areas)
+    if len(areas) < 8 or np.any(size < 0.5 * np.median(size)):
+        fail("loop: a pulse is missing or the read window holds too few pulses")
+    spreads = []
+    for sign in (1, -1):
+        chosen = size[np.sign(areas) == sign]
+        if len(chosen) < 3:
+            fail("loop: fewer than three pulses of one sign, so its spread is not read")
+        spreads.append((np.std(chosen) / np.mean(chosen)) ** 2)
+    return float(np.mean(delays)), float(np.sqrt(np.mean(spreads)))
+
+
+LOOP_SKIP = 96
+
+
+def loop_parameters(folder, printed, sampling_delay, vdd):
+    data = table(folder / "loop_tran.txt", 6)
+    time, clock = data[:, 0], data[:, 1]
+    period = printed["period"]
+    dac_delay, dac_spread = pulse_timing(time, clock, data[:, 2] - data[:, 3], vdd, period, LOOP_SKIP)
+    zdac_delay, zdac_spread = pulse_timing(time, clock, data[:, 4] - data[:, 5], vdd, period, LOOP_SKIP)
+
+    # Both DACs share their drivers; the model moves them together by the feedback DAC's lag behind
+    # the latch's sampling instant, and the zero DAC's figures go to the reader's file.
+    return {"loop_delay": dac_delay - sampling_delay, "dac_spread": dac_spread,
+            "dac_pulse_delay": dac_delay, "zdac_pulse_delay": zdac_delay, "zdac_spread": zdac_spread,
+            "sampling_delay": sampling_delay}
+
+
 def noise_parameters(folder):
     spectrum = table(folder / "noise_spectrum.txt", 2)
     frequency, density = spectrum[:, 0], spectrum[:, 1]
@@ -398,12 +461,12 @@ ORDER = ["r_in", "c_in", "r_fb", "r_g", "c_1", "r_lp", "c_lp", "r_fbc", "c_c", "
          "gm_1", "gm_2", "ota1_curve", "ota2_curve", "g_o1", "g_o2", "c_s1", "c_s2", "c_x1", "c_z",
          "x1_swing", "z_swing",
          "gma_curve", "gmb_curve", "gmc_rest_current", "c_g", "g_g", "zdac_step", "x2_swing",
-         "latch_offset", "latch_hysteresis", "dac_one", "dac_zero", "noise_density",
+         "latch_offset", "latch_hysteresis", "dac_one", "dac_zero", "loop_delay", "dac_spread", "noise_density",
          "x1_cm", "y_cm", "z_cm", "x2_cm"]
 
-# The OTAs' excess phase, as a delay, is under a degree at 10 MHz, so the model leaves it out
-# and it is written beside the parameter file for the reader.
-EXTRA = ["gm_1_delay", "gm_2_delay"]
+# Written beside the parameter file for the reader: the OTAs' excess phase as a delay, under a degree
+# at 10 MHz, so the model leaves it out, and the pulse and sampling delays that loop_delay is made of.
+EXTRA = ["gm_1_delay", "gm_2_delay", "dac_pulse_delay", "zdac_pulse_delay", "zdac_spread", "sampling_delay"]
 
 
 def check(parameters, curves):
@@ -454,6 +517,8 @@ def main():
     parameters.update(latch_parameters(printed["latch"]))
     parameters.update(dac_parameters(work / "dac", printed["dac"], parameters["r_fb"]))
     parameters.update(noise_parameters(work / "noise"))
+    parameters.update(loop_parameters(work / "loop", printed["loop"], printed["latch"]["sampling_delay"],
+                                      float(told["SIGNOFF_VDD"])))
 
     check(parameters, curves)
     write(Path(sys.argv[1]), ORDER, parameters, curves)

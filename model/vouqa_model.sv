@@ -36,6 +36,7 @@ module vouqa_model (
   // latch, DAC, input-referred noise
   real latch_offset = 0.0, latch_hysteresis = 0.0;
   real dac_one = 0.8, dac_zero = -0.8;
+  real loop_delay = 0.0, dac_spread = 0.0;
   real noise_density = 0.0;
   int unsigned noise_seed = 1;
 
@@ -48,6 +49,14 @@ module vouqa_model (
   real v_noise = 0;
   logic q = 1'b0;
   logic started = 1'b0;
+
+  // quantizer timing: x2 at each grid point, and the instant of the next decision in grid steps
+  localparam int HISTORY = 64;
+  real x2_history[HISTORY];
+  longint grid = 0;
+  real decision_at = 0.0;
+  logic deciding = 1'b0, clk_before = 1'b0, low_before = 1'b0;
+  real pulse_gain = 1.0;
 
   // node peaks, for the swing report
   real x1_peak = 0, y_peak = 0, z_peak = 0, x2_peak = 0;
@@ -88,6 +97,8 @@ module vouqa_model (
     else if (name == "latch_hysteresis") latch_hysteresis = value;
     else if (name == "dac_one") dac_one = value;
     else if (name == "dac_zero") dac_zero = value;
+    else if (name == "loop_delay") loop_delay = value;
+    else if (name == "dac_spread") dac_spread = value;
     else if (name == "noise_density") noise_density = value;
     else if (name == "noise_seed") noise_seed = $rtoi(value);
     else if (name == "x1_cm" || name == "y_cm" || name == "z_cm" || name == "x2_cm") begin
@@ -260,16 +271,44 @@ module vouqa_model (
     return (v > previous) ? v : ((-v > previous) ? -v : previous);
   endfunction
 
+  // StrongARM and SR latch: x2 at the sampling instant, between the grid points around it
+  task automatic decide();
+    longint below;
+    real fraction, x2;
+    below = longint'($floor(decision_at));
+    fraction = decision_at - below;
+    x2 = x2_history[below % HISTORY] * (1.0 - fraction) + x2_history[(below + 1) % HISTORY] * fraction;
+    q = (x2 > latch_offset + (q ? -latch_hysteresis : latch_hysteresis) / 2.0);
+    started = 1'b1;
+    deciding = 1'b0;
+  endtask
+
   // one grid step, the DAC level and the input held across it
   task automatic step();
 
-    // both DACs pulse while the clock is low, from the decision of the last rising edge
+    // A rising edge lies half a step before this grid point, where the loop with no excess delay
+    // samples x2. The DACs' pulse in the circuit lags its ideal place by loop_delay, so the model
+    // samples that much earlier instead and leaves its pulses on the clock.
+    if (clk == 1'b1 && clk_before == 1'b0) begin
+      if (deciding) $fatal(1, "vouqa_model: a clock edge came before the last decision");
+      decision_at = grid - loop_delay * 1e9 / DT;
+      if (decision_at < grid - (HISTORY - 2)) $fatal(1, "vouqa_model: loop_delay reaches beyond the x2 history");
+      deciding = 1'b1;
+    end
+    clk_before = clk;
+    if (deciding && decision_at <= grid) decide();
+
+    // both DACs pulse while the clock is low, from the decision of the last rising edge,
+    // each pulse with its own area error
     v_dac = 0.0;
     i_zero = 0.0;
     if (started && clk == 1'b0) begin
-      v_dac = q ? dac_one : dac_zero;
-      i_zero = (q ? zdac_step : -zdac_step) * c_g / (PERIOD / 2.0 * 1e-9);
+      if (deciding) $fatal(1, "vouqa_model: loop_delay leaves no decision by the falling edge");
+      if (!low_before) pulse_gain = (dac_spread > 0.0) ? 1.0 + dac_spread * gaussian() : 1.0;
+      v_dac = pulse_gain * (q ? dac_one : dac_zero);
+      i_zero = pulse_gain * (q ? zdac_step : -zdac_step) * c_g / (PERIOD / 2.0 * 1e-9);
     end
+    low_before = (clk == 1'b0);
     v_in = vin + v_noise;
 
     for (int i = 0; i < NODES; i++) trial[i] = node[i];
@@ -294,6 +333,9 @@ module vouqa_model (
     z_peak = peak(z_peak, node[Z]);
     x2_peak = peak(x2_peak, node[X2]);
 
+    grid++;
+    x2_history[grid % HISTORY] = node[X2];
+
     // white noise held over the step: a one-sided density e_n needs e_n^2 / (2 DT) of variance
     if (noise_density > 0.0)
       v_noise = noise_density * $sqrt(1.0 / (2.0 * DT * 1e-9)) * gaussian();
@@ -304,18 +346,13 @@ module vouqa_model (
     string file;
     if ($value$plusargs("vouqa_params=%s", file)) load(file);
     for (int i = 0; i < NODES; i++) node[i] = 0.0;
+    for (int i = 0; i < HISTORY; i++) x2_history[i] = 0.0;
     noise_state = (noise_seed == 0) ? 32'h9e3779b9 : noise_seed;
     #(DT / 2.0);
     forever begin
       step();
       #(DT);
     end
-  end
-
-  // StrongARM and SR latch: decide on x2 at the rising edge, hold through the precharge
-  always @(posedge clk) begin
-    q <= (node[X2] > latch_offset + (q ? -latch_hysteresis : latch_hysteresis) / 2.0);
-    started <= 1'b1;
   end
 
   // retiming flop on the falling edge

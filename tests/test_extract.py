@@ -101,3 +101,71 @@ class Swing(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def loop_waves(delay, areas, period=15.625e-9, vdd=1.2, step=20e-12):
+    """A clock with its first rising edge at T/2, and RZ pulses of the given signed areas, each
+    a trapezoid that fills the clock's low half shifted by delay, with 100 ps edges."""
+    time = np.arange(0, (len(areas) + 0.9) * period, step)
+    phase = np.mod(time - period / 2, period)
+    clock = np.clip(np.minimum(phase, period / 2 - phase) / 50e-12 + 0.5, 0, 1) * vdd
+    clock[time < period / 2 - 50e-12] = 0
+    difference = np.zeros_like(time)
+    width = period / 2
+    for index, area in enumerate(areas):
+        start = period / 2 + index * period + period / 2 + delay
+        rising = np.clip((time - start) / 100e-12 + 0.5, 0, 1)
+        falling = np.clip((start + width - time) / 100e-12 + 0.5, 0, 1)
+        difference += area / width * np.minimum(rising, falling)
+    return time, clock, difference
+
+
+class PulseTiming(unittest.TestCase):
+    def setUp(self):
+        generator = np.random.default_rng(5)
+        self.signs = np.where(generator.random(60) > 0.5, 1.0, -1.0)
+        self.errors = generator.normal(0, 1, 60)
+        self.errors /= np.std(self.errors)
+
+    def test_delay_and_spread_come_back(self):
+        areas = self.signs * 6.3e-9 * (1 + 0.002 * self.errors)
+        time, clock, difference = loop_waves(0.8e-9, areas)
+        delay, spread = extract.pulse_timing(time, clock, difference, 1.2, 15.625e-9, 0)
+        self.assertAlmostEqual(delay / 0.8e-9, 1, delta=0.01)
+        self.assertAlmostEqual(spread / 0.002, 1, delta=0.1)
+
+    def test_early_pulse_reads_negative(self):
+        areas = self.signs * 6.3e-9
+        time, clock, difference = loop_waves(-0.3e-9, areas)
+        delay, spread = extract.pulse_timing(time, clock, difference, 1.2, 15.625e-9, 0)
+        self.assertAlmostEqual(delay / -0.3e-9, 1, delta=0.02)
+        self.assertLess(spread, 1e-4)
+
+    def test_bits_of_unequal_size_are_not_spread(self):
+        # a pulse of one sign 2 % larger than the other is an offset, not a spread
+        areas = np.where(self.signs > 0, 6.3e-9 * 1.02, -6.3e-9)
+        time, clock, difference = loop_waves(0.5e-9, areas)
+        _, spread = extract.pulse_timing(time, clock, difference, 1.2, 15.625e-9, 0)
+        self.assertLess(spread, 1e-4)
+        time, clock, difference = loop_waves(0.5e-9, -areas)
+        _, spread = extract.pulse_timing(time, clock, difference, 1.2, 15.625e-9, 0)
+        self.assertLess(spread, 1e-4)
+
+    def test_missing_pulse_fails(self):
+        areas = self.signs * 6.3e-9
+        areas[20] = 0
+        time, clock, difference = loop_waves(0.5e-9, areas)
+        with self.assertRaises(extract.ExtractionError):
+            extract.pulse_timing(time, clock, difference, 1.2, 15.625e-9, 0)
+
+    def test_wrong_period_fails(self):
+        time, clock, difference = loop_waves(0.5e-9, self.signs * 6.3e-9)
+        with self.assertRaises(extract.ExtractionError):
+            extract.pulse_timing(time, clock, difference, 1.2, 10e-9, 0)
+
+    def test_garbled_file_fails(self):
+        folder = Path(tempfile.mkdtemp())
+        with open(folder / "loop_tran.txt", "w") as handle:
+            handle.write("time clk dacp dacn dzp dzn\n0 0 0.5 0.5 0.5\n1e-9 x 0.5 0.5 0.5 0.5\n")
+        with self.assertRaises(extract.ExtractionError):
+            extract.loop_parameters(folder, {"period": 15.625e-9}, 0.1e-9, 1.2)
