@@ -50,9 +50,10 @@ FAILED_RUN = re.compile(
     r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|no such (vector|variable|plot)|could not find"
     r"|cannot open|unable to open|undefined parameter|unknown subckt|too (few|many) parameters",
     re.IGNORECASE | re.MULTILINE)
-# Gear at the default reltol, as the modulator bench runs; with reltol=1e-4 as well, a record at
-# ss_cold would take over two hours of CPU.
-ATTEMPTS = [("trapezoidal", ""), ("gear", ".option method=gear\n")]
+# Gear at the default reltol, as the modulator bench runs, and only then with reltol=1e-4 as well,
+# which takes over two hours of CPU for a record at ss_cold. On the delayed-clock latch one record
+# in four at ss_cold stopped with gear too, 1.4 ns after a clock edge while the loop started.
+ATTEMPTS = [("trapezoidal", ""), ("gear", ".option method=gear\n"), ("gear_tight", ".option method=gear reltol=1e-4\n")]
 
 
 # estimator
@@ -367,7 +368,7 @@ def main(argv=None):
     print(f"transistor_sndr_stderr_db = {transistor.stderr_db:.3f}")
     print(f"transistor_records = {transistor.records}")
     print(f"transistor_signal_dbfs = {transistor.signal_dbfs:.3f}")
-    print(f"transistor_gear_records = {sum(method == 'gear' for _, method in records)}")
+    print(f"transistor_gear_records = {sum(method.startswith('gear') for _, method in records)}")
     print(f"transistor_cpu_s_per_cycle = {seconds / (args.records * (args.settle + args.count)):.4f}")
     for name, pooled in figures.items():
         print(f"{name}_sndr_db = {pooled.sndr_db:.3f}")

@@ -236,7 +236,8 @@ mode = os.environ["FAKE_NGSPICE"]
 if mode == "fail":
     print("Error: unknown subckt: xdut")
     sys.exit(1)
-if mode == "stall" and "method=gear" not in deck or mode == "always":
+if mode == "stall" and "method=gear" not in deck or mode == "stall_gear" and "reltol" not in deck \
+        or mode == "always":
     print("doAnalyses: TRAN:  Timestep too small; time = 1e-07, timestep = 1e-20: trouble with node")
     sys.exit(0)
 side, frequency, phase = map(float, re.search(r"Vip inp_src 0 sin\\(\\{{input_cm\\}} (\\S+) (\\S+) 0 0 (\\S+)\\)", deck).groups())
@@ -279,6 +280,12 @@ class Runs(unittest.TestCase):
         self.assertEqual([method for _, method in results], ["gear", "gear"])
         with open(os.path.join(self.work, "record_00", "record_gear.sp")) as handle:
             self.assertIn(".option method=gear\n", handle.read())
+
+    def test_stalled_gear_record_runs_again_with_tight_gear(self):
+        results = self.run_records("stall_gear")
+        self.assertEqual([method for _, method in results], ["gear_tight", "gear_tight"])
+        with open(os.path.join(self.work, "record_01", "record_gear_tight.sp")) as handle:
+            self.assertIn(".option method=gear reltol=1e-4\n", handle.read())
 
     def test_stalled_gear_record_fails(self):
         with self.assertRaisesRegex(record.RunError, "gear too"):
