@@ -11,11 +11,6 @@ Rdz dzp dzn 1
 
 .include benches/open_loop.inc
 
-* With the latch's delayed clock in the load, one DC step of the null search in sample 11 at
-* ss_cold fell back to gmin and source stepping and failed; more Newton iterations at each point
-* let it converge to the same path sum.
-.option itl1=300 itl2=300
-
 .control
 if $nulled = 0
   echo "error: operating point outside the swing window, no figures"

@@ -11,16 +11,15 @@ Rck ck_src ck 50
 
 * The thresholds are bisected rather than ramped, because a ramp fine enough for
 * the hysteresis would take hundreds of clock cycles. A trial is four decisions: a
-* zero, the rising test level, a one and the falling test level. The input moves a
-* quarter period after the falling clock edges, once the latch's delayed clock has
-* gone low too.
-.param span=0.02 edge=100p move={period / 4}
+* zero, the rising test level, a one and the falling test level. The input moves at
+* the falling clock edges, in the precharge half.
+.param span=0.02 edge=100p
 Vrise rise 0 0
 Vfall fall 0 0
-Vslot1 slot1 0 pwl(0 1 {period + move} 1 {period + move + edge} 0)
-Vslot2 slot2 0 pwl(0 0 {period + move} 0 {period + move + edge} 1 {2 * period + move} 1 {2 * period + move + edge} 0)
-Vslot3 slot3 0 pwl(0 0 {2 * period + move} 0 {2 * period + move + edge} 1 {3 * period + move} 1 {3 * period + move + edge} 0)
-Vslot4 slot4 0 pwl(0 0 {3 * period + move} 0 {3 * period + move + edge} 1)
+Vslot1 slot1 0 pwl(0 1 {period} 1 {period + edge} 0)
+Vslot2 slot2 0 pwl(0 0 {period} 0 {period + edge} 1 {2 * period} 1 {2 * period + edge} 0)
+Vslot3 slot3 0 pwl(0 0 {2 * period} 0 {2 * period + edge} 1 {3 * period} 1 {3 * period + edge} 0)
+Vslot4 slot4 0 pwl(0 0 {3 * period} 0 {3 * period + edge} 1)
 Bdiff diff 0 v = span * (v(slot3) - v(slot1)) + v(rise) * v(slot2) + v(fall) * v(slot4) + v(aperture)
 Vx2cm x2cm 0 {x2_cm}
 Edp dp x2cm diff 0 0.5
@@ -46,14 +45,11 @@ Cbit bit 0 8f
 .control
 option numdgt=10
 
-* bisection of both thresholds, one trial per transient. The StrongARM evaluates on its delayed
-* clock, away from the bench clock's breakpoint, where steps of 0.1 ns got 5 mV decisions wrong.
-* The brackets are off centre, so that no trial puts exactly zero on the inputs, where the
-* delayed clock's first decision hung between its two states and stopped the transient.
+* bisection of both thresholds, one trial per transient
 let rise_low = -span
-let rise_high = 1.1 * span
+let rise_high = span
 let fall_low = -span
-let fall_high = 1.1 * span
+let fall_high = span
 let missed = 0
 let trial = 0
 while trial < 12
@@ -62,7 +58,7 @@ while trial < 12
   alter vrise dc = rise_level
   alter vfall dc = fall_level
   let stop = 4.1 * period
-  tran 0.2n $&stop 0 0.02n
+  tran 0.2n $&stop
   let at = period
   meas tran zero find v(q) at = $&at
   let at = 2 * period
