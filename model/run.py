@@ -24,6 +24,7 @@ SETTLE = 2048
 # coherent bins of a 65536-cycle record; odd, so no tone repeats within it
 BIN_300K = 307
 BIN_10M = 10241
+STF_RECORD = 4 * RECORD
 BIN_WANTED = 717
 
 SOURCES = [os.path.join(HERE, "vouqa_model.sv"), os.path.join(HERE, "model_tb.sv")]
@@ -120,9 +121,13 @@ def bench_model(args):
     # quantizer some 30 dB down, and at tt the loop locked into a pattern that carried no trace of it.
     # A record whose floor near 10 MHz lies far below the wanted record's, or whose tone does not
     # stand above that floor, shows no signal transfer, so its row reads as not measured.
-    reference = bits
-    blocked = frequency(BIN_10M)
-    bits, _ = model.run(amplitude=dbfs_to_volts(-30), frequency=wanted,
+    # These records run four times as long, because with the DAC pulses' lag in the model the
+    # shaped noise near 10 MHz left the tone only 7.2 dB above its bins at ss_cold.
+    count = STF_RECORD
+    wanted = frequency(BIN_300K * count // RECORD | 1, count)
+    reference, _ = model.run(cycles=count, amplitude=dbfs_to_volts(-6), frequency=wanted)
+    blocked = frequency(BIN_10M * count // RECORD | 1, count)
+    bits, _ = model.run(cycles=count, amplitude=dbfs_to_volts(-30), frequency=wanted,
                         amplitude2=dbfs_to_volts(-6), frequency2=blocked)
     margin = spectrum.tone_margin_db(bits, blocked)
     drop = spectrum.floor_drop_db(bits, reference, blocked)
