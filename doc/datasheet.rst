@@ -14,6 +14,8 @@ The compensating integrator (OTA2 with C_c and R_leak) sees only the DAC and giv
 The gm-C second integrator adds y and z as currents in two matched degenerated pairs, so from the DAC's side the loop is unchanged, while the input sees only the low-pass.
 A second, small return-to-zero DAC injects the loop's zero into the gm-C through R_d.
 The StrongARM latch decides on the rising clock edge, both DACs pulse in the second half of the period, and BIT is retimed on the falling edge.
+The DACs' enable gates and drivers make each pulse lag the clock, so its centroid sits about 0.8 ns (tt) to 1.1 ns (ss_cold) after its place in a loop that samples x2 on the edge, while the StrongARM samples within 0.06 ns of it.
+The model carries that excess loop delay and the pulses' spread from its block runs, and at ss_cold they cost it 1.9 dB of SNDR against the same parameters with ideal pulses (``runs/sndr_record.rst``).
 
 The input resistor R_in is split in two halves with C_in between their midpoints, which puts an input pole near 1.8 MHz.
 We put it that low because OTA1's input pair mixes out-of-band interferers into the band once their current reaches its summing node (see "Interferers" below).
@@ -117,8 +119,10 @@ It writes the loop filter as node equations in differential voltages and integra
 Each integrator is an OTA with its own summing-node and output capacitance, transconductance curve and output conductance, so the finite gain, the feedthrough zero and the second pole of each path come from the same two equations.
 The input T-network, the low-pass, the compensating path with its leak and dummy legs, the gm-C with both pair curves, C_g and its leak, the zero DAC's step and the resonator are written out as in the circuit.
 Each node is clipped at its measured swing, the latch has its offset and hysteresis, the DAC its pulse charge, and a seeded white input noise carries the ``.noise`` estimate of the frozen circuit.
+The DAC pulses keep to the clock's low half, and the latch samples x2 earlier than the clock edge by the pulses' lag behind the circuit's sampling instant (``loop_delay``), read between the grid points.
+Each pulse carries a seeded random area error of the measured pulse-to-pulse spread (``dac_spread``).
 
-Every circuit value comes from block runs (``model/extract.py``) at the corner being judged, made in the same bench run: an admittance run of the RC network, the OTAs in the core with their summing nodes and outputs forced, DC sweeps of the gm-C pairs, a bisection of the latch thresholds, a transient of the DAC into its loads, and the noise run.
+Every circuit value comes from block runs (``model/extract.py``) at the corner being judged, made in the same bench run: an admittance run of the RC network, the OTAs in the core with their summing nodes and outputs forced, DC sweeps of the gm-C pairs, a bisection of the latch thresholds and of its sampling instant, a transient of the DAC into its loads, the noise run, and a transient of the whole modulator at -6 dBFS that times each DAC pulse's centroid against the clock and reads the spread of its area.
 Nothing measured is typed in.
 The model runs in Icarus and Verilator alike.
 In Verilator it costs about 26 us of CPU a clock cycle against 0.57 s for the transistor modulator at tt (``make speed``), so a 65536-cycle record takes under two seconds.
@@ -129,11 +133,13 @@ Results
 The README's table gives every figure with its corner, source and run.
 The model figures come from the ``model`` bench on the extracted third-cut core, at each corner with its own block runs, and the curves below from ``make sweeps`` and ``make plots`` at tt (recorded in ``runs/sweeps``).
 
-The model gives 56.1, 55.6 and 56.6 dB of SNDR at -6 dBFS at tt, ss_cold and ff_hot, against the 54 dB that the specification asks for.
-The second cut lost 2.5 dB at ss_cold to OTA1's input pair, which each DAC pulse steered fully. With the pulse halved and OTA1's loop gain near 6, ss_cold is within 0.6 dB of tt.
+The model gives 54.9, 54.5 and 55.7 dB of SNDR at -6 dBFS at tt, ss_cold and ff_hot, against the 54 dB that the specification asks for, with the DAC pulses' lag and spread from its block runs (clean-clone CI run of commit 3ab2b78).
+The second cut lost 2.5 dB at ss_cold to OTA1's input pair, which each DAC pulse steered fully. With the pulse halved and OTA1's loop gain near 6, ss_cold is within 0.5 dB of tt.
 The gm-C's DC gain fell to 34 to 37 dB without its PMOS cascodes, which puts C_g's leak pole near 350 kHz, and the model carries that leak from the gm-C's block run.
-The sweep at tt peaks at 56.1 dB at -6 dBFS and gives 53.3 dB at -3 dBFS (``runs/sweeps/tt_level.txt``).
-The signal transfer at 10 MHz is 24.3, 27.3 and 18.6 dB below that at 300 kHz at tt, ss_cold and ff_hot, measured with the wanted tone at -30 dBFS in the same record, because the 10 MHz tone alone left the model locked in a pattern at tt.
+The sweeps and curves below were made before the model carried the pulses' lag, so they read about 1.2 dB of SNDR too high. The sweep at tt then peaked at 56.1 dB at -6 dBFS and gave 53.3 dB at -3 dBFS (``runs/sweeps/tt_level.txt``).
+The signal transfer at 10 MHz is 24.1, 27.7 and 19.7 dB below that at 300 kHz at tt, ss_cold and ff_hot, measured with the wanted tone at -30 dBFS in the same record, because the 10 MHz tone alone left the model locked in a pattern at tt (the ``model`` bench of commit d1b7146 on the parameter files of that CI run).
+
+On transistors at ss_cold, four records pooled over the tone's phase read 52.65 +- 0.81 dB on the SNDR record's estimator, and the model 53.54 dB on the same records (``make sndr_record``, ``runs/sndr_record.rst``), so the transistors miss the specification's 54 dB there, and the model now agrees with them within the records' spread.
 
 On transistors at tt with 50 mV at 1 MHz on VDD beside a -6 dBFS input, the products of the supply tone with the signal (703 kHz and 1.297 MHz) read 82 and 203 uV input referred, no higher than the window's leakage around them, where the second cut showed them at 240 and 622 uV input referred (``make supply_tone``, ``runs/supply_tone.rst``).
 The record is read without a window, so its in-band bins hold the loop's shaped noise leaking from above the band, and it measures no in-band floor.

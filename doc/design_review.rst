@@ -321,3 +321,8 @@ The landed third cut was reviewed from its records and spectra.
      - minor
      - The record gives the products as upper bounds and no in-band floor.
      - ``make supply_tone`` (``runs/supply_tone.rst``).
+   * - 41
+     - DAC pulses lag the latch's sampling by 0.8 to 1.1 ns, which the model lacked, so transistors read 2 dB under it.
+     - serious
+     - The model carries the lag. A delayed latch clock stopped ss_cold transients (open).
+     - ``make sndr_record``, ``model`` bench.

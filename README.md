@@ -26,9 +26,9 @@ A full run leaves the whole table in `build/signoff/vouqa/spec/table.md` and `bu
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS at 300 kHz, 1 MHz band | 56.1 dB | 55.6 dB | 56.6 dB | at least 54 dB | model | model |
-| STF at 10 MHz below 300 kHz | 24.3 dB | 27.3 dB | 18.6 dB | at least 10 dB | model | model |
-| Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | 0.0039 | 0.0039 | 0.0039 | at most 0.02 | model and extracted core | agreement |
+| SNDR, -6 dBFS at 300 kHz, 1 MHz band | 54.9 dB | 54.5 dB | 55.7 dB | at least 54 dB | model | model |
+| STF at 10 MHz below 300 kHz | 24.1 dB | 27.7 dB | 19.7 dB | at least 10 dB | model | model |
+| Ones density, model against transistors, DC at 0.3 of full scale, 256 cycles | 0.0078 | 0.0039 | 0.0039 | at most 0.02 | model and extracted core | agreement |
 | Tone gain, -6 dBFS at 300.5 kHz | -0.37 dB | | | within 0.5 dB | extracted core | tone |
 | Ones density error, DC at 0.3 of full scale, 256 cycles | 0.0055 | 0.0055 | 0.0055 | at most 0.02 | extracted core | modulator |
 | Power, supply and reference | 1067 uW | | | at most 1200 uW | extracted core | modulator |
@@ -56,6 +56,8 @@ A full run leaves the whole table in `build/signoff/vouqa/spec/table.md` and `bu
 | Drawn core: DRC errors, LVS, area | 0, match, 0.319 mm2 | | | 0, match | layout | core |
 
 The missed rows and the open items are listed with their reasons in `signoff/pending`.
+The model's SNDR carries the DAC pulses' lag behind the StrongARM's sampling instant (0.75, 1.04 and 0.57 ns at tt, ss_cold and ff_hot) and their pulse-to-pulse spread, both from a closed-loop block run, and they cost it about 1.9 dB at ss_cold.
+On transistors at ss_cold the modulator reads 52.65 +- 0.81 dB over four records pooled over the tone's phase, against 53.54 dB for the model on the same records (`make sndr_record`, `runs/sndr_record.rst`), so the specification's SNDR is not met on transistors at ss_cold and that row stands in the pending list.
 The pulse-state figures (noise, supply rejection, headroom) are quasi-static estimates: the bench freezes the DAC in its pulse and forces each OTA's peak output current, taken from a 21-cycle transient at the -3 dBFS peak, at its outputs (`runs/pulse_state.rst`).
 The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis, and it is the furthest from its limit: at ss_cold the input resistors and OTA1 alone give 37.5 uV, the gm-C 67.4 uV, and in the pulse state the IBGMC chain's current noise another 55.0 uV (`runs/noise.rst`).
 At ff_hot the OTA stack is about 10 % short of the window that x1's -3 dBFS peak needs at k1 = 0.12 (`runs/stack_table.rst`), and the forced peak current takes the rest, which is why the headroom rows miss there.
@@ -133,6 +135,7 @@ The whole modulator at tt with 50 mV at 1 MHz on VDD beside a -6 dBFS 297 kHz in
 The noise estimate at ss_cold and 105 C against the power at tt, IBIAS from 0.6 to 2.5 times with the devices as drawn: `make noise_power` (`runs/noise.rst`).
 The power split by block: `make power`. Each block's shortest bench at the crossed corners (slow at 105 C and 1.14 V, fast at -40 C and 1.14 V, typical with the passives at both extremes): `make crossed`.
 The core's layout (klayout.db and the kit's PCells): `make layout`; its extraction with the fingers merged, the netlist that every bench holding the core simulates: `make pex`, which `make test` and every bench target run first.
+The transistor modulator's own SNDR at -6 dBFS near 300 kHz, from records that differ in the tone's phase pooled under a Hann window, beside the model on the same records: `make sndr_record CORNER=ss_cold` (`runs/sndr_record.rst`; each record takes about 30 to 40 minutes of CPU, and they run in parallel).
 The model's cost per cycle against the transistor modulator's: `make speed`.
 The datasheet curves: `make plots`, which installs matplotlib if it is missing.
 
