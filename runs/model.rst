@@ -4,6 +4,24 @@ Model runs
 Every figure on this page comes from the real-number model with the parameters of its own block runs, made in the same run on the committed schematic.
 The bench and corner of each run are named with it.
 
+Third cut, with the DAC pulses' lag
+-----------------------------------
+
+The ``model`` bench of the clean-clone CI run of commit 3ab2b78, on the same cells as below, with the model's loop delay and pulse spread from the closed-loop block run (0.75, 1.04 and 0.57 ns, 0.040, 0.110 and 0.026 %).
+The STF columns come from the ``model`` bench of commit d1b7146, whose STF records run 262144 cycles, on that CI run's parameter files.
+
+========= ======== =============== ============ ======= ======= ======= =======
+corner    SNDR     STF rejection   at 10 MHz    x1 peak y peak  z peak  x2 peak
+========= ======== =============== ============ ======= ======= ======= =======
+tt        54.9 dB  24.1 dB         -30.4 dBFS   0.234 V 0.164 V 0.174 V 0.434 V
+ss_cold   54.5 dB  27.7 dB         -34.0 dBFS   0.220 V 0.156 V 0.167 V 0.385 V
+ff_hot    55.7 dB  19.7 dB         -25.9 dBFS   0.249 V 0.172 V 0.188 V 0.500 V
+========= ======== =============== ============ ======= ======= ======= =======
+
+Both rows are met at every corner, with 0.5 dB of SNDR to spare at ss_cold.
+The loop delay and spread cost 1.9 dB at ss_cold against the same parameters with ideal pulses (``runs/sndr_record.rst``).
+The sweeps in ``runs/sweeps`` were not made again with them.
+
 Third cut
 ---------
 

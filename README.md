@@ -135,7 +135,7 @@ The whole modulator at tt with 50 mV at 1 MHz on VDD beside a -6 dBFS 297 kHz in
 The noise estimate at ss_cold and 105 C against the power at tt, IBIAS from 0.6 to 2.5 times with the devices as drawn: `make noise_power` (`runs/noise.rst`).
 The power split by block: `make power`. Each block's shortest bench at the crossed corners (slow at 105 C and 1.14 V, fast at -40 C and 1.14 V, typical with the passives at both extremes): `make crossed`.
 The core's layout (klayout.db and the kit's PCells): `make layout`; its extraction with the fingers merged, the netlist that every bench holding the core simulates: `make pex`, which `make test` and every bench target run first.
-The transistor modulator's own SNDR at -6 dBFS near 300 kHz, from records that differ in the tone's phase pooled under a Hann window, beside the model on the same records: `make sndr_record CORNER=ss_cold` (`runs/sndr_record.rst`; each record takes about 30 to 40 minutes of CPU, and they run in parallel).
+The transistor modulator's own SNDR at -6 dBFS near 300 kHz, from records that differ in the tone's phase pooled under a Hann window, beside the model on the same records: `make sndr_record CORNER=ss_cold` (`runs/sndr_record.rst`; each record takes about 30 minutes of CPU at tt with the trapezoidal default and over an hour at ss_cold, where the records need gear, and they run in parallel).
 The model's cost per cycle against the transistor modulator's: `make speed`.
 The datasheet curves: `make plots`, which installs matplotlib if it is missing.
 
