@@ -277,5 +277,5 @@ Transistor SNDR at ss_cold under 54 dB while the model read 55.6 dB
 
 StrongARM on a delayed clock stopped the ss_cold transients
    Clocking the StrongARM through 13 buffers met the pulses' lag at every corner (loop delay -0.01, +0.02 and -0.04 ns, model SNDR 55.4 dB at ss_cold), but its regeneration then fell on the end of the DAC's pulse.
-   At ss_cold the closed-loop transient stopped on a time step with gear 1.3 to 1.5 ns after a rising edge while the loop left its start-up, in the agreement bench and in two of four SNDR records (all four with the trapezoidal default), and one DC step of the paths bench lost its operating point.
+   At ss_cold the closed-loop transient stopped on a time step with gear 1.3 to 2.3 ns after a rising edge, in the agreement bench and in three of four SNDR records (all four with the trapezoidal default), two of them while the loop left its start-up and one after 1150 cycles, and one DC step of the paths bench lost its operating point.
    Rows that hold would have been lost, so the delayed clock was taken out (``runs/sndr_record.rst``).

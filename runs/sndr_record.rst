@@ -38,5 +38,5 @@ ss_cold, StrongARM on a delayed clock
 
 The latch of commit 69ab744 clocked the StrongARM through 13 buffers, which put its sampling instant 1.09 ns after the clock edge at ss_cold, 0.02 ns before the pulses' centroid.
 The model read 55.20 +- 0.22 dB over 64 records of this bench and 55.40 dB on the ``model`` bench's record.
-Every transistor record stopped on a time step with the trapezoidal default, two of the four stopped with gear as well, 1.3 to 1.5 ns after a rising edge while the loop left its start-up, and they were stopped before they finished.
+Every transistor record stopped on a time step with the trapezoidal default, and three of the four with gear as well, 1.3 to 2.3 ns after a rising edge, two of them while the loop left its start-up and one after 1150 cycles. The runs with gear at reltol=1e-4 were stopped before they finished.
 The agreement bench's transistor run at ss_cold stopped the same way, so this latch was taken out (``doc/failures.rst``).
