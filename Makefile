@@ -16,9 +16,11 @@ unit:
 	python3 -m unittest discover -s tests -v
 
 # the core's layout, drawn from the table in layout/core.py into build/layout/
+# The kit's PCell library writes its preprocessed modules into the temporary folder under fixed
+# names and removes them, so layouts drawn at once (the fault builds) each get a folder of their own.
 layout:
 	mkdir -p build/layout
-	klayout -zz -r layout/core.py
+	folder=$$(mktemp -d) && TMPDIR=$$folder klayout -zz -r layout/core.py; status=$$?; rm -rf $$folder; exit $$status
 
 # the core extracted by signoff (Magic, wiring capacitance only), with its parallel fingers merged
 # into one instance each and its couplings under 0.5 fF grounded: the netlist that both configurations
