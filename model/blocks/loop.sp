@@ -22,9 +22,9 @@ option numdgt=10
 save v(clk) v(xdut.dacp) v(xdut.dacn) v(xdut.dzp) v(xdut.dzn)
 
 * 96 settling and 64 read cycles. The loop leaves its operating point with BIT stuck for about
-* 40 cycles, and the pulses' areas drift for about as long again while the output common mode
-* settles through VCMREF's low-pass. The simulator's own time points are written, so the pulse
-* edges keep their fine steps; at ss_cold a 50 ps step read the delay within 10 ps of this one.
+* 40 cycles, and the pulses' areas drift for about as long again: at ss_cold the spread read from
+* cycle 32 on was more than twice that read from cycle 80 on. The simulator's own time points are
+* written, so the pulse edges keep their fine steps; a 50 ps step read the delay within 10 ps.
 let stop = 161 * period
 tran 0.5n $&stop
 wrdata loop_tran.txt v(clk) v(xdut.dacp) v(xdut.dacn) v(xdut.dzp) v(xdut.dzn)
