@@ -78,7 +78,7 @@ The second cut drew 1162 uW (core 563, gm-C 472, reference 85): the core grew wi
 
 The last CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, on commit 3ab2b78) ran while the machine also ran transistor SNDR records for part of its time. The unit tests passed (145), and `signoff run signoff/core.toml` ended in SIGNOFF PASS.
 `signoff run signoff/vouqa.toml` ended in SIGNOFF FAIL on two items that its pending list does not name, and every other failure was pending.
-The STF row at ss_cold read as not measured, because with the DAC pulses' lag in the model the 10 MHz tone stood only 7.2 dB above its bins; its records now run 262144 cycles (commit d1b7146), which gives 27.7 dB on that run's own parameter files.
+The STF row at ss_cold read as not measured, because with the DAC pulses' lag in the model the 10 MHz tone stood only 7.2 dB above its bins; its records now run 262144 cycles (commit d1b7146), which gives 27.7 dB on that run's own parameter files and in a `signoff sim` run of the model bench at ss_cold on commit 28afb96.
 The R_fb fault's build failed, because the kit's PCell library removed a file in the shared temporary folder while another fault build drew the layout; each layout run now has a folder of its own (commit 28afb96).
 The other two faults were caught. Neither change was run through the whole of CI again, so the landing run is the first to judge them.
 The vouqa spec phase took 38 minutes and its faults 7 minutes, one of them cut short by its failed build, and the whole run 48 minutes of wall time. The 30-minute target is missed, and a 2-core machine would need well over an hour: most of it is the 48 pulse-state psrr runs at about 3 minutes of CPU each, and each model and agreement bench now adds about 10 minutes of CPU of block runs, most of it the closed-loop timing run with gear.
