@@ -139,7 +139,8 @@ The gm-C's DC gain fell to 34 to 37 dB without its PMOS cascodes, which puts C_g
 The sweeps and curves below were made before the model carried the pulses' lag, so they read about 1.2 dB of SNDR too high. The sweep at tt then peaked at 56.1 dB at -6 dBFS and gave 53.3 dB at -3 dBFS (``runs/sweeps/tt_level.txt``).
 The signal transfer at 10 MHz is 24.1, 27.7 and 19.7 dB below that at 300 kHz at tt, ss_cold and ff_hot, measured with the wanted tone at -30 dBFS in the same record, because the 10 MHz tone alone left the model locked in a pattern at tt (the ``model`` bench of commit d1b7146 on the parameter files of that CI run).
 
-On transistors at ss_cold, four records pooled over the tone's phase read 52.65 +- 0.81 dB on the SNDR record's estimator, and the model 53.54 dB on the same records (``make sndr_record``, ``runs/sndr_record.rst``), so the transistors miss the specification's 54 dB there, and the model now agrees with them within the records' spread.
+On transistors, four records pooled over the tone's phase read 52.47 +- 0.27 dB at tt and 52.65 +- 0.81 dB at ss_cold on the SNDR record's estimator, and the model 55.41 and 53.54 dB on the same records (``make sndr_record``, ``runs/sndr_record.rst``).
+So the transistors miss the specification's 54 dB at both corners, and the model agrees with them at ss_cold within the records' spread but still reads 2 to 3 dB high at tt.
 
 On transistors at tt with 50 mV at 1 MHz on VDD beside a -6 dBFS input, the products of the supply tone with the signal (703 kHz and 1.297 MHz) read 82 and 203 uV input referred, no higher than the window's leakage around them, where the second cut showed them at 240 and 622 uV input referred (``make supply_tone``, ``runs/supply_tone.rst``).
 The record is read without a window, so its in-band bins hold the loop's shaped noise leaking from above the band, and it measures no in-band floor.

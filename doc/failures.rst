@@ -273,7 +273,7 @@ Transistor SNDR at ss_cold under 54 dB while the model read 55.6 dB
    The DAC's pulses lag the clock by their enable gates, the four buffers that trim their charge and their drivers, so each pulse's centroid sits 0.81 ns (tt) to 1.12 ns (ss_cold) after its place in a loop that samples x2 on the clock edge, which the StrongARM does within 0.06 ns.
    That excess loop delay raises the floor between 300 kHz and the band edge, and the model, whose pulses filled the clock's low half exactly, did not carry it.
    The ones density at DC, the model's one comparison with the transistors, moves with neither the delay nor the pulses' spread.
-   The model now takes the delay and the spread from a closed-loop block run, and reads 54.5 dB at ss_cold, while four transistor records there read 52.65 +- 0.81 dB against the model's 53.54 dB on the same records (open, the circuit still carries the delay, ``runs/sndr_record.rst``).
+   The model now takes the delay and the spread from a closed-loop block run, and reads 54.5 dB at ss_cold, while four transistor records there read 52.65 +- 0.81 dB against the model's 53.54 dB on the same records. At tt the records read 52.47 dB against the model's 55.41 dB, so part of the transistors' noise there is still not in the model (open, the circuit still carries the delay, ``runs/sndr_record.rst``).
 
 StrongARM on a delayed clock stopped the ss_cold transients
    Clocking the StrongARM through 13 buffers met the pulses' lag at every corner (loop delay -0.01, +0.02 and -0.04 ns, model SNDR 55.4 dB at ss_cold), but its regeneration then fell on the end of the DAC's pulse.

@@ -33,6 +33,23 @@ The transistors miss 54 dB on this estimator, and the model agrees with them wit
 On the ``model`` bench's 65536-cycle record at 299.8 kHz the same parameters give 54.51 dB, 55.06 dB with the spread set to zero and 56.43 dB with the loop delay set to zero as well.
 A 49152-cycle model record at this bench's 291.7 kHz gives 53.84 dB, so the two tones' figures differ by about 0.7 dB besides the estimator.
 
+tt, latch sampling on the clock edge
+------------------------------------
+
+Four records on the landed cells (commit e602fe2, ``signoff sim benches/long.toml sndr_record --corner tt`` with ``VOUQA_RECORDS=4``), all with the trapezoidal default, at 0.93 s of CPU a cycle.
+The model ran with a loop delay of 0.75 ns and a pulse spread of 0.040 %.
+
+=================================== ================ =====================
+source                              SNDR             records (phases)
+=================================== ================ =====================
+transistors                         52.47 +- 0.27 dB 4 (0, 90, 180, 270 deg)
+model, same phases                  55.41 +- 0.83 dB 4
+model, 64 phases                    54.62 +- 0.27 dB 64
+=================================== ================ =====================
+
+The four transistor records read 52.93, 52.14, 51.91 and 52.99 dB, and the model's on the same phases 55.92, 53.48, 56.12 and 56.95 dB.
+At tt the transistors miss 54 dB too, and they sit 2.2 dB under the model's 64 records and 2.9 dB under its records of the same phases, so the model still lacks part of what the transistors do there, and the agreement row misses.
+
 ss_cold, StrongARM on a delayed clock
 -------------------------------------
 
