@@ -5,7 +5,6 @@ import concurrent.futures
 import dataclasses
 import math
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -20,6 +19,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import bitstream  # noqa: E402
 import spectrum  # noqa: E402
 from bitstream import MeasureError  # noqa: E402
+from extract import FAILED_RUN  # noqa: E402
 from run import SAMPLE_RATE, Model, RunError, build, dbfs_to_volts, extract, signoff_work  # noqa: E402
 
 PERIOD = 1 / SAMPLE_RATE
@@ -46,13 +46,9 @@ AMPLITUDE_TOLERANCE = 0.03
 PHASE_TOLERANCE_DEG = 3.0
 
 STALLED = "timestep too small"
-FAILED_RUN = re.compile(
-    r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|no such (vector|variable|plot)|could not find"
-    r"|cannot open|unable to open|undefined parameter|unknown subckt|too (few|many) parameters",
-    re.IGNORECASE | re.MULTILINE)
 # Gear at the default reltol, as the modulator bench runs, and only then with reltol=1e-4 as well,
-# which takes over two hours of CPU for a record at ss_cold. On the delayed-clock latch one record
-# in four at ss_cold stopped with gear too, 1.4 ns after a clock edge while the loop started.
+# which takes over two hours of CPU for a record at ss_cold, because gear alone has also stopped
+# on a time step there.
 ATTEMPTS = [("trapezoidal", ""), ("gear", ".option method=gear\n"), ("gear_tight", ".option method=gear reltol=1e-4\n")]
 
 
@@ -248,9 +244,9 @@ def transistor_record(simulations, work, index, phase, args, frequency):
         code, text = simulations.run(deck, log)
         if STALLED in text.lower():
             continue
-        failed = FAILED_RUN.search(text)
+        failed = next((line for line in text.splitlines() if FAILED_RUN.search(line)), None)
         if code != 0 or failed:
-            reason = failed.group(0).strip() if failed else f"exit code {code}"
+            reason = failed.strip()[:160] if failed else f"exit code {code}"
             raise RunError(f"record {index} at {phase:g} degrees failed ({reason}), see {log}")
         break
     else:
