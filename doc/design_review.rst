@@ -322,7 +322,7 @@ The landed third cut was reviewed from its records and spectra.
      - The record gives the products as upper bounds and no in-band floor.
      - ``make supply_tone`` (``runs/supply_tone.rst``).
    * - 41
-     - DAC pulses lag the latch's sampling by 0.8 to 1.1 ns, which the model lacked, so transistors read 2 dB under it.
+     - DAC pulses lag the latch's sampling by 0.8 to 1.1 ns, unmodelled, so transistors read 2 dB low.
      - serious
-     - The model carries the lag. A delayed latch clock stopped ss_cold transients (open).
+     - The model carries the lag. Three circuit fixes stalled transients, and less lag left tt alone (open).
      - ``make sndr_record``, ``model`` bench.

@@ -267,15 +267,25 @@ Two supply-rejection samples voided at ss_cold
 
 Tone gain at -0.58 dB after the impedance doubled
    Into 10 kOhm the DAC switches' share of the path halved, and the pulse that one held-back buffer had trimmed to 0.5 % of full-scale charge into 5 kOhm carried 2.6 % too much.
-   The pulse's rising edge is now held back by four buffers, which leaves 0.1 % at tt and gives -0.37 dB.
+   The pulse's rising edge is held back by four buffers, which leaves 0.1 % at tt and gives -0.37 dB.
 
 Transistor SNDR at ss_cold under 54 dB while the model read 55.6 dB
    The DAC's pulses lag the clock by their enable gates, the four buffers that trim their charge and their drivers, so each pulse's centroid sits 0.81 ns (tt) to 1.12 ns (ss_cold) after its place in a loop that samples x2 on the clock edge, which the StrongARM does within 0.06 ns.
    That excess loop delay raises the floor between 300 kHz and the band edge, and the model, whose pulses filled the clock's low half exactly, did not carry it.
    The ones density at DC, the model's one comparison with the transistors, moves with neither the delay nor the pulses' spread.
-   The model now takes the delay and the spread from a closed-loop block run, and reads 54.5 dB at ss_cold, while four transistor records there read 52.65 +- 0.81 dB against the model's 53.54 dB on the same records. At tt the records read 52.47 dB against the model's 55.41 dB, so part of the transistors' noise there is still not in the model (open, the circuit still carries the delay, ``runs/sndr_record.rst``).
+   The model now takes the delay and the spread from a closed-loop block run, and reads 54.5 dB at ss_cold, while four transistor records there read 52.65 +- 0.81 dB against the model's 53.54 dB on the same records. At tt the records read 52.47 dB against the model's 55.41 dB, so part of the transistors' noise there is still not in the model (open, the circuit still carries the delay after the three attempts below, ``runs/sndr_record.rst``).
 
 StrongARM on a delayed clock stopped the ss_cold transients
    Clocking the StrongARM through 13 buffers met the pulses' lag at every corner (loop delay -0.01, +0.02 and -0.04 ns, model SNDR 55.4 dB at ss_cold), but its regeneration then fell on the end of the DAC's pulse.
    At ss_cold the closed-loop transient stopped on a time step with gear 1.3 to 2.3 ns after a rising edge, in the agreement bench and in three of four SNDR records (all four with the trapezoidal default), two of them while the loop left its start-up and one after 1150 cycles, and one DC step of the paths bench lost its operating point.
    Rows that hold would have been lost, so the delayed clock was taken out (``runs/sndr_record.rst``).
+
+StrongARM on the DAC's short stopped the closed-loop transients
+   Clocking the StrongARM by a buffered copy of the DAC's short gate made it sample after every pulse switch had opened, and the loop delay fell to -0.07 ns (tt) and -0.08 ns (ss_cold), so the model read 56.65 and 55.91 dB.
+   Its evaluation then began while the short was still closing, and the transistor records stopped on time steps there at both corners, four of four with the trapezoidal default and two of four with gear, so it was taken out (``runs/sndr_record.rst``).
+
+Faster DAC drivers stopped the ss_cold transients and left tt where it was
+   A NAND sized for the switch gates, one held-back buffer and a series short on the enables and the NMOS drives cut the pulses' lag to 0.55 ns (tt) and 0.77 ns (ss_cold), and the model read 55.76 and 55.44 dB.
+   Three tt records read 52.14 dB against 52.47 dB on the landed cells, while at ss_cold three of the four records stopped on time steps with both the trapezoidal default and gear where the short closed, so the landed drivers stay.
+   At tt the lag is therefore not what holds the transistors under the model. Their third harmonic lies 2 dB above the model's and makes 38 % of their in-band noise, and their second harmonic and the floor near the band edge lie 3 to 5 dB above the model's.
+   A linear stand-in for the gm-C brought two tt records from 52.39 to 56.00 dB, and one with the pairs' DC curves to 55.20 dB, so the gm-C's transistors hold tt back beyond the curves the model carries (open, ``runs/sndr_record.rst``).
