@@ -133,11 +133,11 @@ Results
 The README's table gives every figure with its corner, source and run.
 The model figures come from the ``model`` bench on the extracted third-cut core, at each corner with its own block runs, and the curves below from ``make sweeps`` and ``make plots`` at tt (recorded in ``runs/sweeps``).
 
-The model gives 54.9, 54.5 and 55.7 dB of SNDR at -6 dBFS at tt, ss_cold and ff_hot, against the 54 dB that the specification asks for, with the DAC pulses' lag and spread from its block runs (clean-clone CI run of commit 3ab2b78).
+The model gives 54.9, 54.5 and 55.7 dB of SNDR at -6 dBFS at tt, ss_cold and ff_hot, against the 54 dB that the specification asks for, with the DAC pulses' lag and spread from its block runs (clean-clone CI run of commit 0a37dbc).
 The second cut lost 2.5 dB at ss_cold to OTA1's input pair, which each DAC pulse steered fully. With the pulse halved and OTA1's loop gain near 6, ss_cold is within 0.5 dB of tt.
 The gm-C's DC gain fell to 34 to 37 dB without its PMOS cascodes, which puts C_g's leak pole near 350 kHz, and the model carries that leak from the gm-C's block run.
 The sweeps and curves below were made before the model carried the pulses' lag, so they read about 1.2 dB of SNDR too high. The sweep at tt then peaked at 56.1 dB at -6 dBFS and gave 53.3 dB at -3 dBFS (``runs/sweeps/tt_level.txt``).
-The signal transfer at 10 MHz is 24.1, 27.7 and 19.7 dB below that at 300 kHz at tt, ss_cold and ff_hot, measured with the wanted tone at -30 dBFS in the same record, because the 10 MHz tone alone left the model locked in a pattern at tt (the ``model`` bench of commit d1b7146 on the parameter files of that CI run).
+The signal transfer at 10 MHz is 24.1, 27.7 and 19.7 dB below that at 300 kHz at tt, ss_cold and ff_hot, measured with the wanted tone at -30 dBFS in the same record, because the 10 MHz tone alone left the model locked in a pattern at tt (same CI run).
 
 On transistors, four records pooled over the tone's phase read 52.47 +- 0.27 dB at tt and 52.65 +- 0.81 dB at ss_cold on the SNDR record's estimator, and the model 55.41 and 53.54 dB on the same records (``make sndr_record``, ``runs/sndr_record.rst``).
 So the transistors miss the specification's 54 dB at both corners, and the model agrees with them at ss_cold within the records' spread but still reads 2 to 3 dB high at tt.

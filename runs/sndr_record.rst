@@ -137,4 +137,6 @@ The band-edge bins 23 and 24 drop from -64.9 dB to -73.0 dB with the stand-in.
 A second stand-in took the pairs' DC curves from the same parameter file in place of their slopes (ngspice's ``pwl`` of V(YP)-V(YN) and V(ZP)-V(ZN)).
 Its records read 54.16 and 56.57 dB, 0.8 dB under the model within their own spread, with the third harmonic at -58.7 dBc and the band-edge bins at -70.0 dB.
 So the pairs' DC curves, which the model carries, cost the loop under 1 dB, and the rest of the gm-C's 3.6 dB comes from what its transistors do in the loop beyond those curves.
-The gm-C's own rows name candidates (the zero DAC's step moves by 1.3 % between x2 at -0.15 and +0.15 V at tt, and the common-mode loop has 66 degrees of margin), but none of them was run alone.
+Two DC sweeps of the tt gm-C netlist from the same run rule out its static parts.
+With y swept over +-0.4 V at seven z levels from -0.3 to +0.3 V, the output current departs from the sum of the two pairs' curves by at most 0.18 uA, against about 60 uA at full swing, and the output conductance at x2 = +-0.3 V is only 6 % above its slope at zero.
+What is left is dynamic, such as the zero DAC's 35 uA steps into the regulated cascode sources while the pairs carry the signal, or the common-mode loop (66 degrees of margin), and none of these was run alone.

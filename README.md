@@ -21,7 +21,7 @@ Every block is hand-written SPICE on the kit's devices, and every figure below c
 Transistor figures hold the drawn core as extracted from its layout (signoff's extraction, wiring capacitance only, with its parallel fingers merged and its couplings under 0.5 fF grounded by `make pex`) and the schematics of the gm-C, the latch and the DAC, which are not drawn.
 signoff's table calls such rows "on the schematic", because some of their blocks are schematics.
 Model figures are from the real-number model, whose every circuit value comes from block runs made in the same bench run at that corner, on the same netlists.
-Every figure in the table was made by the clean-clone CI run below, on the committed cells and code, except the STF row, which the model bench of commit d1b7146 read on that run's parameter files.
+Every figure in the table was made by the clean-clone CI run below, on the committed cells and code.
 A full run leaves the whole table in `build/signoff/vouqa/spec/table.md` and `build/signoff/core/spec/table.md`.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Bench |
@@ -77,12 +77,9 @@ Power at tt from a 128-cycle transient (`make power`, extracted core):
 
 The second cut drew 1162 uW (core 563, gm-C 472, reference 85): the core grew with OTA1's branches, and the gm-C without its PMOS cascodes and the halved reference current paid for it.
 
-The last CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, on commit 3ab2b78) ran while the machine also ran transistor SNDR records for part of its time. The unit tests passed (145), and `signoff run signoff/core.toml` ended in SIGNOFF PASS.
-`signoff run signoff/vouqa.toml` ended in SIGNOFF FAIL on two items that its pending list does not name, and every other failure was pending.
-The STF row at ss_cold read as not measured, because with the DAC pulses' lag in the model the 10 MHz tone stood only 7.2 dB above its bins; its records now run 262144 cycles (commit d1b7146), which gives 27.7 dB on that run's own parameter files and in a `signoff sim` run of the model bench at ss_cold on commit 28afb96.
-The R_fb fault's build failed, because the kit's PCell library removed a file in the shared temporary folder while another fault build drew the layout; each layout run now has a folder of its own (commit 28afb96).
-The other two faults were caught. Neither change was run through the whole of CI again, so the landing run is the first to judge them.
-The vouqa spec phase took 38 minutes and its faults 7 minutes, one of them cut short by its failed build, and the whole run 48 minutes of wall time. The 30-minute target is missed, and a 2-core machine would need well over an hour: most of it is the 48 pulse-state psrr runs at about 3 minutes of CPU each, and each model and agreement bench now adds about 10 minutes of CPU of block runs, most of it the closed-loop timing run with gear.
+The last CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores) ran on commit 0a37dbc, whose cells, benches and code are those of commit 7e10530.
+The unit tests passed (145), `signoff run signoff/core.toml` ended in SIGNOFF PASS, and `signoff run signoff/vouqa.toml` ended in SIGNOFF OPEN: 31 of its 40 spec items passed, every failure is on the pending list, and all three faults were caught.
+The vouqa spec phase took 28 minutes and its faults 12 minutes, and the whole run 44 minutes of wall time. The 30-minute target is missed, and a 2-core machine would need well over an hour: most of it is the 48 pulse-state psrr runs at about 3 minutes of CPU each, and each model and agreement bench adds about 10 minutes of CPU of block runs, most of it the closed-loop timing run with gear.
 
 ![Model spectrum](doc/spectrum.png)
 
