@@ -143,7 +143,8 @@ On transistors, four records pooled over the tone's phase read 52.47 +- 0.27 dB 
 So the transistors miss the specification's 54 dB at both corners, and the model agrees with them at ss_cold within the records' spread but still reads 2 to 3 dB high at tt.
 At tt the tone's third harmonic (875 kHz, in the band) reads -56.7 dBc on transistors against -58.7 dBc in the model and makes 38 % of the in-band noise, and the second harmonic and the floor near the band edge lie 3 to 5 dB above the model's.
 A DAC with a third less lag left the tt records where they were, so the lag is not what sets them there.
-With the gm-C replaced by a stand-in that integrates the model's equation for x2, two tt records read 56.0 dB (55.2 dB with the pairs' DC curves) against 52.4 dB with the gm-C's transistors, so the gm-C costs the loop about 3 dB at tt beyond its DC curves, and that is what the model misses there (``runs/sndr_record.rst``).
+With the gm-C replaced by a stand-in that integrates the model's equation for x2, two tt records read 56.0 dB (55.2 dB with the pairs' DC curves) against 52.4 dB with the gm-C's transistors, so the gm-C costs the loop about 3 dB at tt beyond its DC curves, and that is what the model misses there.
+With the zero DAC's current injected at the gm-C's outputs instead of through R_d at its cascode sources, the same records read 54.6 dB, so most of it enters through that path (``runs/sndr_record.rst``).
 
 On transistors at tt with 50 mV at 1 MHz on VDD beside a -6 dBFS input, the products of the supply tone with the signal (703 kHz and 1.297 MHz) read 82 and 203 uV input referred, no higher than the window's leakage around them, where the second cut showed them at 240 and 622 uV input referred (``make supply_tone``, ``runs/supply_tone.rst``).
 The record is read without a window, so its in-band bins hold the loop's shaped noise leaking from above the band, and it measures no in-band floor.

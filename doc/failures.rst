@@ -288,4 +288,4 @@ Faster DAC drivers stopped the ss_cold transients and left tt where it was
    A NAND sized for the switch gates, one held-back buffer and a series short on the enables and the NMOS drives cut the pulses' lag to 0.55 ns (tt) and 0.77 ns (ss_cold), and the model read 55.76 and 55.44 dB.
    Three tt records read 52.14 dB against 52.47 dB on the landed cells, while at ss_cold three of the four records stopped on time steps with both the trapezoidal default and gear where the short closed, so the landed drivers stay.
    At tt the lag is therefore not what holds the transistors under the model. Their third harmonic lies 2 dB above the model's and makes 38 % of their in-band noise, and their second harmonic and the floor near the band edge lie 3 to 5 dB above the model's.
-   A linear stand-in for the gm-C brought two tt records from 52.39 to 56.00 dB, and one with the pairs' DC curves to 55.20 dB, so the gm-C's transistors hold tt back beyond the curves the model carries (open, ``runs/sndr_record.rst``).
+   A linear stand-in for the gm-C brought two tt records from 52.39 to 56.00 dB, and one with the pairs' DC curves to 55.20 dB, so the gm-C's transistors hold tt back beyond the curves the model carries. Injecting the zero DAC's current at the gm-C's outputs instead of through R_d at its cascode sources gave 54.63 dB, so that path is most of it (open, ``runs/sndr_record.rst``).

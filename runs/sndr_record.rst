@@ -127,6 +127,7 @@ source, tt                          SNDR             records (phases)
 =================================== ================ =====================
 transistors, linear gm-C stand-in   56.00 dB         2 (0, 180 deg)
 transistors, stand-in with curves   55.20 dB         2 (0, 180 deg)
+transistors, zero DAC at outputs    54.63 dB         2 (0, 180 deg)
 transistors, landed gm-C            52.39 dB         2 (0, 180 deg)
 model, same phases                  56.02 dB         2 (0, 180 deg)
 =================================== ================ =====================
@@ -139,4 +140,7 @@ Its records read 54.16 and 56.57 dB, 0.8 dB under the model within their own spr
 So the pairs' DC curves, which the model carries, cost the loop under 1 dB, and the rest of the gm-C's 3.6 dB comes from what its transistors do in the loop beyond those curves.
 Two DC sweeps of the tt gm-C netlist from the same run rule out its static parts.
 With y swept over +-0.4 V at seven z levels from -0.3 to +0.3 V, the output current departs from the sum of the two pairs' curves by at most 0.18 uA, against about 60 uA at full swing, and the output conductance at x2 = +-0.3 V is only 6 % above its slope at zero.
-What is left is dynamic, such as the zero DAC's 35 uA steps into the regulated cascode sources while the pairs carry the signal, or the common-mode loop (66 degrees of margin), and none of these was run alone.
+What is left is dynamic.
+A third run kept the gm-C's transistors but held its DZP and DZN inputs at 0.5 V, loaded the DAC's DZP and DZN with R_d to 0.35 V as before, and injected the zero DAC's current at the gm-C's outputs instead (half the stand-in's term a side, because the real output nodes carry c_g each).
+Its records read 55.31 and 54.05 dB, 54.63 dB pooled, with the third harmonic at -58.6 dBc and the band-edge bins at -69.5 dB.
+So most of the gm-C's excess, about 2.2 of its 2.8 dB beyond the curves, comes from the zero DAC's 35 uA steps entering through R_d at the regulated cascode sources, and the model, which takes that path as a clean step on C_g, does not carry it.
