@@ -63,7 +63,7 @@ StrongARM on the DAC's short
 
 This attempt clocked the StrongARM by a buffered copy of the DAC's short gate (SHORT through a sg13g2_buf_2), so that it sampled x2 only once every pulse switch was open, and it retimed BIT on that copy's falling edge.
 The record bench's block runs (``signoff sim benches/long.toml sndr_record`` on that netlist) put the sampling instant 0.87 ns (tt) and 1.20 ns (ss_cold) after the clock edge against pulse centroids 0.80 and 1.12 ns late, so the loop delay fell to -0.07 and -0.08 ns, and the pulse spread to 0.032 and 0.080 %.
-On those parameter files the model bench's 65536-cycle record read 56.65 dB at tt and 55.91 dB at ss_cold, and this bench's 64 model records 55.40 and 54.99 dB.
+On those parameter files the model bench's -6 dBFS record (its 65536 cycles, tone and estimator, run outside the bench) read 56.65 dB at tt and 55.91 dB at ss_cold, and this bench's 64 model records 55.40 and 54.99 dB.
 
 The transistor records did not run through.
 At tt all four stopped on a time step with the trapezoidal default (1.9 to 24.0 us in) and two of them with gear as well (2.9 and 8.3 us), and at ss_cold all four stopped with the trapezoidal default and two with gear (0.8 and 5.1 us), 0.95 to 2.1 ns after the bench's source clock edge, within about 1 ns of the StrongARM's start of evaluation, while the short was closing.
@@ -75,14 +75,14 @@ Faster DAC drivers
 This attempt kept the StrongARM on the clock and moved the pulses instead.
 A NAND sized for the 85 um of PMOS switch gate drove it directly, the NMOS drive followed one inverter later, one buffer instead of four held back the falling input, and the short's NMOS half became a series pair gated by the enables and the NMOS drives, so that it closed one gate after the drives fell.
 The record bench's block runs put the pulse centroids 0.55 ns (tt) and 0.77 ns (ss_cold) late against 0.80 and 1.12 ns before, so the loop delay fell to 0.51 and 0.71 ns, and the spread to 0.030 and 0.053 %.
-The model bench's 65536-cycle record read 55.76 and 55.44 dB on those parameter files, and this bench's 64 model records 54.71 and 54.88 dB.
+The model bench's -6 dBFS record, run the same way, read 55.76 and 55.44 dB on those parameter files, and this bench's 64 model records 54.71 and 54.88 dB.
 
 =================================== ================ =====================
 source, tt                          SNDR             records (phases)
 =================================== ================ =====================
 transistors                         52.14 dB         3 (0, 90, 180 deg)
 model, same phases                  55.33 dB         3
-model, 64 phases                    54.71 +- 0.27 dB 64
+model, 64 phases                    54.71 +- 0.26 dB 64
 =================================== ================ =====================
 
 The three tt records read 51.06, 51.32 and 55.09 dB, so a third less lag left the transistors where the landed cells put them (52.47 dB).
@@ -134,13 +134,13 @@ model, same phases                  56.02 dB         2 (0, 180 deg)
 
 The stand-in's records read 55.82 and 56.19 dB, and their third harmonic -59.5 dBc.
 With everything else on transistors (the extracted core, the latch, the DAC with its 0.75 ns of lag), the loop with a linear gm-C reads as the model does, so nearly all of the tt shortfall and of the model's lead comes from the gm-C's transistors.
-The band-edge bins 23 and 24 drop from -64.9 dB to -73.0 dB with the stand-in.
+The band-edge bins 23 and 24 read -73.0 dB with the stand-in, against -64.9 dB over the four records of the landed cells.
 A second stand-in took the pairs' DC curves from the same parameter file in place of their slopes (ngspice's ``pwl`` of V(YP)-V(YN) and V(ZP)-V(ZN)).
 Its records read 54.16 and 56.57 dB, 0.8 dB under the model within their own spread, with the third harmonic at -58.7 dBc and the band-edge bins at -70.0 dB.
 So the pairs' DC curves, which the model carries, cost the loop under 1 dB, and the rest of the gm-C's 3.6 dB comes from what its transistors do in the loop beyond those curves.
-Two DC sweeps of the tt gm-C netlist from the same run rule out its static parts.
+Two DC sweeps of the tt gm-C netlist rule out its static parts, one made apart on the block run's deck with y and z swept together, and the block run's own sweep of the output.
 With y swept over +-0.4 V at seven z levels from -0.3 to +0.3 V, the output current departs from the sum of the two pairs' curves by at most 0.18 uA, against about 60 uA at full swing, and the output conductance at x2 = +-0.3 V is only 6 % above its slope at zero.
 What is left is dynamic.
-A third run kept the gm-C's transistors but held its DZP and DZN inputs at 0.5 V, loaded the DAC's DZP and DZN with R_d to 0.35 V as before, and injected the zero DAC's current at the gm-C's outputs instead (half the stand-in's term a side, because the real output nodes carry c_g each).
+A third run kept the gm-C's transistors but held its DZP and DZN inputs at 0.5 V, loaded the DAC's DZP and DZN with R_d to 0.35 V as before, and injected the zero DAC's current at the gm-C's outputs instead (half the stand-in's term a side, since the stand-in puts twice c_g on each output; a first run with the whole term read 44.75 dB).
 Its records read 55.31 and 54.05 dB, 54.63 dB pooled, with the third harmonic at -58.6 dBc and the band-edge bins at -69.5 dB.
 So most of the gm-C's excess, about 2.2 of its 2.8 dB beyond the curves, comes from the zero DAC's 35 uA steps entering through R_d at the regulated cascode sources, and the model, which takes that path as a clean step on C_g, does not carry it.
