@@ -169,3 +169,42 @@ class PulseTiming(unittest.TestCase):
             handle.write("time clk dacp dacn dzp dzn\n0 0 0.5 0.5 0.5\n1e-9 x 0.5 0.5 0.5 0.5\n")
         with self.assertRaises(extract.ExtractionError):
             extract.loop_parameters(folder, {"period": 15.625e-9}, 0.1e-9, 1.2)
+
+
+def dac_waves(folder, lag, period=15.625e-9, step=10e-12):
+    """The DAC block run's files: the decisions 1 0 0 1 1 0 1 0, each pulse filling the second half
+    of its period with 100 ps edges, the feedback current of a 0.8 V pulse into 10 kOhm, x2
+    integrating the zero pulse, and the held outputs' current lag seconds behind the pulse."""
+    pattern = [1, 0, 0, 1, 1, 0, 1, 0]
+    time = np.arange(0, (len(pattern) + 0.5) * period, step)
+    zero = np.zeros_like(time)
+    for cycle, decision in enumerate(pattern):
+        start = cycle * period + period / 2
+        rising = np.clip((time - start) / 100e-12 + 0.5, 0, 1)
+        falling = np.clip((start + period / 2 - time) / 100e-12 + 0.5, 0, 1)
+        zero += (0.8 if decision else -0.8) * np.minimum(rising, falling)
+    feedback = zero / 10e3
+    x2 = -0.183 / (0.8 * period / 2) * np.concatenate([[0], np.cumsum(np.diff(time) * (zero[1:] + zero[:-1]) / 2)])
+    held = -np.interp(time - lag, time, zero, left=0) / 22.8e3
+    for name, columns in (("dac_tran.txt", ("x2", "feedback", x2, feedback)), ("dac_held.txt", ("held", "zero", held, zero))):
+        with open(folder / name, "w") as handle:
+            handle.write(f"time {columns[0]} {columns[1]}\n")
+            for row in zip(time, columns[2], columns[3]):
+                handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+class ZeroDacLag(unittest.TestCase):
+    def test_lag_comes_back(self):
+        for lag in (0.0, 0.34e-9, -0.2e-9):
+            folder = Path(tempfile.mkdtemp())
+            dac_waves(folder, lag)
+            parameters = extract.dac_parameters(folder, {"half_period": 15.625e-9 / 2}, 10e3)
+            self.assertAlmostEqual(parameters["zdac_lag"], lag, delta=5e-12)
+            self.assertAlmostEqual(parameters["dac_one"], 0.8, delta=0.01)
+
+    def test_missing_held_run_fails(self):
+        folder = Path(tempfile.mkdtemp())
+        dac_waves(folder, 0.0)
+        (folder / "dac_held.txt").unlink()
+        with self.assertRaises(extract.ExtractionError):
+            extract.dac_parameters(folder, {"half_period": 15.625e-9 / 2}, 10e3)
