@@ -57,12 +57,8 @@ XRSZP SZP MZ VSS rppd w=1u l=13.36u          $ half of R_s
 XRSZN MZ SZN VSS rppd w=1u l=13.36u          $ half of R_s
 
 * zero DAC
-* The cascode sources hand the zero DAC's current on to C_g about 0.34 ns late at tt, and a late
-* zero costs the loop about 2 dB. C_ff across R_d brings the charge forward by R_d C_ff.
 XRDP DZP CSN VSS rppd w=1u l=87.6u          $ 22.8 k
 XRDN DZN CSP VSS rppd w=1u l=87.6u          $ 22.8 k
-XCFP DZP CSN cap_cmim w=3.2u l=3.2u          $ 15 fF, R_d C_ff 0.35 ns
-XCFN DZN CSP cap_cmim w=3.2u l=3.2u          $ 15 fF
 
 * NMOS cascodes
 XMCP OUTP GCP CSP VSS sg13_lv_nmos w=330u l=0.75u ng=22          $ low Vdsat for the bottom of the swing

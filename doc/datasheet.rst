@@ -139,11 +139,12 @@ The gm-C's DC gain fell to 34 to 37 dB without its PMOS cascodes, which puts C_g
 The sweeps and curves below were made before the model carried the pulses' lag, so they read about 1.2 dB of SNDR too high. The sweep at tt then peaked at 56.1 dB at -6 dBFS and gave 53.3 dB at -3 dBFS (``runs/sweeps/tt_level.txt``).
 The signal transfer at 10 MHz is 24.1, 27.7 and 19.7 dB below that at 300 kHz at tt, ss_cold and ff_hot, measured with the wanted tone at -30 dBFS in the same record, because the 10 MHz tone alone left the model locked in a pattern at tt (same CI run).
 
-On transistors, four records pooled over the tone's phase read 54.57 +- 1.08 dB at tt and 52.97 +- 0.90 dB at ss_cold on the SNDR record's estimator, against 54.55 and 53.36 dB for 64 model records (``make sndr_record``, ``runs/sndr_record.rst``).
-So the transistors miss the specification's 54 dB at ss_cold, and at tt they meet it within a spread of 1 dB, one of the four records having run with gear.
-On the model's four records of the same phases the two differ by 1.3 dB at tt and 1.7 dB at ss_cold, because records of 1536 cycles spread by several dB, so the agreement row is not met on this estimator.
-The zero DAC's R_d ends on the gm-C's regulated cascode sources, and they pass its current, with the DAC's slow edges, on to C_g worse than an ideal current at the outputs, which cost about 2 dB at tt.
-A 15 fF capacitor across each R_d passes the edges straight in and brings the charge forward by R_d C_ff, and it lifted tt from 52.47 dB.
+On transistors, four records pooled over the tone's phase read 52.47 +- 0.27 dB at tt and 52.65 +- 0.81 dB at ss_cold on the SNDR record's estimator, and the model 55.41 and 53.54 dB on the same records (``make sndr_record``, ``runs/sndr_record.rst``).
+So the transistors miss the specification's 54 dB at both corners, and the model agrees with them at ss_cold within the records' spread but still reads 2 to 3 dB high at tt.
+At tt the tone's third harmonic (875 kHz, in the band) reads -56.7 dBc on transistors against -58.7 dBc in the model and makes 38 % of the in-band noise, and the second harmonic and the floor near the band edge lie 3 to 5 dB above the model's.
+A DAC with a third less lag left the tt records where they were, so the lag is not what sets them there.
+With the gm-C replaced by a stand-in that integrates the model's equation for x2, two tt records read 56.0 dB (55.2 dB with the pairs' DC curves) against 52.4 dB with the gm-C's transistors, so the gm-C costs the loop about 3 dB at tt beyond its DC curves, and that is what the model misses there.
+With the zero DAC's current injected at the gm-C's outputs instead of through R_d at its cascode sources, the same records read 54.6 dB, so most of it enters through that path (``runs/sndr_record.rst``).
 
 On transistors at tt with 50 mV at 1 MHz on VDD beside a -6 dBFS input, the products of the supply tone with the signal (703 kHz and 1.297 MHz) read 82 and 203 uV input referred, no higher than the window's leakage around them, where the second cut showed them at 240 and 622 uV input referred (``make supply_tone``, ``runs/supply_tone.rst``).
 The record is read without a window, so its in-band bins hold the loop's shaped noise leaking from above the band, and it measures no in-band floor.

@@ -322,7 +322,7 @@ The landed third cut was reviewed from its records and spectra.
      - The record gives the products as upper bounds and no in-band floor.
      - ``make supply_tone`` (``runs/supply_tone.rst``).
    * - 41
-     - DAC pulses lag the latch by 0.8 to 1.1 ns, and the cascode sources pass the zero DAC's current badly, so transistors read low.
+     - DAC pulses lag the latch's sampling by 0.8 to 1.1 ns, unmodelled, so transistors read 2 dB low.
      - serious
-     - The model carries the lag. C_ff across R_d lifts tt to 54.6 dB, ss_cold stays at 53.0 dB (open).
+     - The model carries the lag. Three circuit fixes stalled transients, and less lag left tt alone (open).
      - ``make sndr_record``, ``model`` bench.

@@ -289,8 +289,3 @@ Faster DAC drivers stopped the ss_cold transients and left tt where it was
    Three tt records read 52.14 dB against 52.47 dB on the landed cells, while at ss_cold three of the four records stopped on time steps with both the trapezoidal default and gear where the short closed, so the landed drivers stay.
    At tt the lag is therefore not what holds the transistors under the model. Their third harmonic lies 2 dB above the model's and makes 38 % of their in-band noise, and their second harmonic and the floor near the band edge lie 3 to 5 dB above the model's.
    A linear stand-in for the gm-C brought two tt records from 52.39 to 56.00 dB, and one with the pairs' DC curves to 55.20 dB, so the gm-C's transistors hold tt back beyond the curves the model carries. Injecting the zero DAC's current at the gm-C's outputs instead of through R_d at its cascode sources gave 54.63 dB, so that path is most of it (open, ``runs/sndr_record.rst``).
-
-Zero DAC's current passed on badly by the cascode sources
-   Two tt records read 52.4 dB with the zero DAC's R_d into the gm-C's cascode sources and 54.6 dB with its current injected ideally at the outputs.
-   The same ideal current into the cascode sources read 52.2 dB with and without the zero DAC's common-mode pulse, while at the outputs 0.34 ns late it read 55.0 dB, so neither the common mode, the sources' swing acting on R_d nor the lag as such sets the loss. The cascode sources pass a current with the DAC's slow edges on worse than its charge and centroid show.
-   A 15 fF capacitor across each R_d brings the zero DAC's charge forward by R_d C_ff (its lag to held outputs falls from 0.38 to 0.03 ns at tt), and four records then read 54.57 +- 1.08 dB at tt and 52.97 +- 0.90 dB at ss_cold, against 52.47 and 52.65 dB before, so ss_cold is still short (open, ``runs/sndr_record.rst``).

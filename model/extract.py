@@ -356,7 +356,6 @@ def latch_parameters(printed):
 def dac_parameters(folder, printed, r_fb):
     data = table(folder / "dac_tran.txt", 3)
     time, x2, feedback = data[:, 0], data[:, 1], data[:, 2]
-    held = table(folder / "dac_held.txt", 3)
     half = printed["half_period"]
     period = 2 * half
 
@@ -365,7 +364,6 @@ def dac_parameters(folder, printed, r_fb):
     if time[-1] < (len(pattern) + 0.25) * period:
         fail("dac: the transient ends before the last pulse window")
     levels = {1: [], 0: []}
-    lags = []
     for cycle, decision in enumerate(pattern):
         start, stop = cycle * period + half / 2, (cycle + 1) * period + half / 2
         inside = (time > start) & (time < stop)
@@ -373,18 +371,7 @@ def dac_parameters(folder, printed, r_fb):
         current = np.interp(points, time, feedback)
         charge = np.sum(np.diff(points) * (current[1:] + current[:-1]) / 2)
         levels[decision].append(charge * r_fb / half)
-
-        # centroid of the zero DAC's current into the held outputs against that of its pulse
-        inside = (held[:, 0] > start) & (held[:, 0] < stop)
-        points = np.concatenate([[start], held[inside, 0], [stop]])
-        centroids = []
-        for column in (1, 2):
-            values = np.interp(points, held[:, 0], held[:, column])
-            area = np.diff(points) * (values[1:] + values[:-1]) / 2
-            centroids.append(np.sum(area * (points[1:] + points[:-1]) / 2) / np.sum(area))
-        lags.append(centroids[0] - centroids[1])
-    parameters = {"dac_one": float(np.mean(levels[1])), "dac_zero": float(np.mean(levels[0])),
-                  "zdac_lag": float(np.mean(lags))}
+    parameters = {"dac_one": float(np.mean(levels[1])), "dac_zero": float(np.mean(levels[0]))}
 
     # first pulse, after a one, meets x2 at its null
     before = float(np.interp(half - 0.1e-9, time, x2))
@@ -478,10 +465,8 @@ ORDER = ["r_in", "c_in", "r_fb", "r_g", "c_1", "r_lp", "c_lp", "r_fbc", "c_c", "
          "x1_cm", "y_cm", "z_cm", "x2_cm"]
 
 # Written beside the parameter file for the reader: the OTAs' excess phase as a delay, under a degree
-# at 10 MHz, so the model leaves it out, the pulse and sampling delays that loop_delay is made of, and
-# the zero DAC's lag from DZP, DZN to the gm-C's outputs, which C_ff keeps near zero.
-EXTRA = ["gm_1_delay", "gm_2_delay", "dac_pulse_delay", "zdac_pulse_delay", "zdac_spread", "sampling_delay",
-         "zdac_lag"]
+# at 10 MHz, so the model leaves it out, and the pulse and sampling delays that loop_delay is made of.
+EXTRA = ["gm_1_delay", "gm_2_delay", "dac_pulse_delay", "zdac_pulse_delay", "zdac_spread", "sampling_delay"]
 
 
 def check(parameters, curves):

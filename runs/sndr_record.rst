@@ -144,51 +144,3 @@ What is left is dynamic.
 A third run kept the gm-C's transistors but held its DZP and DZN inputs at 0.5 V, loaded the DAC's DZP and DZN with R_d to 0.35 V as before, and injected the zero DAC's current at the gm-C's outputs instead (half the stand-in's term a side, since the stand-in puts twice c_g on each output; a first run with the whole term read 44.75 dB).
 Its records read 55.31 and 54.05 dB, 54.63 dB pooled, with the third harmonic at -58.6 dBc and the band-edge bins at -69.5 dB.
 So most of the gm-C's excess, about 2.2 of its 2.8 dB beyond the curves, comes from the zero DAC's 35 uA steps entering through R_d at the regulated cascode sources, and the model, which takes that path as a clean step on C_g, does not carry it.
-
-The zero DAC's path into the cascode sources
---------------------------------------------
-
-Runs with ideal elements in place of parts of that path, two tt records each on the phases above, tell what in it costs the loop.
-Each keeps every other transistor of the cells before the capacitors below (landed in the table).
-
-=============================================================================== ========
-zero DAC                                                                        SNDR
-=============================================================================== ========
-landed, R_d from DZP and DZN into the cascode sources                           52.39 dB
-ideal differential current (DZP - DZN) / 2R_d into the cascode sources          52.18 dB
-ideal current (DZ - 0.41 V) / R_d a side into the cascode sources               52.22 dB
-landed, with its common-mode current ((DZP + DZN) / 2 - 0.41 V) / R_d taken out 53.52 dB
-ideal differential current at the outputs                                       54.63 dB
-ideal differential current at the outputs, 0.34 ns late                         55.00 dB
-landed with 10 fF across each R_d                                               55.41 dB
-landed with 15 fF across each R_d                                               54.57 dB
-landed with 21 fF across each R_d                                               54.87 dB
-=============================================================================== ========
-
-The ideal sources here are scratch changes to the netlist, not committed; 0.41 V is the cascode sources' level at tt, and the delay is an ideal transmission line.
-Two records are good to about 0.7 dB, so the table tells only the large steps. The 180-degree record with 15 fF read 54.88 dB here and 52.75 dB in the bench run below, on netlists that differ only in the order of their lines.
-So neither the zero DAC's common-mode pulse nor the cascode sources' swing acting back on R_d is what costs the loop, and neither is the charge's lag as such, because an ideal current 0.34 ns late at the outputs costs nothing.
-The cost is in how the cascode sources pass on a current with the DAC's slow edges.
-In a scratch deck with the outputs held, the zero DAC's charge per pulse stays within 0.05 % over y and x2 of +-0.3 V, and the share of it that arrives after the next sampling instant moves by 0.3 % of the pulse over y of +-0.3 V, equally with and without the capacitors, so a static measure does not show the loss either.
-
-A capacitor C_ff across each R_d passes the pulses' edges straight into the cascode sources and brings the charge forward by R_d C_ff.
-With 15 fF the zero DAC's current into held outputs has its centroid 0.03 ns after that of its pulse at DZP and DZN at tt, 0.08 ns ahead of it at ss_cold and 0.14 ns after it at ff_hot, against 0.38, 0.34 and 0.43 ns after it without them (the ``dac`` block run with its outputs held, which writes ``zdac_lag`` to the block runs' extra file; the figures without the capacitors come from the same deck run on the earlier netlist).
-The three sizes read alike within two records' spread, so 15 fF, which sets that lag near zero at tt, is kept.
-
-The model leaves that lag out.
-Delaying only its zero DAC's pulse by 0.34 ns takes 32 of its records from 55.15 to 52.82 dB, where the transistors lose nothing for the same delay at the outputs, so the model's loop is more sensitive to the zero path's timing than the circuit's, and with the lag in it the model would read low for a reason the transistors do not share.
-
-Four records at each corner on the cells with 15 fF (``signoff sim benches/long.toml sndr_record`` with ``VOUQA_RECORDS=4``):
-
-=================================== ================ ================ =====================
-source                              tt               ss_cold          records (phases)
-=================================== ================ ================ =====================
-transistors                         54.57 +- 1.08 dB 52.97 +- 0.90 dB 4 (0, 90, 180, 270 deg)
-model, same phases                  53.26 +- 0.34 dB 51.22 +- 2.11 dB 4
-model, 64 phases                    54.55 +- 0.22 dB 53.36 +- 0.30 dB 64
-=================================== ================ ================ =====================
-
-The tt records read 54.26, 59.35, 52.75 and 54.29 dB, and the one at 59.35 dB ran with gear after the trapezoidal default stopped on a time step, so without it three records read 53.7 dB.
-The ss_cold records, all with gear as on the earlier cells, read 50.98, 53.99, 54.95 and 52.98 dB.
-Against the earlier cells' 52.47 and 52.65 dB the capacitors lift tt by 1.2 to 2.1 dB and leave ss_cold where it was within the records' spread, so the row is still missed at ss_cold.
-The model's records of the same phases spread as widely (47.34 to 55.66 dB at ss_cold), so the agreement row, read on four records, misses at both corners by 1.3 and 1.7 dB, while the transistors lie 0.02 and 0.39 dB from the model's 64 records.

@@ -40,12 +40,6 @@ Vzn zn 0 {z_cm}
 Xgmc vdd 0 yp yn zp zn dzp dzn x2p x2n ibgmc vouqa_gmc
 Xlatch vdd 0 x2p x2n 0 lq lqb lbit vouqa_latch
 
-* outputs held at x2_cm for the second run, open in the first
-Rholdp x2p holdp 1e12
-Rholdn x2n holdn 1e12
-Vholdp holdp 0 {x2_cm}
-Vholdn holdn 0 {x2_cm}
-
 .csparam gmc_null={gmc_null} period={period}
 .control
 set wr_singlescale
@@ -71,15 +65,5 @@ let feedback = i(vls1n) - i(vls1p)
 wrdata dac_tran.txt x2 feedback
 let half_period = period / 2
 echo "half_period = $&half_period"
-
-* The same decisions with the outputs held: the zero DAC's current into them, without the
-* outputs' own response to their swing
-alter rholdp = 1m
-alter rholdn = 1m
-let stop = 8.5 * period
-tran 0.1n $&stop
-let held = (i(vholdn) - i(vholdp)) / 2
-let zero = v(dzp) - v(dzn)
-wrdata dac_held.txt held zero
 .endc
 .end

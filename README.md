@@ -21,7 +21,7 @@ Every block is hand-written SPICE on the kit's devices, and every figure below c
 Transistor figures hold the drawn core as extracted from its layout (signoff's extraction, wiring capacitance only, with its parallel fingers merged and its couplings under 0.5 fF grounded by `make pex`) and the schematics of the gm-C, the latch and the DAC, which are not drawn.
 signoff's table calls such rows "on the schematic", because some of their blocks are schematics.
 Model figures are from the real-number model, whose every circuit value comes from block runs made in the same bench run at that corner, on the same netlists.
-Every figure in the table was made by the clean-clone CI run below, on the cells before the zero DAC's lead capacitors were added to the gm-C.
+Every figure in the table was made by the clean-clone CI run below, on the committed cells and code.
 A full run leaves the whole table in `build/signoff/vouqa/spec/table.md` and `build/signoff/core/spec/table.md`.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source | Bench |
@@ -57,8 +57,8 @@ A full run leaves the whole table in `build/signoff/vouqa/spec/table.md` and `bu
 
 The missed rows and the open items are listed with their reasons in `signoff/pending`.
 The model's SNDR carries the DAC pulses' lag behind the StrongARM's sampling instant (0.75, 1.04 and 0.57 ns at tt, ss_cold and ff_hot) and their pulse-to-pulse spread, both from a closed-loop block run, and they cost it about 1.9 dB at ss_cold.
-On transistors the modulator reads 54.57 +- 1.08 dB at tt and 52.97 +- 0.90 dB at ss_cold over four records each, pooled over the tone's phase, against 54.55 and 53.36 dB for the model over 64 records of the same estimator and 53.26 and 51.22 dB on the same four phases (`make sndr_record`, `runs/sndr_record.rst`), so the specification's SNDR is not met on transistors at ss_cold, and both rows stand in the pending list.
-The gm-C's cascode sources pass the zero DAC's slow-edged current on to C_g worse than an ideal current at its outputs, which cost about 2 dB at tt, and a 15 fF capacitor across each R_d removes most of that, lifting tt from 52.47 dB (`runs/sndr_record.rst`).
+On transistors the modulator reads 52.47 +- 0.27 dB at tt and 52.65 +- 0.81 dB at ss_cold over four records each, pooled over the tone's phase, against 55.41 and 53.54 dB for the model on the same records (`make sndr_record`, `runs/sndr_record.rst`), so the specification's SNDR is not met on transistors, the model still reads 2 to 3 dB high at tt, and both rows stand in the pending list.
+Three circuit changes aimed at the lag stopped closed-loop transients on time steps and were taken out, and the one that cut the lag by a third left the tt records where they were, so at tt the lag is not what holds the transistors back. Their spectra there carry more of the tone's second and third harmonics than the model's, and with the gm-C replaced by a linear stand-in two tt records read 56.0 dB, and 55.2 dB with the pairs' DC curves in the stand-in, against 52.4 dB with the gm-C's transistors, so at tt the gm-C does more in the loop than the model carries, most of it through the zero DAC's path into its cascode sources (`runs/sndr_record.rst`).
 The pulse-state figures (noise, supply rejection, headroom) are quasi-static estimates: the bench freezes the DAC in its pulse and forces each OTA's peak output current, taken from a 21-cycle transient at the -3 dBFS peak, at its outputs (`runs/pulse_state.rst`).
 The noise row is an estimate from `.noise` on the frozen circuit, because ngspice has no periodic noise analysis, and it is the furthest from its limit: at ss_cold the input resistors and OTA1 alone give 37.5 uV, the gm-C 67.4 uV, and in the pulse state the IBGMC chain's current noise another 55.0 uV (`runs/noise.rst`).
 At ff_hot the OTA stack is about 10 % short of the window that x1's -3 dBFS peak needs at k1 = 0.12 (`runs/stack_table.rst`), and the forced peak current takes the rest, which is why the headroom rows miss there.
@@ -94,7 +94,7 @@ The datasheet (`doc/datasheet.rst`) has the other curves, all made by `make plot
 | Cell | Contents |
 |---|---|
 | `vouqa_core` | OTA1 and OTA2 (telescopic cascode, triode-degenerated tail for common-mode control, replica bias), bias, and the RC network of both paths from one resistor unit and one capacitor unit |
-| `vouqa_gmc` | two matched degenerated NMOS pairs on y and z, regulated cascodes, C_g, the zero DAC's R_d with its lead capacitors, common-mode feedback |
+| `vouqa_gmc` | two matched degenerated NMOS pairs on y and z, regulated cascodes, C_g, the zero DAC's R_d, common-mode feedback |
 | `vouqa_latch` | StrongARM comparator, NAND SR latch, retiming flip-flop on the falling clock edge |
 | `vouqa_dac` | return-to-zero switch sets for DACP/DACN and DZP/DZN, their drivers and reference decoupling |
 | `vouqa_modulator` | the top level, which wires the four blocks |
