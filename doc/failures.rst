@@ -289,3 +289,7 @@ Faster DAC drivers stopped the ss_cold transients and left tt where it was
    Three tt records read 52.14 dB against 52.47 dB on the landed cells, while at ss_cold three of the four records stopped on time steps with both the trapezoidal default and gear where the short closed, so the landed drivers stay.
    At tt the lag is therefore not what holds the transistors under the model. Their third harmonic lies 2 dB above the model's and makes 38 % of their in-band noise, and their second harmonic and the floor near the band edge lie 3 to 5 dB above the model's.
    A linear stand-in for the gm-C brought two tt records from 52.39 to 56.00 dB, and one with the pairs' DC curves to 55.20 dB, so the gm-C's transistors hold tt back beyond the curves the model carries. Injecting the zero DAC's current at the gm-C's outputs instead of through R_d at its cascode sources gave 54.63 dB, so that path is most of it (open, ``runs/sndr_record.rst``).
+
+Lead capacitors on the zero DAC's R_d stopped the gm-C bench at ss_cold
+   Two tt records read 52.4 dB with R_d into the gm-C's cascode sources and 54.6 dB with the zero DAC's current injected ideally at the outputs, and ideal-element runs ruled out its common mode, the sources' swing acting on R_d and the lag as such.
+   A 15 fF capacitor across each R_d lifted four tt records to 54.57 +- 1.08 dB and left ss_cold at 52.97 +- 0.90 dB, but in the clean-clone CI run the ``gmc`` bench's transient operating point failed at ss_cold, so the capacitors were taken out (open).
