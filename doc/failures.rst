@@ -291,5 +291,5 @@ Faster DAC drivers stopped the ss_cold transients and left tt where it was
    A linear stand-in for the gm-C brought two tt records from 52.39 to 56.00 dB, and one with the pairs' DC curves to 55.20 dB, so the gm-C's transistors hold tt back beyond the curves the model carries. Injecting the zero DAC's current at the gm-C's outputs instead of through R_d at its cascode sources gave 54.63 dB, so that path is most of it (open, ``runs/sndr_record.rst``).
 
 Lead capacitors on the zero DAC's R_d stopped the gm-C bench at ss_cold
-   Two tt records read 52.4 dB with R_d into the gm-C's cascode sources and 54.6 dB with the zero DAC's current injected ideally at the outputs, and ideal-element runs ruled out its common mode, the sources' swing acting on R_d and the lag as such.
+   Runs with ideal elements on that path ruled out the zero DAC's common mode and the cascode sources' swing acting on R_d, and an ideal current at the outputs 0.34 ns late read 55.0 dB on two tt records, so the lag as such is not the cause either.
    A 15 fF capacitor across each R_d lifted four tt records to 54.57 +- 1.08 dB and left ss_cold at 52.97 +- 0.90 dB, but in the clean-clone CI run the ``gmc`` bench's transient operating point failed at ss_cold, so the capacitors were taken out (open).
